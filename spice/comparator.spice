@@ -52,7 +52,9 @@ xnclamp nbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 .ends comparator_bias
 
 
-* Ca is 25 units and Ct is 29 units of 20 fF, so Ct/Ca = 1.16 exactly.
+* Ca and Ct are 25 units of 20 fF each. Ct/Ca = 1 puts the sample trip near
+* 124 counts at every corner (trip bench), under the 128 that keeps a sensor
+* at the top of an exponent band from being normalised.
 * Top plates face x and bottom plates face the driven nodes.
 .subckt comparator_input in var x ctp ctn vss
 
@@ -83,7 +85,7 @@ xca23 x in comparator_unitcap
 xca24 x in comparator_unitcap
 xca25 x in comparator_unitcap
 
-* Ct, 29 units
+* Ct, 25 units
 xct1 x t comparator_unitcap
 xct2 x t comparator_unitcap
 xct3 x t comparator_unitcap
@@ -109,10 +111,6 @@ xct22 x t comparator_unitcap
 xct23 x t comparator_unitcap
 xct24 x t comparator_unitcap
 xct25 x t comparator_unitcap
-xct26 x t comparator_unitcap
-xct27 x t comparator_unitcap
-xct28 x t comparator_unitcap
-xct29 x t comparator_unitcap
 
 * Ct bottom plate to var or to ground, NMOS only since t stays at or below 0.3 V
 xtvar t ctp var vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -120,7 +118,7 @@ xtgnd t ctn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 
 * estimated bottom-plate loads, 15% of each array
 cbin in vss 75f
-cbt t vss 87f
+cbt t vss 75f
 * estimated wire load on x
 cwx x vss 5f
 .ends comparator_input
@@ -130,10 +128,10 @@ xc top bottom sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 .ends comparator_unitcap
 
 
-* Matches the 54 units on x so that the two auto-zero switches see the same
+* Matches the 50 units on x so that the two auto-zero switches see the same
 * load and inject the same charge.
 .subckt comparator_refcap xr vss
-xcr xr vss sky130_fd_pr__cap_mim_m3_1 w=23.22 l=23.22
+xcr xr vss sky130_fd_pr__cap_mim_m3_1 w=23.31 l=23.31
 cwx xr vss 5f
 .ends comparator_refcap
 
