@@ -4,7 +4,7 @@ PYTHON ?= python3
 RTL := rtl/flomant_clkgate.sv rtl/flomant_ctrl.sv rtl/flomant_cosim.sv
 COSIM := build/cosim/flomant_cosim.so
 
-.PHONY: all cosim test sim check clean
+.PHONY: all cosim test sim layout plot check clean
 
 all: cosim
 
@@ -21,6 +21,22 @@ $(COSIM): $(RTL)
 
 cosim: $(COSIM)
 
+# Draw the integrator core with Magic in batch
+# Magic ends with status 0 even when the script fails, so the GDS is removed first and
+# looked for afterwards.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/integrator.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator.tcl < /dev/null > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	test -s build/layout/integrator.gds || { cat build/layout/magic.log; exit 1; }
+	@tail -n 1 build/layout/magic.log
+
+# Plot the drawn core for the documents
+plot: layout
+	$(PYTHON_EXE) layout/render.py build/layout/integrator.gds doc/integrator.png
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -32,8 +48,9 @@ sim: cosim
 	SIGNOFF_DIR=$(SIMRUN) $(PYTHON) benches/conv_post.py || status=1; \
 	exit $$status
 
-check: cosim test
+check: cosim test layout
 	signoff run signoff/flomant.toml
+	signoff run signoff/integrator.toml
 
 clean:
 	rm -rf build

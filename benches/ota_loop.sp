@@ -1,5 +1,7 @@
 * Integrator loop gain, Tian two-injection probe
 .include spice/integrator.spice
+.include spice/ota.spice
+.include spice/tgate.spice
 
 * One static switch configuration of the integrator with its bench surroundings.
 * The enables are tied to vdd or ground, and sens joins the sensor to s.

@@ -2,7 +2,6 @@
 .subckt caparray c2_top c2_bot c1_top c1_bot c1d_top c1d_bot cs_top cs_bot c3_top c3_bot c4_top c4_bot cm_top cm_bot vss
 
 * A unit is 50.0 fF at tt, (4.85 + 0.15 um)^2 at 2 fF/um2. The top plate c0 faces the sensitive node.
-* Each group's bottom-plate load is an estimated wire load of 15 percent on the other plate.
 
 * C2, 128 units
 xc2_0 c2_top c2_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -133,7 +132,6 @@ xc2_124 c2_top c2_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc2_125 c2_top c2_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc2_126 c2_top c2_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc2_127 c2_top c2_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-cc2_bp c2_bot vss 0.96p
 
 * C1, 10 units
 xc1_0 c1_top c1_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -146,7 +144,6 @@ xc1_6 c1_top c1_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc1_7 c1_top c1_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc1_8 c1_top c1_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc1_9 c1_top c1_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-cc1_bp c1_bot vss 75f
 
 * C1 plus dC, 11 units
 xc1d_0 c1d_top c1d_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -160,7 +157,6 @@ xc1d_7 c1d_top c1d_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc1d_8 c1d_top c1d_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc1d_9 c1d_top c1d_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc1d_10 c1d_top c1d_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-cc1d_bp c1d_bot vss 82.5f
 
 * Cs, 40 units
 xcs_0 cs_top cs_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -203,19 +199,15 @@ xcs_36 cs_top cs_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcs_37 cs_top cs_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcs_38 cs_top cs_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcs_39 cs_top cs_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-ccs_bp cs_bot vss 0.3p
 
 * C3, 1 pF output sample
 xc3 c3_top c3_bot sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-cc3_bp c3_bot vss 0.15p
 
 * C4, 2 pF offset store, large against the OTA input capacitance
 * Both plates are sensitive here, so the bottom plate goes to s, away from the OTA input.
 xc4 c4_top c4_bot sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-cc4_bp c4_bot vss 0.3p
 
 * CM, 200 fF, feedback path during the non-overlap gap
 * A single unit gave about three times the output drift in P2.
 xcm cm_top cm_bot sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-ccm_bp cm_bot vss 30f
 .ends caparray

@@ -47,9 +47,4 @@ xl2vr l2 vr g_l2vr vdd vss tgate wn=1 wp=2
 xl2vss l2 vss g_l2vss vdd vss tgate wn=1 wp=2
 xr2vcm r2 vcm g_r2vcm vdd vss tgate wn=1 wp=2
 xr2s r2 s g_r2s vdd vss tgate wn=1 wp=2
-
-* estimated wire loads
-cws s vss 50f
-cwn n vss 20f
-cwfb fb vss 50f
 .ends integrator

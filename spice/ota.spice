@@ -25,8 +25,6 @@ xsrc out ibp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 p
 * Rz is about 3.3 kohm, above 1/gm of the driver, so its zero is in the left half plane and adds phase.
 xrz x z vss sky130_fd_pr__res_high_po_0p69 l=7
 xcc z out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-* estimated wire load, Cc bottom plate
-ccb out vss 0.23p
 
 * power-down
 * The PMOS bias gate is pulled to vdd and the driver gate to vss, so every branch is off.

@@ -1,0 +1,575 @@
+# Integrator core layout
+
+# Coordinates are in microns, painted on Magic's 5 nm grid
+drc off
+snap internal
+cellname rename (UNNAMED) integrator
+
+proc um {v} { return [expr {round($v * 200)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Draw a straight wire of width w, squared off past its end points
+proc wire {layer w x1 y1 x2 y2} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# Stack vias from one routing level to another (0 li, 1 met1 ... 5 met5)
+proc via {x y from to} {
+    set cut {{} mcon via1 via2 via3 via4}
+    set size {{} 0.17 0.26 0.28 0.32 1.18}
+    set pad {0.33 0.33 0.40 0.50 0.50 2.00}
+    set metal {li m1 m2 m3 m4 m5}
+    for {set k [expr {$from + 1}]} {$k <= $to} {incr k} {
+        square [lindex $metal [expr {$k - 1}]] $x $y [lindex $pad [expr {$k - 1}]]
+        square [lindex $metal $k] $x $y [lindex $pad $k]
+        if {$k == 5} { square m4 $x $y 1.6 }
+        square [lindex $cut $k] $x $y [lindex $size $k]
+    }
+}
+
+proc label_port {name layer x y} {
+    square $layer $x $y 0.1
+    label $name c $layer
+    port make
+}
+
+# MOSFET, fingers side by side
+# Source columns are the even ones and are run out to y = sto in met1; with more than one
+# finger the drains are tied by a met2 bar at y = dy. The gate bar (poly, li, met1) sits on
+# the top or bottom side, or is left out ("none"); gext stretches its met1 to the left.
+proc mos {name kind x y w l nf gate {sto {}} {dy {}} {gext 0}} {
+    global pin
+    set sd 0.29
+    set pitch [expr {$sd + $l}]
+    set width [expr {$nf * $l + ($nf + 1) * $sd}]
+    if {$kind eq "n"} {
+        set diff ndiff; set cont ndiffc; set chan {}
+    } else {
+        set diff pdiff; set cont pdiffc
+        set chan [dict get {p {} plvt pfetlvt phvt pfethvt} $kind]
+    }
+    rect $diff $x $y [expr {$x + $width}] [expr {$y + $w}]
+
+    # gates
+    for {set i 0} {$i < $nf} {incr i} {
+        set gx [expr {$x + $sd + $i * $pitch}]
+        set lo [expr {$y - 0.13}]; set hi [expr {$y + $w + 0.13}]
+        if {$gate eq "top"} { set hi [expr {$y + $w + 0.53}] }
+        if {$gate eq "bot"} { set lo [expr {$y - 0.53}] }
+        rect poly $gx $lo [expr {$gx + $l}] $hi
+        if {$chan ne ""} { rect $chan $gx $y [expr {$gx + $l}] [expr {$y + $w}] }
+    }
+    if {$gate ne "none"} {
+        set bx1 [expr {$x + $sd - 0.1}]
+        set bx2 [expr {$x + $width - $sd + 0.1}]
+        if {$gate eq "top"} { set by [expr {$y + $w + 0.2}] } else { set by [expr {$y - 0.53}] }
+        rect poly $bx1 $by $bx2 [expr {$by + 0.33}]
+        set cx1 [expr {$bx1 + 0.08}]; set cx2 [expr {$bx2 - 0.08}]
+        set cy1 [expr {$by + 0.08}]; set cy2 [expr {$by + 0.25}]
+        rect polycont $cx1 $cy1 $cx2 $cy2
+        rect li [expr {$cx1 - 0.08}] $cy1 [expr {$cx2 + 0.08}] $cy2
+        rect mcon $cx1 $cy1 $cx2 $cy2
+        rect m1 [expr {$cx1 - 0.06 - $gext}] [expr {$cy1 - 0.03}] [expr {$cx2 + 0.06}] [expr {$cy2 + 0.03}]
+        set pin($name.gy) [expr {($cy1 + $cy2) / 2.0}]
+        set pin($name.gx) [expr {$cx1 - $gext}]
+    }
+
+    # source and drain columns
+    set cols {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set cx [expr {$x + $i * $pitch}]
+        rect $cont [expr {$cx + 0.06}] [expr {$y + 0.06}] [expr {$cx + 0.23}] [expr {$y + $w - 0.06}]
+        rect li [expr {$cx + 0.06}] [expr {$y - 0.02}] [expr {$cx + 0.23}] [expr {$y + $w + 0.02}]
+        rect mcon [expr {$cx + 0.06}] [expr {$y + 0.06}] [expr {$cx + 0.23}] [expr {$y + $w - 0.06}]
+        rect m1 [expr {$cx + 0.015}] $y [expr {$cx + 0.275}] [expr {$y + $w}]
+        if {$i % 2 == 0 && $sto ne ""} {
+            rect m1 [expr {$cx + 0.015}] [expr {$y + $w / 2.0}] [expr {$cx + 0.275}] $sto
+        }
+        lappend cols [expr {$cx + 0.145}]
+    }
+    set pin($name.cols) $cols
+    if {$nf > 1} {
+        if {$dy eq ""} { set dy [expr {$y + $w / 2.0}] }
+        wire m2 0.4 $x $dy [expr {$x + $width}] $dy
+        for {set i 1} {$i <= $nf} {incr i 2} {
+            square via1 [lindex $cols $i] $dy 0.26
+        }
+        set pin($name.dy) $dy
+    }
+}
+
+# Substrate or well tap strip under a supply rail
+proc tap {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} { set diff psubdiff; set cont psubdiffcont } else { set diff nsubdiff; set cont nsubdiffcont }
+    rect $diff $x1 $y1 $x2 $y2
+    set cy1 [expr {$y1 + 0.12}]; set cy2 [expr {$y2 - 0.12}]
+    rect $cont [expr {$x1 + 0.2}] $cy1 [expr {$x2 - 0.2}] $cy2
+    rect li [expr {$x1 + 0.12}] $cy1 [expr {$x2 - 0.12}] $cy2
+    rect mcon [expr {$x1 + 0.2}] $cy1 [expr {$x2 - 0.2}] $cy2
+}
+
+# MIM plate with its corner at (x, y): met3 bottom, met4 top
+proc mim {x y w l} {
+    rect m3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + $w + 0.14}] [expr {$y + $l + 0.14}]
+    rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
+    set cx [expr {$x + $w / 2.0}]; set cy [expr {$y + $l / 2.0}]
+    set hw [expr {min($w / 2.0 - 0.6, 2.0)}]; set hl [expr {min($l / 2.0 - 0.6, 2.0)}]
+    rect mimcc [expr {$cx - $hw}] [expr {$cy - $hl}] [expr {$cx + $hw}] [expr {$cy + $hl}]
+    rect m4 $x $y [expr {$x + $w}] [expr {$y + $l}]
+}
+
+# Bottom-plate tab below a plate, with a via3 to start a met4 drop
+proc mimtab {x y} {
+    rect m3 [expr {$x - 0.5}] [expr {$y - 1.8}] [expr {$x + 0.5}] [expr {$y - 0.1}]
+    via $x [expr {$y - 1.2}] 3 4
+}
+
+# Array of unit plates sharing one bottom sheet
+# Each row's top plates share a met4 strip. The rows are joined by a met5 spine on the left,
+# because a met4 spine across the gaps between the strips breaks the wide-metal spacing rule.
+proc unitarray {x y cols rows} {
+    set p 5.85
+    set u 4.85
+    rect m3 [expr {$x - 0.14}] [expr {$y - 0.14}] \
+        [expr {$x + ($cols - 1) * $p + $u + 0.14}] [expr {$y + ($rows - 1) * $p + $u + 0.14}]
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            mim [expr {$x + $c * $p}] [expr {$y + $r * $p}] $u $u
+        }
+        set yr [expr {$y + $r * $p}]
+        rect m4 [expr {$x - 3.0}] $yr [expr {$x + ($cols - 1) * $p + $u}] [expr {$yr + $u}]
+        via [expr {$x - 2.0}] [expr {$yr + $u / 2}] 4 5
+    }
+    rect m5 [expr {$x - 3.0}] [expr {$y - 2.8}] [expr {$x - 1.0}] [expr {$y + ($rows - 1) * $p + $u}]
+    via [expr {$x - 2.0}] [expr {$y - 1.8}] 4 5
+}
+
+# Floorplan
+# switch row with its rails at the bottom, then the wiring channel, then one row of blocks
+set chip_x 575
+set switch_x 262
+set switch_pitch 4.6
+set track_y0 13.0
+set track_pitch 1.2
+set block_y 32
+set tracks {vr l1 l2 r1 r2 q fb s n t v3 vcm}
+
+proc track {net} {
+    global tracks track_y0 track_pitch
+    return [expr {$track_y0 + [lsearch -exact $tracks $net] * $track_pitch}]
+}
+
+# Move a block drop that falls inside the switch row to the free middle of the nearest
+# switch, away from the switch pins' met3 lines.
+proc slot {x} {
+    global switch_x switch_pitch switches
+    set n [expr {[llength $switches] / 6}]
+    set end [expr {$switch_x + $n * $switch_pitch}]
+    if {$x < $switch_x - 1 || $x > $end + 1} { return $x }
+    set k [expr {min($n - 1, max(0, int(floor(($x - $switch_x) / $switch_pitch))))}]
+    return [expr {$switch_x + $k * $switch_pitch + 3.0}]
+}
+
+# Block pin on met4 at (x, y) down to its track
+proc drop {net x y} {
+    global reach
+    set ty [track $net]
+    wire m4 0.5 $x $y $x $ty
+    via $x $ty 2 4
+    lappend reach($net) $x
+}
+
+# Switch pin on met3 at (x, y) up to its track
+proc rise {net x y} {
+    global reach
+    set ty [track $net]
+    wire m3 0.4 $x $y $x $ty
+    via $x $ty 2 3
+    lappend reach($net) $x
+}
+
+# Transmission gate with its enable inverter
+# Channel devices on the left, inverter on the right, en on a met1 tail at the bottom
+proc tgate {name x0 wn wp} {
+    global pin
+    set xd [expr {$x0 + 0.5}]
+    set xi [expr {$x0 + 2.6}]
+    mos $name.n n $xd 2.2 $wn 0.15 1 bot
+    mos $name.p plvt $xd 5.2 $wp 0.35 1 top
+    mos $name.in n $xi 2.2 0.5 0.15 1 none
+    mos $name.ip phvt $xi 5.2 1 0.15 1 none
+
+    # inverter gate and its contact between the rows
+    set gx [expr {$xi + 0.29}]
+    rect poly $gx 2.7 [expr {$gx + 0.15}] 5.2
+    rect poly $gx 3.2 [expr {$x0 + 3.7}] 3.75
+    rect polycont [expr {$x0 + 3.1}] 3.33 [expr {$x0 + 3.5}] 3.62
+    rect li [expr {$x0 + 3.02}] 3.33 [expr {$x0 + 3.58}] 3.62
+    rect mcon [expr {$x0 + 3.1}] 3.33 [expr {$x0 + 3.5}] 3.62
+    rect m1 [expr {$x0 + 3.04}] 3.27 [expr {$x0 + 3.56}] 3.68
+
+    # a, b straps between the rows
+    rect m1 [expr {$x0 + 0.515}] [expr {2.2 + $wn}] [expr {$x0 + 0.775}] 5.2
+    rect m1 [expr {$x0 + 0.955}] [expr {2.2 + $wn}] [expr {$x0 + 1.215}] 4.56
+    rect m1 [expr {$x0 + 0.955}] 4.3 [expr {$x0 + 1.415}] 4.56
+    rect m1 [expr {$x0 + 1.155}] 4.3 [expr {$x0 + 1.415}] 5.2
+
+    # enb from the inverter drains to the channel pfet gate
+    set gy $pin($name.p.gy)
+    rect m1 [expr {$x0 + 2.615}] 2.7 [expr {$x0 + 2.875}] [expr {$gy + 0.115}]
+    rect m1 [expr {$x0 + 0.71}] [expr {$gy - 0.115}] [expr {$x0 + 2.875}] [expr {$gy + 0.115}]
+
+    # inverter sources to the rails
+    rect m1 [expr {$x0 + 3.055}] 0.4 [expr {$x0 + 3.315}] 2.2
+    rect m1 [expr {$x0 + 3.055}] 6.2 [expr {$x0 + 3.315}] 10.6
+
+    # en from the channel nfet gate to the inverter gate, and its tail for the gate net
+    rect m1 [expr {$x0 + 0.71}] 1.65 [expr {$x0 + 2.2}] 2.0
+    rect m1 [expr {$x0 + 1.2}] 1.0 [expr {$x0 + 1.6}] 2.0
+    via [expr {$x0 + 2.0}] 1.825 1 2
+    wire m2 0.32 [expr {$x0 + 2.0}] 1.825 [expr {$x0 + 2.0}] 3.475
+    wire m2 0.32 [expr {$x0 + 2.0}] 3.475 [expr {$x0 + 3.3}] 3.475
+    via [expr {$x0 + 3.3}] 3.475 1 2
+
+    # a and b onto met3
+    via [expr {$x0 + 0.645}] 4.9 1 2
+    wire m2 0.4 [expr {$x0 + 0.3}] 4.9 [expr {$x0 + 0.645}] 4.9
+    via [expr {$x0 + 0.3}] 4.9 2 3
+    via [expr {$x0 + 1.285}] 5.7 1 3
+    set pin($name.a) [list [expr {$x0 + 0.3}] 4.9]
+    set pin($name.b) [list [expr {$x0 + 1.285}] 5.7]
+    set pin($name.en) [list [expr {$x0 + 1.4}] 1.2]
+}
+
+# Switches, as in the integrator netlist: instance, a, b, gate, wn, wp
+# Their order is the left-to-right order in the row. A gate net that two switches share is
+# joined on met2 below the row.
+set switches {
+    xtv3   t   v3  g_tvcm  1   2
+    xv3vcm v3  vcm g_svcm  2   4
+    xsvcm  s   vcm g_svcm  2   4
+    xtn    t   n   g_tn    0.5 1
+    xsq    s   q   g_sq    2   4
+    xrst   q   fb  g_rst   2   4
+    xr1s   r1  s   g_r1s   1   2
+    xr1vcm r1  vcm g_r1vcm 1   2
+    xl1vr  l1  vr  g_l1vr  1   2
+    xl1vss l1  vss g_l1vss 1   2
+    xr2s   r2  s   g_r2s   1   2
+    xr2vcm r2  vcm g_r2vcm 1   2
+    xl2vr  l2  vr  g_l2vr  1   2
+    xl2vss l2  vss g_l2vss 1   2
+}
+
+# Rails across the core, taps and n-well under the switch row
+set switch_end [expr {$switch_x + [llength $switches] / 6 * $switch_pitch}]
+rect m1 0 0 $chip_x 0.8
+rect m1 0 10.2 $chip_x 11.0
+tap p [expr {$switch_x - 0.6}] 0.1 [expr {$switch_end + 0.2}] 0.7
+tap n [expr {$switch_x - 0.6}] 10.3 [expr {$switch_end + 0.2}] 10.9
+rect nwell [expr {$switch_x - 1.0}] 4.8 [expr {$switch_end + 0.6}] 11.3
+
+# Switch row
+set i 0
+foreach {inst a b gate wn wp} $switches {
+    set x0 [expr {$switch_x + $i * $switch_pitch}]
+    tgate $inst $x0 $wn $wp
+    foreach side {a b} {
+        lassign $pin($inst.$side) px py
+        set net [set $side]
+        if {$net eq "vss"} {
+            wire m3 0.4 $px $py $px 0.4
+            via $px 0.4 1 3
+        } else {
+            rise $net $px $py
+        }
+    }
+    lappend gates($gate) $inst
+    incr i
+}
+foreach gate [array names gates] {
+    set xs {}
+    foreach inst $gates($gate) {
+        lassign $pin($inst.en) px py
+        via $px $py 1 2
+        lappend xs $px
+    }
+    if {[llength $xs] > 1} {
+        wire m2 0.32 [tcl::mathfunc::min {*}$xs] 1.2 [tcl::mathfunc::max {*}$xs] 1.2
+    }
+    lassign $pin([lindex $gates($gate) 0].en) px py
+    label_port $gate m1 $px $py
+}
+
+# v3 reservoir, ten plates on a vss sheet
+set x0 4
+set y0 $block_y
+rect m3 [expr {$x0 - 0.14}] [expr {$y0 - 0.14}] [expr {$x0 + 4 * 26.85 + 24.99}] [expr {$y0 + 41.85 + 39.99}]
+for {set r 0} {$r < 2} {incr r} {
+    for {set c 0} {$c < 5} {incr c} {
+        set px [expr {$x0 + $c * 26.85}]
+        set py [expr {$y0 + $r * 41.85}]
+        mim $px $py 24.85 39.85
+        if {$c < 4} { rect m4 [expr {$px + 24.85}] [expr {$py + 18}] [expr {$px + 26.85}] [expr {$py + 22}] }
+    }
+}
+rect m4 [expr {$x0 + 10}] [expr {$y0 + 39.85}] [expr {$x0 + 14}] [expr {$y0 + 41.85}]
+drop v3 [expr {$x0 + 12}] $y0
+wire m3 1.0 [expr {$x0 + 20}] $y0 [expr {$x0 + 20}] 0.4
+via [expr {$x0 + 20}] 0.4 1 3
+
+# C3, output sample
+mim 142 $block_y 22.21 22.21
+drop t 145 $block_y
+mimtab 158 $block_y
+drop fb 158 [expr {$block_y - 1.2}]
+
+# OTA with its Miller capacitor on the right
+proc ota {ox oy} {
+    global pin
+
+    # rails, taps and n-well
+    rect m1 [expr {$ox - 3}] $oy [expr {$ox + 53}] [expr {$oy + 0.8}]
+    rect m1 [expr {$ox - 3}] [expr {$oy + 18.5}] [expr {$ox + 53}] [expr {$oy + 19.3}]
+    tap p $ox [expr {$oy + 0.1}] [expr {$ox + 52}] [expr {$oy + 0.7}]
+    tap n [expr {$ox + 0.5}] [expr {$oy + 18.6}] [expr {$ox + 51.7}] [expr {$oy + 19.2}]
+    rect nwell $ox [expr {$oy + 13.2}] [expr {$ox + 52.2}] [expr {$oy + 19.6}]
+
+    # nmos row: gates on top, sources down to vss
+    set yn [expr {$oy + 2.0}]
+    set vss [expr {$oy + 0.4}]
+    mos pdin n [expr {$ox + 1.5}] $yn 0.5 0.15 1 top $vss {} 1.0
+    mos pdx n [expr {$ox + 5}] $yn 1 0.15 1 top $vss {} 1.6
+    mos mx n [expr {$ox + 20}] $yn 2 1 4 top $vss [expr {$oy + 3.0}]
+    mos md n [expr {$ox + 30.5}] $yn 2 1 4 top $vss [expr {$oy + 3.0}]
+    mos drv n [expr {$ox + 41.5}] $yn 3 0.8 8 top $vss [expr {$oy + 3.5}]
+
+    # pmos row: gates below, sources up to vdd (the pair's to the tail bar)
+    set yp [expr {$oy + 14.0}]
+    set vdd [expr {$oy + 18.9}]
+    mos pdi phvt [expr {$ox + 1.5}] $yp 1 0.15 1 bot $vdd {} 1.0
+    mos pdb phvt [expr {$ox + 5}] $yp 1 0.15 1 bot $vdd {} 2.46
+    mos bias p [expr {$ox + 8.5}] $yp 2 1 2 bot $vdd [expr {$oy + 15.0}]
+    mos tail p [expr {$ox + 13}] $yp 3 1 4 bot $vdd [expr {$oy + 16.6}]
+    mos inp plvt [expr {$ox + 20}] $yp 3 0.7 8 bot [expr {$oy + 17.8}] [expr {$oy + 15.5}]
+    mos inn plvt [expr {$ox + 30.5}] $yp 3 0.7 8 bot [expr {$oy + 17.8}] [expr {$oy + 15.5}]
+    mos src p [expr {$ox + 41}] $yp 3 1 8 bot $vdd [expr {$oy + 15.5}]
+    rect m1 [expr {$ox + 20}] [expr {$oy + 17.5}] [expr {$ox + 38.71}] [expr {$oy + 17.8}]
+
+    # tail: the tail drain bar runs on to the pair's first source
+    rect m2 [expr {$ox + 18.4}] [expr {$oy + 16.4}] [expr {$ox + 20.4}] [expr {$oy + 16.8}]
+    square via1 [lindex $pin(inp.cols) 0] [expr {$oy + 16.6}] 0.26
+
+    # inner nets: met2 lines between the rows, met3 risers from the pins
+    set line [dict create x 7.6 d 8.6 pdb 9.6 pd 10.6 ibp 11.6]
+    set gn [expr {$pin(mx.gy) - $oy}]
+    set gd [expr {$pin(drv.gy) - $oy}]
+    set gp [expr {$pin(inp.gy) - $oy}]
+    # net, x, pin y, lowest level at the pin (1 met1 strip or gate bar, 2 met2 drain bar)
+    set risers [list \
+        pdb 2.085 14.5 1   pdb 2.085 2.25 1   pdb 3.0 $gp 1 \
+        pd 0.9 $gp 1   pd 0.9 [expr {$pin(pdin.gy) - $oy}] 1   pd 3.85 [expr {$pin(pdx.gy) - $oy}] 1 \
+        x 5.585 2.5 1   x 21.3 3.0 2   x 21.3 15.5 2   x 42.3 $gd 1 \
+        d 22.2 $gn 1   d 31.8 3.0 2   d 32.7 $gn 1   d 31.8 15.5 2 \
+        ibp 5.585 14.5 1   ibp 9.2 $gp 1   ibp 10.4 15.0 2   ibp 13.8 $gp 1   ibp 41.8 $gp 1]
+    foreach {net x y level} $risers {
+        set ly [dict get $line $net]
+        via [expr {$ox + $x}] [expr {$oy + $y}] $level 3
+        wire m3 0.4 [expr {$ox + $x}] [expr {$oy + $y}] [expr {$ox + $x}] [expr {$oy + $ly}]
+        via [expr {$ox + $x}] [expr {$oy + $ly}] 2 3
+        lappend span($net) $x
+    }
+    lappend span(x) 54.0
+    foreach net [dict keys $line] {
+        set ly [expr {$oy + [dict get $line $net]}]
+        wire m2 0.4 [expr {$ox + [tcl::mathfunc::min {*}$span($net)]}] $ly \
+            [expr {$ox + [tcl::mathfunc::max {*}$span($net)]}] $ly
+    }
+    label_port ibp m2 [expr {$ox + 7}] [expr {$oy + 11.6}]
+    label_port pd m2 [expr {$ox + 2}] [expr {$oy + 10.6}]
+
+    # out: both drain bars and the Miller capacitor's bottom plate
+    via [expr {$ox + 50.2}] [expr {$oy + 3.5}] 2 3
+    via [expr {$ox + 50.2}] [expr {$oy + 15.5}] 2 3
+    wire m3 0.4 [expr {$ox + 50.2}] [expr {$oy + 3.5}] [expr {$ox + 50.2}] [expr {$oy + 15.5}]
+    wire m3 0.4 [expr {$ox + 50.2}] [expr {$oy + 3.5}] [expr {$ox + 57.5}] [expr {$oy + 3.5}]
+    label_port out m3 [expr {$ox + 50.2}] [expr {$oy + 9}]
+
+    # zero resistor, x at the bottom, z at the top
+    set rx [expr {$ox + 54.0}]
+    set ry [expr {$oy + 12.1}]
+    rect ppolyres [expr {$rx - 0.345}] [expr {$ry - 3.42}] [expr {$rx + 0.345}] [expr {$ry + 3.42}]
+    foreach s {-1 1} {
+        set y1 [expr {$ry + $s * 3.42}]; set y2 [expr {$ry + $s * 5.58}]
+        rect xpolycontact [expr {$rx - 0.345}] $y1 [expr {$rx + 0.345}] $y2
+        set y1 [expr {$ry + $s * 3.505}]; set y2 [expr {$ry + $s * 5.49}]
+        rect mcon [expr {$rx - 0.265}] $y1 [expr {$rx + 0.265}] $y2
+        set y1 [expr {$ry + $s * 3.445}]; set y2 [expr {$ry + $s * 5.55}]
+        rect m1 [expr {$rx - 0.295}] $y1 [expr {$rx + 0.295}] $y2
+    }
+    via $rx [expr {$oy + 7.6}] 1 2
+    via $rx [expr {$oy + 16.6}] 1 4
+    wire m4 0.5 $rx [expr {$oy + 16.6}] [expr {$ox + 58}] [expr {$oy + 16.6}]
+
+    # Miller capacitor, z on top
+    mim [expr {$ox + 57}] [expr {$oy + 2}] 27.24 27.24
+
+    # supplies down to the core rails
+    wire m3 1.0 [expr {$ox - 2.5}] 0.4 [expr {$ox - 2.5}] [expr {$oy + 0.4}]
+    via [expr {$ox - 2.5}] 0.4 1 3
+    via [expr {$ox - 2.5}] [expr {$oy + 0.4}] 1 3
+    wire m3 1.0 [expr {$ox - 1.2}] 10.6 [expr {$ox - 1.2}] [expr {$oy + 18.9}]
+    via [expr {$ox - 1.2}] 10.6 1 3
+    via [expr {$ox - 1.2}] [expr {$oy + 18.9}] 1 3
+
+    # inputs to the channel
+    via [expr {$ox + 24.0}] $pin(inp.gy) 1 4
+    drop vcm [expr {$ox + 24.0}] $pin(inp.gy)
+    via [expr {$ox + 34.5}] $pin(inn.gy) 1 4
+    drop n [expr {$ox + 34.5}] $pin(inn.gy)
+}
+ota 172 $block_y
+
+# C4, offset store, n on top and s below
+mim 264 $block_y 31.47 31.47
+drop n [slot 270] $block_y
+mimtab [slot 285] $block_y
+drop s [slot 285] [expr {$block_y - 1.2}]
+
+# CM, s on top and fb below
+mim 302 $block_y 9.85 9.85
+drop s [slot 306] $block_y
+mimtab [slot 311] $block_y
+drop fb [slot 311] [expr {$block_y - 1.2}]
+
+# C1 and C1+dC in common centroid, a ring of dummies around them
+# A is C1 (r1 top, l1 bottom), B is C1+dC (r2, l2). The pattern is symmetric about its
+# centre unit, so both centroids fall there. Every unit has one tab and one via4, and each
+# row carries both groups' met2 and met5 lines.
+set centroid {
+    {A B A B A B A}
+    {B A B B B A B}
+    {A B A B A B A}
+}
+proc ccarray {ox oy pattern} {
+    set px 6.85
+    set py 8.05
+    set u 4.85
+    set right [expr {8 * $px + $u}]
+    set top [expr {4 * $py + $u}]
+
+    # dummy ring, plates shorted and tied to vss
+    foreach {x1 y1 x2 y2} [list 0 0 $right $u  0 [expr {4 * $py}] $right $top \
+                               0 0 $u $top  [expr {8 * $px}] 0 $right $top] {
+        rect m3 [expr {$ox + $x1 - 0.14}] [expr {$oy + $y1 - 0.14}] [expr {$ox + $x2 + 0.14}] [expr {$oy + $y2 + 0.14}]
+        rect m4 [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]
+    }
+    for {set c 0} {$c <= 8} {incr c} {
+        foreach r {0 4} {
+            mim [expr {$ox + $c * $px}] [expr {$oy + $r * $py}] $u $u
+            if {$c < 8} { via [expr {$ox + $c * $px + $u + 1.0}] [expr {$oy + $r * $py + $u / 2}] 3 4 }
+        }
+    }
+    for {set r 1} {$r <= 3} {incr r} {
+        foreach c {0 8} {
+            mim [expr {$ox + $c * $px}] [expr {$oy + $r * $py}] $u $u
+        }
+    }
+    for {set r 0} {$r < 4} {incr r} {
+        foreach c {0 8} {
+            via [expr {$ox + $c * $px + $u / 2}] [expr {$oy + $r * $py + $u + 1.6}] 3 4
+        }
+    }
+    wire m3 1.0 [expr {$ox + 20}] [expr {$oy - 0.14}] [expr {$ox + 20}] 0.4
+    via [expr {$ox + 20}] 0.4 1 3
+
+    # active units
+    for {set r 1} {$r <= 3} {incr r} {
+        set y [expr {$oy + $r * $py}]
+        set cs(A) {}; set cs(B) {}
+        set c 1
+        foreach g [lindex $pattern [expr {$r - 1}]] {
+            set x [expr {$ox + $c * $px}]
+            set xc [expr {$x + 2.425}]
+            mim $x $y $u $u
+            if {$g eq "A"} {
+                rect m3 [expr {$x + 1.5}] [expr {$y - 1.0}] [expr {$x + 3.35}] $y
+                square via2 $xc [expr {$y - 0.6}] 0.28
+                square via4 $xc [expr {$y + 0.8}] 1.18
+            } else {
+                rect m3 [expr {$x + 1.5}] [expr {$y + $u}] [expr {$x + 3.35}] [expr {$y + $u + 1.0}]
+                square via2 $xc [expr {$y + $u + 0.6}] 0.28
+                square via4 $xc [expr {$y + 4.0}] 1.18
+            }
+            lappend cs($g) $xc
+            incr c
+        }
+        set xa [tcl::mathfunc::max {*}$cs(A)]
+        set xb [tcl::mathfunc::min {*}$cs(B)]
+        rect m2 [expr {$ox - 4.0}] [expr {$y - 0.9}] [expr {$xa + 0.3}] [expr {$y - 0.3}]
+        rect m2 [expr {$xb - 0.3}] [expr {$y + $u + 0.3}] [expr {$ox + 61.6}] [expr {$y + $u + 0.9}]
+        rect m5 [expr {$ox - 8.0}] $y [expr {$xa + 0.8}] [expr {$y + 1.6}]
+        rect m5 [expr {$xb - 0.8}] [expr {$y + 3.2}] [expr {$ox + 64.6}] [expr {$y + 4.8}]
+    }
+
+    # buses at the sides, down to the channel
+    set y3 [expr {$oy + 3 * $py}]
+    rect m2 [expr {$ox - 4.0}] [expr {$oy - 3.5}] [expr {$ox - 3.4}] [expr {$y3 - 0.3}]
+    rect m2 [expr {$ox + 61.0}] [expr {$oy - 3.5}] [expr {$ox + 61.6}] [expr {$y3 + $u + 0.9}]
+    rect m5 [expr {$ox - 8.0}] [expr {$oy - 4.0}] [expr {$ox - 6.4}] [expr {$y3 + 1.6}]
+    rect m5 [expr {$ox + 63.0}] [expr {$oy - 4.0}] [expr {$ox + 64.6}] [expr {$y3 + 4.8}]
+    via [expr {$ox - 7.2}] [expr {$oy - 3.0}] 4 5
+    drop r1 [expr {$ox - 7.2}] [expr {$oy - 3.0}]
+    via [expr {$ox - 3.7}] [expr {$oy - 3.0}] 2 4
+    drop l1 [expr {$ox - 3.7}] [expr {$oy - 3.0}]
+    via [expr {$ox + 63.8}] [expr {$oy - 3.0}] 4 5
+    drop r2 [expr {$ox + 63.8}] [expr {$oy - 3.0}]
+    via [expr {$ox + 61.3}] [expr {$oy - 3.0}] 2 4
+    drop l2 [expr {$ox + 61.3}] [expr {$oy - 3.0}]
+}
+ccarray 336 [expr {$block_y + 4}] $centroid
+
+# C2, 128 units, q on top and fb below
+unitarray 410 $block_y 16 8
+drop q 408 [expr {$block_y - 1.8}]
+mimtab 413.5 $block_y
+drop fb 413.5 [expr {$block_y - 1.2}]
+
+# Cs, 40 units between csb (top) and csa (bottom)
+unitarray 510 $block_y 10 4
+label_port csa m3 512.5 [expr {$block_y - 0.07}]
+label_port csb m4 507.5 [expr {$block_y + 2}]
+
+# Channel tracks, each as long as its drops
+foreach net $tracks {
+    set xs $reach($net)
+    set ty [track $net]
+    wire m2 0.4 [tcl::mathfunc::min {*}$xs] $ty [tcl::mathfunc::max {*}$xs] $ty
+}
+foreach net {s fb vcm vr} {
+    label_port $net m2 [expr {[lindex $reach($net) 0] + 1.0}] [track $net]
+}
+label_port vdd m1 1 10.6
+label_port vss m1 1 0.4
+
+# Write the views
+select top cell
+file mkdir build/layout
+cd build/layout
+save integrator
+gds write integrator
+cd ../..
+puts "integrator: wrote build/layout/integrator.gds"
+quit -noprompt
