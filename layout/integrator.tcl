@@ -120,51 +120,67 @@ proc tap {kind x1 y1 x2 y2} {
     rect mcon [expr {$x1 + 0.2}] $cy1 [expr {$x2 - 0.2}] $cy2
 }
 
-# MIM plate with its corner at (x, y): met3 bottom, met4 top
+# MIM plate with its corner at (x, y), bottom plate on met3
+# Magic counts met4 over the plate as met4-to-met3 wiring on top of the device, although
+# the plate shields it, so met4 comes down only on small contact pads.
 proc mim {x y w l} {
     rect m3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + $w + 0.14}] [expr {$y + $l + 0.14}]
     rect mimcap $x $y [expr {$x + $w}] [expr {$y + $l}]
-    set cx [expr {$x + $w / 2.0}]; set cy [expr {$y + $l / 2.0}]
-    set hw [expr {min($w / 2.0 - 0.6, 2.0)}]; set hl [expr {min($l / 2.0 - 0.6, 2.0)}]
-    rect mimcc [expr {$cx - $hw}] [expr {$cy - $hl}] [expr {$cx + $hw}] [expr {$cy + $hl}]
-    rect m4 $x $y [expr {$x + $w}] [expr {$y + $l}]
 }
 
-# Bottom-plate tab below a plate, with a via3 to start a met4 drop
-proc mimtab {x y} {
+# Top-plate contact on (x1, y1, x2, y2), inside the plate by 0.1 or more
+proc topcontact {x1 y1 x2 y2} {
+    rect mimcc $x1 $y1 $x2 $y2
+    rect m4 $x1 $y1 $x2 $y2
+}
+
+# Top-plate drop from the bottom edge of a plate at y, and a bottom-plate tab with its drop
+proc topdrop {net x y} {
+    topcontact [expr {$x - 0.4}] [expr {$y + 0.1}] [expr {$x + 0.4}] [expr {$y + 0.5}]
+    drop $net $x [expr {$y + 0.3}]
+}
+
+proc botdrop {net x y} {
     rect m3 [expr {$x - 0.5}] [expr {$y - 1.8}] [expr {$x + 0.5}] [expr {$y - 0.1}]
     via $x [expr {$y - 1.2}] 3 4
+    drop $net $x [expr {$y - 1.2}]
 }
 
-# Array of unit plates sharing one bottom sheet
-# Each row's top plates share a met4 strip. The rows are joined by a met5 spine on the left,
-# because a met4 spine across the gaps between the strips breaks the wide-metal spacing rule.
+# Array of unit plates on one bottom sheet
+# The units of a row are chained through their top plates, by met4 bridges between
+# contacts on their left and right edges. The rows meet on a met4 spine on the left.
 proc unitarray {x y cols rows} {
     set p 5.85
     set u 4.85
-    rect m3 [expr {$x - 0.14}] [expr {$y - 0.14}] \
-        [expr {$x + ($cols - 1) * $p + $u + 0.14}] [expr {$y + ($rows - 1) * $p + $u + 0.14}]
+    set right [expr {$x + ($cols - 1) * $p + $u}]
+    rect m3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$right + 0.14}] [expr {$y + ($rows - 1) * $p + $u + 0.14}]
     for {set r 0} {$r < $rows} {incr r} {
-        for {set c 0} {$c < $cols} {incr c} {
-            mim [expr {$x + $c * $p}] [expr {$y + $r * $p}] $u $u
-        }
         set yr [expr {$y + $r * $p}]
-        rect m4 [expr {$x - 3.0}] $yr [expr {$x + ($cols - 1) * $p + $u}] [expr {$yr + $u}]
-        via [expr {$x - 2.0}] [expr {$yr + $u / 2}] 4 5
+        set yb1 [expr {$yr + 2.025}]
+        set yb2 [expr {$yr + 2.825}]
+        for {set c 0} {$c < $cols} {incr c} {
+            set xc [expr {$x + $c * $p}]
+            mim $xc $yr $u $u
+            topcontact [expr {$xc + 0.1}] $yb1 [expr {$xc + 0.5}] $yb2
+            topcontact [expr {$xc + 4.35}] $yb1 [expr {$xc + 4.75}] $yb2
+            if {$c < $cols - 1} {
+                rect m4 [expr {$xc + 4.35}] $yb1 [expr {$xc + $p + 0.5}] $yb2
+            }
+        }
+        rect m4 [expr {$x - 2.5}] $yb1 [expr {$x + 0.5}] $yb2
     }
-    rect m5 [expr {$x - 3.0}] [expr {$y - 2.8}] [expr {$x - 1.0}] [expr {$y + ($rows - 1) * $p + $u}]
-    via [expr {$x - 2.0}] [expr {$y - 1.8}] 4 5
+    rect m4 [expr {$x - 2.5}] [expr {$y - 2.2}] [expr {$x - 1.0}] [expr {$y + ($rows - 1) * $p + 2.825}]
 }
 
 # Floorplan
 # switch row with its rails at the bottom, then the wiring channel, then one row of blocks
 set chip_x 575
-set switch_x 262
+set switch_x 334
 set switch_pitch 4.6
 set track_y0 13.0
 set track_pitch 1.2
 set block_y 32
-set tracks {vr l1 l2 r1 r2 q fb s n t v3 vcm}
+set tracks {l1 r1 vr r2 l2 vcm v3 t fb q s n}
 
 proc track {net} {
     global tracks track_y0 track_pitch
@@ -254,23 +270,24 @@ proc tgate {name x0 wn wp} {
 }
 
 # Switches, as in the integrator netlist: instance, a, b, gate, wn, wp
-# Their order is the left-to-right order in the row. A gate net that two switches share is
+# Their order is the left-to-right order in the row, which sits under the C1 and C1+dC array
+# with the two groups' switches at mirrored ends. A gate net that two switches share is
 # joined on met2 below the row.
 set switches {
+    xr1s   r1  s   g_r1s   1   2
+    xr1vcm r1  vcm g_r1vcm 1   2
+    xl1vr  l1  vr  g_l1vr  1   2
+    xl1vss l1  vss g_l1vss 1   2
     xtv3   t   v3  g_tvcm  1   2
     xv3vcm v3  vcm g_svcm  2   4
     xsvcm  s   vcm g_svcm  2   4
     xtn    t   n   g_tn    0.5 1
     xsq    s   q   g_sq    2   4
     xrst   q   fb  g_rst   2   4
-    xr1s   r1  s   g_r1s   1   2
-    xr1vcm r1  vcm g_r1vcm 1   2
-    xl1vr  l1  vr  g_l1vr  1   2
-    xl1vss l1  vss g_l1vss 1   2
-    xr2s   r2  s   g_r2s   1   2
-    xr2vcm r2  vcm g_r2vcm 1   2
-    xl2vr  l2  vr  g_l2vr  1   2
     xl2vss l2  vss g_l2vss 1   2
+    xl2vr  l2  vr  g_l2vr  1   2
+    xr2vcm r2  vcm g_r2vcm 1   2
+    xr2s   r2  s   g_r2s   1   2
 }
 
 # Rails across the core, taps and n-well under the switch row
@@ -313,7 +330,7 @@ foreach gate [array names gates] {
     label_port $gate m1 $px $py
 }
 
-# v3 reservoir, ten plates on a vss sheet
+# v3 reservoir, ten plates on a vss sheet, chained like the unit arrays
 set x0 4
 set y0 $block_y
 rect m3 [expr {$x0 - 0.14}] [expr {$y0 - 0.14}] [expr {$x0 + 4 * 26.85 + 24.99}] [expr {$y0 + 41.85 + 39.99}]
@@ -322,19 +339,22 @@ for {set r 0} {$r < 2} {incr r} {
         set px [expr {$x0 + $c * 26.85}]
         set py [expr {$y0 + $r * 41.85}]
         mim $px $py 24.85 39.85
-        if {$c < 4} { rect m4 [expr {$px + 24.85}] [expr {$py + 18}] [expr {$px + 26.85}] [expr {$py + 22}] }
+        topcontact [expr {$px + 0.1}] [expr {$py + 19.5}] [expr {$px + 0.5}] [expr {$py + 20.3}]
+        topcontact [expr {$px + 24.35}] [expr {$py + 19.5}] [expr {$px + 24.75}] [expr {$py + 20.3}]
+        if {$c < 4} { rect m4 [expr {$px + 24.35}] [expr {$py + 19.5}] [expr {$px + 27.35}] [expr {$py + 20.3}] }
     }
 }
-rect m4 [expr {$x0 + 10}] [expr {$y0 + 39.85}] [expr {$x0 + 14}] [expr {$y0 + 41.85}]
-drop v3 [expr {$x0 + 12}] $y0
+topcontact [expr {$x0 + 11.6}] [expr {$y0 + 39.35}] [expr {$x0 + 12.4}] [expr {$y0 + 39.75}]
+topcontact [expr {$x0 + 11.6}] [expr {$y0 + 41.95}] [expr {$x0 + 12.4}] [expr {$y0 + 42.35}]
+rect m4 [expr {$x0 + 11.6}] [expr {$y0 + 39.35}] [expr {$x0 + 12.4}] [expr {$y0 + 42.35}]
+topdrop v3 [expr {$x0 + 12}] $y0
 wire m3 1.0 [expr {$x0 + 20}] $y0 [expr {$x0 + 20}] 0.4
 via [expr {$x0 + 20}] 0.4 1 3
 
 # C3, output sample
 mim 142 $block_y 22.21 22.21
-drop t 145 $block_y
-mimtab 158 $block_y
-drop fb 158 [expr {$block_y - 1.2}]
+topdrop t 145 $block_y
+botdrop fb 158 $block_y
 
 # OTA with its Miller capacitor on the right
 proc ota {ox oy} {
@@ -421,10 +441,11 @@ proc ota {ox oy} {
     }
     via $rx [expr {$oy + 7.6}] 1 2
     via $rx [expr {$oy + 16.6}] 1 4
-    wire m4 0.5 $rx [expr {$oy + 16.6}] [expr {$ox + 58}] [expr {$oy + 16.6}]
+    wire m4 0.5 $rx [expr {$oy + 16.6}] [expr {$ox + 57.3}] [expr {$oy + 16.6}]
 
     # Miller capacitor, z on top
     mim [expr {$ox + 57}] [expr {$oy + 2}] 27.24 27.24
+    topcontact [expr {$ox + 57.1}] [expr {$oy + 16.2}] [expr {$ox + 57.5}] [expr {$oy + 17.0}]
 
     # supplies down to the core rails
     wire m3 1.0 [expr {$ox - 2.5}] 0.4 [expr {$ox - 2.5}] [expr {$oy + 0.4}]
@@ -444,20 +465,19 @@ ota 172 $block_y
 
 # C4, offset store, n on top and s below
 mim 264 $block_y 31.47 31.47
-drop n [slot 270] $block_y
-mimtab [slot 285] $block_y
-drop s [slot 285] [expr {$block_y - 1.2}]
+topdrop n [slot 270] $block_y
+botdrop s [slot 285] $block_y
 
 # CM, s on top and fb below
 mim 302 $block_y 9.85 9.85
-drop s [slot 306] $block_y
-mimtab [slot 311] $block_y
-drop fb [slot 311] [expr {$block_y - 1.2}]
+topdrop s [slot 306] $block_y
+botdrop fb [slot 311] $block_y
 
 # C1 and C1+dC in common centroid, a ring of dummies around them
 # A is C1 (r1 top, l1 bottom), B is C1+dC (r2, l2). The pattern is symmetric about its
-# centre unit, so both centroids fall there. Every unit has one tab and one via4, and each
-# row carries both groups' met2 and met5 lines.
+# centre unit, so both centroids fall there. An A unit reaches down into the gap below its
+# row, with a met3 tab to the l1 line (met2) and a top contact to the r1 line (met4); a B
+# unit is the same turned by 180 degrees, up to the l2 and r2 lines above its row.
 set centroid {
     {A B A B A B A}
     {B A B B B A B}
@@ -465,35 +485,48 @@ set centroid {
 }
 proc ccarray {ox oy pattern} {
     set px 6.85
-    set py 8.05
+    set py 8.85
     set u 4.85
     set right [expr {8 * $px + $u}]
     set top [expr {4 * $py + $u}]
 
-    # dummy ring, plates shorted and tied to vss
-    foreach {x1 y1 x2 y2} [list 0 0 $right $u  0 [expr {4 * $py}] $right $top \
-                               0 0 $u $top  [expr {8 * $px}] 0 $right $top] {
-        rect m3 [expr {$ox + $x1 - 0.14}] [expr {$oy + $y1 - 0.14}] [expr {$ox + $x2 + 0.14}] [expr {$oy + $y2 + 0.14}]
-        rect m4 [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]
+    # dummy ring, plates shorted and tied to vss along the outer edge
+    foreach {x1 y1 x2 y2} [list -1.14 -1.14 [expr {$right + 1.14}] -0.14 \
+                               -1.14 [expr {$top + 0.14}] [expr {$right + 1.14}] [expr {$top + 1.14}] \
+                               -1.14 -1.14 -0.14 [expr {$top + 1.14}] \
+                               [expr {$right + 0.14}] -1.14 [expr {$right + 1.14}] [expr {$top + 1.14}]] {
+        rect m3 [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]
     }
     for {set c 0} {$c <= 8} {incr c} {
-        foreach r {0 4} {
-            mim [expr {$ox + $c * $px}] [expr {$oy + $r * $py}] $u $u
-            if {$c < 8} { via [expr {$ox + $c * $px + $u + 1.0}] [expr {$oy + $r * $py + $u / 2}] 3 4 }
-        }
+        set x [expr {$ox + $c * $px}]
+        set xc [expr {$x + $u / 2}]
+        mim $x $oy $u $u
+        topcontact [expr {$xc - 0.4}] [expr {$oy + 0.1}] [expr {$xc + 0.4}] [expr {$oy + 0.5}]
+        rect m4 [expr {$xc - 0.4}] [expr {$oy - 0.89}] [expr {$xc + 0.4}] [expr {$oy + 0.5}]
+        via $xc [expr {$oy - 0.64}] 3 4
+        set y [expr {$oy + 4 * $py}]
+        mim $x $y $u $u
+        topcontact [expr {$xc - 0.4}] [expr {$y + $u - 0.5}] [expr {$xc + 0.4}] [expr {$y + $u - 0.1}]
+        rect m4 [expr {$xc - 0.4}] [expr {$y + $u - 0.5}] [expr {$xc + 0.4}] [expr {$y + $u + 0.89}]
+        via $xc [expr {$y + $u + 0.64}] 3 4
     }
     for {set r 1} {$r <= 3} {incr r} {
-        foreach c {0 8} {
-            mim [expr {$ox + $c * $px}] [expr {$oy + $r * $py}] $u $u
-        }
+        set y [expr {$oy + $r * $py}]
+        set yc [expr {$y + $u / 2}]
+        mim $ox $y $u $u
+        topcontact [expr {$ox + 0.1}] [expr {$yc - 0.4}] [expr {$ox + 0.5}] [expr {$yc + 0.4}]
+        rect m4 [expr {$ox - 0.89}] [expr {$yc - 0.4}] [expr {$ox + 0.5}] [expr {$yc + 0.4}]
+        via [expr {$ox - 0.64}] $yc 3 4
+        set x [expr {$ox + 8 * $px}]
+        mim $x $y $u $u
+        topcontact [expr {$x + $u - 0.5}] [expr {$yc - 0.4}] [expr {$x + $u - 0.1}] [expr {$yc + 0.4}]
+        rect m4 [expr {$x + $u - 0.5}] [expr {$yc - 0.4}] [expr {$x + $u + 0.89}] [expr {$yc + 0.4}]
+        via [expr {$x + $u + 0.64}] $yc 3 4
     }
-    for {set r 0} {$r < 4} {incr r} {
-        foreach c {0 8} {
-            via [expr {$ox + $c * $px + $u / 2}] [expr {$oy + $r * $py + $u + 1.6}] 3 4
-        }
-    }
-    wire m3 1.0 [expr {$ox + 20}] [expr {$oy - 0.14}] [expr {$ox + 20}] 0.4
-    via [expr {$ox + 20}] 0.4 1 3
+    set x [slot [expr {$ox + 20}]]
+    wire m3 1.0 [expr {$ox + 20}] [expr {$oy - 0.64}] $x [expr {$oy - 0.64}]
+    wire m3 1.0 $x [expr {$oy - 0.64}] $x 0.4
+    via $x 0.4 1 3
 
     # active units
     for {set r 1} {$r <= 3} {incr r} {
@@ -502,55 +535,53 @@ proc ccarray {ox oy pattern} {
         set c 1
         foreach g [lindex $pattern [expr {$r - 1}]] {
             set x [expr {$ox + $c * $px}]
-            set xc [expr {$x + 2.425}]
             mim $x $y $u $u
             if {$g eq "A"} {
                 rect m3 [expr {$x + 1.5}] [expr {$y - 1.0}] [expr {$x + 3.35}] $y
-                square via2 $xc [expr {$y - 0.6}] 0.28
-                square via4 $xc [expr {$y + 0.8}] 1.18
+                square via2 [expr {$x + 2.425}] [expr {$y - 0.6}] 0.28
+                topcontact [expr {$x + 0.4}] [expr {$y + 0.1}] [expr {$x + 1.2}] [expr {$y + 0.5}]
+                rect m4 [expr {$x + 0.4}] [expr {$y - 1.8}] [expr {$x + 1.2}] [expr {$y + 0.5}]
             } else {
                 rect m3 [expr {$x + 1.5}] [expr {$y + $u}] [expr {$x + 3.35}] [expr {$y + $u + 1.0}]
-                square via2 $xc [expr {$y + $u + 0.6}] 0.28
-                square via4 $xc [expr {$y + 4.0}] 1.18
+                square via2 [expr {$x + 2.425}] [expr {$y + $u + 0.6}] 0.28
+                topcontact [expr {$x + 3.65}] [expr {$y + 4.35}] [expr {$x + 4.45}] [expr {$y + 4.75}]
+                rect m4 [expr {$x + 3.65}] [expr {$y + 4.35}] [expr {$x + 4.45}] [expr {$y + $u + 1.8}]
             }
-            lappend cs($g) $xc
+            lappend cs($g) $x
             incr c
         }
         set xa [tcl::mathfunc::max {*}$cs(A)]
         set xb [tcl::mathfunc::min {*}$cs(B)]
-        rect m2 [expr {$ox - 4.0}] [expr {$y - 0.9}] [expr {$xa + 0.3}] [expr {$y - 0.3}]
-        rect m2 [expr {$xb - 0.3}] [expr {$y + $u + 0.3}] [expr {$ox + 61.6}] [expr {$y + $u + 0.9}]
-        rect m5 [expr {$ox - 8.0}] $y [expr {$xa + 0.8}] [expr {$y + 1.6}]
-        rect m5 [expr {$xb - 0.8}] [expr {$y + 3.2}] [expr {$ox + 64.6}] [expr {$y + 4.8}]
+        rect m2 [expr {$ox - 4.0}] [expr {$y - 0.9}] [expr {$xa + 2.725}] [expr {$y - 0.3}]
+        rect m4 [expr {$ox - 6.0}] [expr {$y - 1.8}] [expr {$xa + 1.2}] [expr {$y - 1.3}]
+        rect m2 [expr {$xb + 2.125}] [expr {$y + $u + 0.3}] [expr {$ox + $right + 4.0}] [expr {$y + $u + 0.9}]
+        rect m4 [expr {$xb + 3.65}] [expr {$y + $u + 1.3}] [expr {$ox + $right + 6.0}] [expr {$y + $u + 1.8}]
     }
 
     # buses at the sides, down to the channel
     set y3 [expr {$oy + 3 * $py}]
     rect m2 [expr {$ox - 4.0}] [expr {$oy - 3.5}] [expr {$ox - 3.4}] [expr {$y3 - 0.3}]
-    rect m2 [expr {$ox + 61.0}] [expr {$oy - 3.5}] [expr {$ox + 61.6}] [expr {$y3 + $u + 0.9}]
-    rect m5 [expr {$ox - 8.0}] [expr {$oy - 4.0}] [expr {$ox - 6.4}] [expr {$y3 + 1.6}]
-    rect m5 [expr {$ox + 63.0}] [expr {$oy - 4.0}] [expr {$ox + 64.6}] [expr {$y3 + 4.8}]
-    via [expr {$ox - 7.2}] [expr {$oy - 3.0}] 4 5
-    drop r1 [expr {$ox - 7.2}] [expr {$oy - 3.0}]
+    rect m4 [expr {$ox - 6.0}] [expr {$oy - 3.0}] [expr {$ox - 5.5}] [expr {$y3 - 1.3}]
+    rect m2 [expr {$ox + $right + 3.4}] [expr {$oy - 3.5}] [expr {$ox + $right + 4.0}] [expr {$y3 + $u + 0.9}]
+    rect m4 [expr {$ox + $right + 5.5}] [expr {$oy - 3.0}] [expr {$ox + $right + 6.0}] [expr {$y3 + $u + 1.8}]
+    drop r1 [expr {$ox - 5.75}] [expr {$oy - 3.0}]
     via [expr {$ox - 3.7}] [expr {$oy - 3.0}] 2 4
     drop l1 [expr {$ox - 3.7}] [expr {$oy - 3.0}]
-    via [expr {$ox + 63.8}] [expr {$oy - 3.0}] 4 5
-    drop r2 [expr {$ox + 63.8}] [expr {$oy - 3.0}]
-    via [expr {$ox + 61.3}] [expr {$oy - 3.0}] 2 4
-    drop l2 [expr {$ox + 61.3}] [expr {$oy - 3.0}]
+    drop r2 [expr {$ox + $right + 5.75}] [expr {$oy - 3.0}]
+    via [expr {$ox + $right + 3.7}] [expr {$oy - 3.0}] 2 4
+    drop l2 [expr {$ox + $right + 3.7}] [expr {$oy - 3.0}]
 }
 ccarray 336 [expr {$block_y + 4}] $centroid
 
 # C2, 128 units, q on top and fb below
 unitarray 410 $block_y 16 8
-drop q 408 [expr {$block_y - 1.8}]
-mimtab 413.5 $block_y
-drop fb 413.5 [expr {$block_y - 1.2}]
+drop q 408.25 [expr {$block_y - 1.8}]
+botdrop fb 413.5 $block_y
 
 # Cs, 40 units between csb (top) and csa (bottom)
 unitarray 510 $block_y 10 4
 label_port csa m3 512.5 [expr {$block_y - 0.07}]
-label_port csb m4 507.5 [expr {$block_y + 2}]
+label_port csb m4 508.25 [expr {$block_y + 1}]
 
 # Channel tracks, each as long as its drops
 foreach net $tracks {
