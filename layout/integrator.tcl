@@ -184,7 +184,9 @@ set tracks {l1 r1 vr r2 l2 vcm v3 t fb q s n}
 
 proc track {net} {
     global tracks track_y0 track_pitch
-    return [expr {$track_y0 + [lsearch -exact $tracks $net] * $track_pitch}]
+    set k [lsearch -exact $tracks $net]
+    if {$k < 0} { error "no channel track for net $net" }
+    return [expr {$track_y0 + $k * $track_pitch}]
 }
 
 # Move a block drop that falls inside the switch row to the free middle of the nearest
@@ -220,6 +222,7 @@ proc rise {net x y} {
 # Channel devices on the left, inverter on the right, en on a met1 tail at the bottom
 proc tgate {name x0 wn wp} {
     global pin
+    if {$wn > 2 || $wp > 4} { error "$name: the switch row holds wn up to 2 um and wp up to 4 um" }
     set xd [expr {$x0 + 0.5}]
     set xi [expr {$x0 + 2.6}]
     mos $name.n n $xd 2.2 $wn 0.15 1 bot
