@@ -32,6 +32,7 @@ The technique is the autoranging dual-slope switched-capacitor interface. In SAM
 | switch drivers | spice/swdrv.spice | gates that combine phases and enables, auto-zero latch |
 | capacitors | spice/caparray.spice | cap_mim_m3_1 units of 50 fF: C2, C1, C1+ΔC, Cs, C3, C4, CM |
 | integrator | spice/integrator.spice | the core: OTA, its switches and the capacitor array |
+| integrator layout | layout/integrator.tcl | the drawn core, a Magic script |
 | top | spice/flomant.spice | all analog blocks with the sensor and Cs switches |
 | controller | rtl/flomant_ctrl.sv | IDLE, WAKE, RESET, SAMPLE, CONVERT, DONE, normalisation, OVF and UNF |
 
@@ -53,7 +54,7 @@ The controller runs inside ngspice through d_cosim with Verilator (rtl/flomant_c
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, since nothing is drawn yet. Each comes from the CI run of `signoff run signoff/flomant.toml` on this design (SIGNOFF OPEN, 12 of 23 rows met), except the comparator offset at ss_cold and ff_hot, which CI does not run (its mismatch samples run at tt only) and which comes from `signoff sim signoff/flomant.toml comp_offset --corner CORNER`. Rows marked unmet are listed in signoff/pending.
+Every figure in this table is from the schematic with estimated wire loads, which the drawn integrator core has since replaced, and the whole circuit has not been run again without them. Each comes from the CI run of `signoff run signoff/flomant.toml` on this design (SIGNOFF OPEN, 12 of 23 rows met), except the comparator offset at ss_cold and ff_hot, which CI does not run (its mismatch samples run at tt only) and which comes from `signoff sim signoff/flomant.toml comp_offset --corner CORNER`. Rows marked unmet are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -76,6 +77,19 @@ Every figure is from the schematic with estimated wire loads, since nothing is d
 
 The 1.5 pF conversion at tt gives n = 3 and m = 248 (ideal 240), and the calibration conversion n = 2 and m = 164 (ideal 160). Every word reads about 3% high, because each CONVERT clock removes about 3% less than dC·Vr. Calibration divides that out, but the uncalibrated code rows miss. At ff_hot the 1.5 pF sensor sits just under the comparator threshold for n = 2, so it converts at n = 3 with m near 286 and normalises, which takes 298 clocks. The behavioural model, the controller's own bench, reset test and flow, the drawn integrator core and the datasheet are not built yet, and their rows are listed in signoff/pending.
 
+## Integrator layout
+
+![Integrator core](doc/integrator.png)
+
+The core is one flat cell of 575 by 114 um. From the left, the row of blocks holds the v3 plates, C3, the OTA with its Miller capacitor, C4, CM, C1 and C1+ΔC in common centroid within a ring of dummies, C2 and Cs. The switches stand in a row along the bottom edge under the C1 pair, and the wiring channel runs between them and the blocks. These figures are from `signoff run signoff/integrator.toml` (SIGNOFF PASS).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| OTA loop margin, extracted, cx = 0.25 pF (limit 55 deg) | 78.7 deg | 79.6 deg | 77.8 deg |
+| OTA loop margin, extracted, cx = 8 pF | 82.9 deg | 83.8 deg | 78.6 deg |
+| area | 65,516 um2 | | |
+| extracted wiring capacitance | 775 fF | | |
+
 ## Using it
 
 You need ngspice 45 with d_cosim, Verilator, Python 3 with pytest, the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's sign-off tool. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending.
@@ -87,6 +101,13 @@ To convert a 1.5 pF sensor at the typical corner and print n, m, the clocks and 
 To run what CI runs (the controller build, the pytest tests and `signoff run signoff/flomant.toml` over every corner):
 
     make check
+
+To draw the integrator core (build/layout/integrator.gds) and plot it into doc/integrator.png:
+
+    make layout
+    make plot
+
+`make check` also draws the core and runs `signoff run signoff/integrator.toml`, which checks it with KLayout's and Magic's DRC, matches it to the schematic with Netgen, extracts its capacitance, and simulates the OTA loop bench on the extracted core at tt, ss_cold and ff_hot.
 
 CI is .ci/run, which installs its packages and then calls `make check`. The whole run took 27.6 minutes on 8 cores, 27.5 of them in `make check`.
 

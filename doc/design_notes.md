@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep what each block's first cut taught, with every failure, its cause and its fix. Figures come from the runs that each section names. Every figure here is from the schematic with estimated wire loads, since nothing is drawn yet.
+These notes keep what each block's first cut taught, with every failure, its cause and its fix. Figures come from the runs that each section names. Outside the integrator layout section, every figure is from the schematic with the estimated wire loads that the drawn core has since replaced, and none of those runs was repeated without them.
 
 ## Whole circuit
 
@@ -115,6 +115,48 @@ The controller (rtl/flomant_ctrl.sv) runs IDLE, WAKE (3 clocks), RESET (2 clocks
 
 - ngspice's Verilator shim tests each output bit with `1 << i` on an int. With one 33-bit output vector, bit 32 (pd) read as bit 0 and bit 31 (vcm_chg) took in every bit above it, so pd never rose and vcm_chg was high in IDLE. The wake bench found it, because its power-down edge never came. The outputs are now two ports of 18 and 15 bits, and the Makefile checks the port order that the shim reports.
 
+## Integrator layout
+
+The integrator core is drawn by layout/integrator.tcl, a Magic script that paints every device and wire explicitly and writes build/layout/integrator.gds (`make layout`). It is one flat cell of 575 by 114 um (65,516 um2). The switch row and its vdd and vss rails run along the bottom edge. Above them is a channel of twelve met2 tracks, one for each inner net, and above the channel sits one row of blocks, from left to right: the ten v3 plates, C3, the OTA with its Miller capacitor, C4, CM, the C1 and C1+dC array, C2 and Cs. Switch pins rise to the channel on met3 and block pins drop to it on met4, so only a via stack joins a pin to its track. doc/integrator.png shows the floorplan (`make plot`).
+
+Every MOSFET is drawn finger by finger, and LVS merges the fingers back to the schematic's total width, so the schematic keeps one device for each.
+
+| Device | Schematic W/L (um) | Drawn |
+|---|---|---|
+| input pair, each side | 24/0.7 | 8 fingers of 3 um |
+| second-stage driver and source | 24/0.8, 24/1 | 8 fingers of 3 um |
+| tail | 12/1 | 4 fingers of 3 um |
+| mirror, each side | 8/1 | 4 fingers of 2 um |
+| bias diode | 4/1 | 2 fingers of 2 um |
+| switches, inverters, power-down devices | as drawn | 1 finger |
+
+C1 (10 units) and C1+dC (11 units) fill a 7 by 3 block in a pattern that is symmetric about its centre unit, so the two groups share a centroid, and no two units of a group touch on a side. A ring of 24 dummy units surrounds the block, with each dummy's plates shorted to each other and to vss. A C1 unit reaches down into the gap below its row with a met3 tab to the l1 line (met2) and a top contact to the r1 line (met4). A C1+dC unit is the same turned by 180 degrees and reaches the l2 and r2 lines above its row, so both groups have the same wiring per unit. The groups' switches sit at mirrored ends of the switch row under the array, and their tracks are ordered l1, r1, vr, r2, l2, so each group's plates see the same neighbours.
+
+Magic adds met4-over-met3 capacitance (84 aF/um2) wherever met4 covers a MIM plate, as if the plate were not there, and the first draft with met4 over every plate extracted 2,355 fF of wiring, 375 fF of it across C2 and 112 fF across Cs. The top plates now come out on small contacts at their edges. A unit array chains its units through the plates themselves and short met4 bridges, and the pair's units each have one contact in the gap by the row. The extracted wiring is now 775 fF (`signoff run signoff/integrator.toml --only drc,lvs,pex`), and each array carries about the same share per unit.
+
+| Parasitic | Extracted | Against its capacitor |
+|---|---|---|
+| q to fb | 67.5 fF | 1.1% of C2 |
+| csb to csa | 19.6 fF | 1.0% of Cs |
+| r1 to l1, r2 to l2 | 7.0 fF, 7.2 fF | 1.4%, 1.3% |
+| r2 to l2 and r1 to l2, less r1 to l1 and r2 to l1 | 0.4 fF | 0.9% of dC |
+| s, all | 46.8 fF | |
+| n, all | 26.8 fF | |
+
+The extracted core keeps the OTA loop margin at 77.8 to 83.8 degrees over the three corners and both sensor values (`signoff sim signoff/integrator.toml ota_loop --corner CORNER`), where the schematic without wire loads gives 79.1 degrees at tt.
+
+### Changing a switch
+
+Every transmission gate is one line of the `switches` table in layout/integrator.tcl, with the instance name, the nets on its two channel terminals, its gate net and the widths of its nfet and pfet, in the order in which the switches stand in the row. A terminal on vss goes straight down to the rail, and any other net rises to its channel track, so a new net needs a track in `tracks`. Switches that share a gate net are joined below the row and labelled once. The row cell holds wn up to 2 um and wp up to 4 um, and the script stops with an error outside that range. Rebuild with `make layout` and check with `signoff run signoff/integrator.toml --only drc,lvs,pex`. A switch added to the row moves every switch to its right by 4.6 um, which the drops of the blocks above follow through `slot`.
+
+### Failures and fixes
+
+- Magic's wide-metal rule (met4.5a) flagged a met4 spine that crossed the gaps between the 4.85 um row strips of C2. The strips and the spine are gone, and the rows now meet on a 1.5 um spine that no wide metal touches.
+- Cutting the C2 sheet away under the bridges broke capm.11 (1.34 um from a MIM to unrelated met3), because the cut edges count as unrelated met3. The sheet stays whole, and the bridges cost about 0.2 fF a unit.
+- `save build/layout/integrator` renamed the cell to its path, and the GDS held a cell of that name. The script now changes into build/layout before it saves.
+- Two met3 risers of the same net 0.2 um apart were flagged for spacing, since Magic's rules do not look at nets. Both now use one riser.
+- The OTA loop bench found no ota or tgate subcircuit once the integrator was the configuration's only cell, because signoff supplies only listed cells. The bench now includes spice/ota.spice and spice/tgate.spice itself, and signoff drops those copies where the cells are listed.
+
 ## Tool behaviour
 
 - In a .control block, a `>` inside `let` is taken as an output redirect and writes a file. Use `gt` and `lt`. `{vdd}` is not expanded inside .control, so benches read the supply from a node.
@@ -125,4 +167,4 @@ The controller (rtl/flomant_ctrl.sv) runs IDLE, WAKE (3 clocks), RESET (2 clocks
 
 ## Not run yet
 
-No 320 us hold transient of the VCM node was run. The OTA alone has no mismatch run, so its random offset and the per-unit capacitor spread are not covered. Supply ramps other than 10 us were not run. The crossings outside the three corners (slow and cold at high supply, fast and hot at low supply) have not been run for any block.
+The whole-circuit benches have not been run on the drawn core. signoff/flomant.toml still simulates the integrator's schematic, which no longer carries wire loads. The core is extracted with capacitance only. No 320 us hold transient of the VCM node was run. The OTA alone has no mismatch run, so its random offset and the per-unit capacitor spread are not covered. Supply ramps other than 10 us were not run. The crossings outside the three corners (slow and cold at high supply, fast and hot at low supply) have not been run for any block.
