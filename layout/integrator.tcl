@@ -330,7 +330,7 @@ foreach gate [array names gates] {
         wire m2 0.32 [tcl::mathfunc::min {*}$xs] 1.2 [tcl::mathfunc::max {*}$xs] 1.2
     }
     lassign $pin([lindex $gates($gate) 0].en) px py
-    label_port $gate m1 $px $py
+    label_port $gate m1 $px [expr {$py + 0.55}]
 }
 
 # v3 reservoir, ten plates on a vss sheet, chained like the unit arrays
@@ -592,8 +592,13 @@ foreach net $tracks {
     set ty [track $net]
     wire m2 0.4 [tcl::mathfunc::min {*}$xs] $ty [tcl::mathfunc::max {*}$xs] $ty
 }
+# Label the ports on their tracks, clear of the via stacks
 foreach net {s fb vcm vr} {
-    label_port $net m2 [expr {[lindex $reach($net) 0] + 1.0}] [track $net]
+    set x [expr {[tcl::mathfunc::min {*}$reach($net)] + 1.0}]
+    while {[lsearch -exact [lmap r $reach($net) {expr {abs($r - $x) < 0.6}}] 1] >= 0} {
+        set x [expr {$x + 0.6}]
+    }
+    label_port $net m2 $x [track $net]
 }
 label_port vdd m1 1 10.6
 label_port vss m1 1 0.4
