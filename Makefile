@@ -4,7 +4,7 @@ PYTHON ?= python3
 RTL := rtl/flomant_clkgate.sv rtl/flomant_ctrl.sv rtl/flomant_cosim.sv
 COSIM := build/cosim/flomant_cosim.so
 
-.PHONY: all cosim test sim layout plot check clean
+.PHONY: all cosim test sim layout plot crossings mismatch check clean
 
 all: cosim
 
@@ -47,6 +47,17 @@ sim: cosim
 	grep -E '^(n_cal|m_cal|n|m|clocks) = ' $(SIMRUN)/run.log || status=1; \
 	SIGNOFF_DIR=$(SIMRUN) $(PYTHON) benches/conv_post.py || status=1; \
 	exit $$status
+
+# Each block's shortest bench at the crossings of the supply, temperature and
+# R and C ranges (benches/crossings.toml), outside CI
+CROSSING_BENCHES := switch_ron nonoverlap_check ota_loop preamp_loop comp_offset core_charge startup wake pd trip
+CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc
+crossings: cosim layout
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
+
+# The 1.5 pF conversion under five fixed mismatch seeds at tt, outside CI
+mismatch: cosim layout
+	signoff sim benches/mismatch.toml conv_1p5 --corner tt --samples 5 --out build/mismatch
 
 check: cosim test layout
 	signoff run signoff/flomant.toml

@@ -51,7 +51,7 @@ xctrl clk rst_n start cal cmp
 set num_threads=1
 save v(done) v(exp2) v(exp1) v(exp0) v(mant7) v(mant6) v(mant5) v(mant4) v(mant3) v(mant2)
 + v(mant1) v(mant0) v(ovf) v(unf) v(pd) v(vcm_chg) v(cal) v(vdd) v(cmp) v(xdut.vcm) v(xdut.az)
-+ v(xdut.out) v(unit) i(vdd) i(vunit) v(mode)
++ v(xdut.out) v(unit) i(vdd) i(vunit) v(mode) v(conv)
 run
 
 * Find the sensor conversion
@@ -132,6 +132,27 @@ echo "vcm_return_mv = $&vcm_return_mv"
 let wake_to_reset_us = (t_reset - t_wake) * 1e6
 echo "wake_to_reset_us = $&wake_to_reset_us"
 end
+
+* Comparator falls in each CONVERT, the trip included
+let cmp_high = v(cmp) gt half
+let points = length(cmp_high)
+let cmp_fell = cmp_high[0,points-2] * (1 - cmp_high[1,points-1])
+let time_after = time[1,points-1]
+let cmp_falls = 0
+let conversions = with_cal + with_sensor
+let conversion = 1
+while conversion le conversions
+  meas tran t_convert when v(conv)=$&half rise=$&conversion
+  meas tran t_end when v(done)=$&half rise=$&conversion
+  let in_convert = (time_after gt t_convert) * (time_after lt t_end)
+  let falls = floor(mean(cmp_fell * in_convert) * (points - 1) + 0.5)
+  echo "cmp_falls_$&conversion = $&falls"
+  if falls gt cmp_falls
+    let cmp_falls = falls
+  end
+  let conversion = conversion + 1
+end
+echo "cmp_falls = $&cmp_falls"
 
 * Unit capacitor of the array, from its charging current on a 1 V/us ramp
 meas tran i_unit avg i(vunit) from=0.2u to=0.8u

@@ -29,14 +29,14 @@ rstb stb_s stb 100
 vpd pd_s 0 0
 rpd pd_s pd 100
 
-xlogic az ctsel stb pd azg ctp ctn stbb pdb vdd 0 comparator_logic
+xlogic az ctsel stb pd azg ctp ctn stbb pdb settled vdd 0 comparator_logic
 xbias ibp pd pdb nbias vdd 0 comparator_bias
 xinput in var x ctp ctn 0 comparator_input
 xref xr 0 comparator_refcap
 xpre x xr o1a o1b ibp nbias vdd 0 comparator_preamp
 xamp o1a o1b o2a o2b ibp vdd 0 comparator_stage2
 xlatch o2a o2b stbb la lb vdd 0 comparator_latch
-xreg la lb pd out vdd 0 comparator_register
+xreg la lb settled pd out vdd 0 comparator_register
 
 * start the output register cleared, not balanced
 .nodeset v(xreg.q)=0 v(xreg.qb)={vdd}

@@ -2,7 +2,7 @@
 .subckt comparator in var ibp az ctsel stb pd out vdd vss
 
 * control buffers
-xlogic az ctsel stb pd azg ctp ctn stbb pdb vdd vss comparator_logic
+xlogic az ctsel stb pd azg ctp ctn stbb pdb settled vdd vss comparator_logic
 
 * bias rails
 xbias ibp pd pdb nbias vdd vss comparator_bias
@@ -19,11 +19,11 @@ xazb o1b xr azg vss comparator_azswitch
 * second stage, latch and output register
 xamp o1a o1b o2a o2b ibp vdd vss comparator_stage2
 xlatch o2a o2b stbb la lb vdd vss comparator_latch
-xreg la lb pd out vdd vss comparator_register
+xreg la lb settled pd out vdd vss comparator_register
 .ends comparator
 
 
-.subckt comparator_logic az ctsel stb pd azg ctp ctn stbb pdb vdd vss
+.subckt comparator_logic az ctsel stb pd azg ctp ctn stbb pdb settled vdd vss
 xpdb pdb pd vdd vss comparator_inv
 xazb azb az vdd vss comparator_inv
 xazg azg azb vdd vss comparator_inv
@@ -32,6 +32,13 @@ xctp ctp ctn vdd vss comparator_inv
 
 * the latch evaluates only while stb is high and pd is low
 xstbb stbb stb pdb vdd vss comparator_nand2
+
+* Open the output register a few ns into evaluation. Both latch outputs rise
+* together before they part, and a register that listened at once could be
+* cleared by the losing side.
+xdly1 stbd1 stbb vdd vss comparator_inv_slow
+xdly2 stbd2 stbd1 vdd vss comparator_inv_slow
+xdly3 settled stbd2 vdd vss comparator_inv_slow
 .ends comparator_logic
 
 
@@ -52,9 +59,9 @@ xnclamp nbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 .ends comparator_bias
 
 
-* Ca and Ct are 25 units of 20 fF each. Ct/Ca = 1 puts the sample trip near
-* 124 counts at every corner (trip bench), under the 128 that keeps a sensor
-* at the top of an exponent band from being normalised.
+* Ca is 25 and Ct is 24 units of 20 fF. Ct/Ca = 0.96 puts the sample trip
+* near 124 counts with the drawn integrator core (trip bench), under the 128
+* that keeps a sensor at the top of an exponent band from being normalised.
 * Top plates face x and bottom plates face the driven nodes.
 .subckt comparator_input in var x ctp ctn vss
 
@@ -85,7 +92,7 @@ xca23 x in comparator_unitcap
 xca24 x in comparator_unitcap
 xca25 x in comparator_unitcap
 
-* Ct, 25 units
+* Ct, 24 units
 xct1 x t comparator_unitcap
 xct2 x t comparator_unitcap
 xct3 x t comparator_unitcap
@@ -110,7 +117,6 @@ xct21 x t comparator_unitcap
 xct22 x t comparator_unitcap
 xct23 x t comparator_unitcap
 xct24 x t comparator_unitcap
-xct25 x t comparator_unitcap
 
 * Ct bottom plate to var or to ground, NMOS only since t stays at or below 0.3 V
 xtvar t ctp var vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -118,7 +124,7 @@ xtgnd t ctn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 
 * estimated bottom-plate loads, 15% of each array
 cbin in vss 75f
-cbt t vss 75f
+cbt t vss 72f
 * estimated wire load on x
 cwx x vss 5f
 .ends comparator_input
@@ -128,10 +134,10 @@ xc top bottom sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 .ends comparator_unitcap
 
 
-* Matches the 50 units on x so that the two auto-zero switches see the same
+* Matches the 49 units on x so that the two auto-zero switches see the same
 * load and inject the same charge.
 .subckt comparator_refcap xr vss
-xcr xr vss sky130_fd_pr__cap_mim_m3_1 w=23.31 l=23.31
+xcr xr vss sky130_fd_pr__cap_mim_m3_1 w=23.07 l=23.07
 cwx xr vss 5f
 .ends comparator_refcap
 
@@ -219,12 +225,13 @@ xrdb db stbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 .ends comparator_latch
 
 
-* NOR set-reset latch. lb sets, la clears, pd clears as well.
-* Both halves are NOR3 gates so that la and lb see the same load. A 10%
-* load mismatch on the latch outputs gave about 75 mV of latch offset.
-.subckt comparator_register la lb pd out vdd vss
-xq q la pd qb vdd vss comparator_nor3
-xqb qb lb vss q vdd vss comparator_nor3
+* Set-reset latch, set by lb and cleared by la or pd, that listens to the
+* latch only while settled is high. Both halves are the same gate so that la
+* and lb see the same load. A 10% load mismatch on the latch outputs gave
+* about 75 mV of latch offset.
+.subckt comparator_register la lb settled pd out vdd vss
+xq q la settled pd qb vdd vss comparator_gated_nor
+xqb qb lb settled vss q vdd vss comparator_gated_nor
 xout out qb vdd vss comparator_inv
 .ends comparator_register
 
@@ -243,12 +250,22 @@ xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 
 cw y vss 1f
 .ends comparator_nand2
 
-.subckt comparator_nor3 y a b c vdd vss
+* Delay stage, about 1.5 ns at tt
+.subckt comparator_inv_slow y a vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends comparator_inv_slow
+
+* y = !((a & en) | b | c)
+.subckt comparator_gated_nor y a en b c vdd vss
 xpa m1 a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xpen m1 en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xpb m2 b m1 vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xpc y c m2 vdd sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* series pair doubled to match the single pull-downs
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnen mid en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cw y vss 1f
-.ends comparator_nor3
+.ends comparator_gated_nor
