@@ -2,9 +2,10 @@
 .subckt bias pd vcm_chg ib_ota ib_cmp vcm vdd vss
 
 * control decode
+* hold_on (pd or vcm_chg) closes the hold switch and the divider foot in IDLE and WAKE
 xpdinv pdb pd vdd vss bias_inv
 xchginv chgb vcm_chg vdd vss bias_inv
-xchgnor chg_on chgb pd vdd vss bias_nor2
+xholdnand hold_on pdb chgb vdd vss bias_nand2
 
 * beta multiplier core, 1.25 uA per branch
 * unit nfet 2.5/1, the degenerated side is four units
@@ -46,8 +47,11 @@ xcmp2 ib_cmp ng vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5
 xcmp3 ib_cmp ng vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xcmp4 ib_cmp ng vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* VCM divider, 13 over 5 units for 0.278 * VDD, Thevenin about 12 kohm
-xrtop1 vdd t1 vss bias_unit_r
+* VCM divider, 13 over 5 units for 0.278 * VDD, Thevenin about 7.6 kohm
+* The unit is short so that three WAKE clocks charge VCM, the sense plate and v3
+* (about 80 pF) from 0 V to within 15 mV at ss_cold. The string draws 47 uA at tt,
+* in WAKE only.
+xrtop1 top t1 vss bias_unit_r
 xrtop2 t1 t2 vss bias_unit_r
 xrtop3 t2 t3 vss bias_unit_r
 xrtop4 t3 t4 vss bias_unit_r
@@ -66,12 +70,17 @@ xrbot3 b2 b3 vss bias_unit_r
 xrbot4 b3 b4 vss bias_unit_r
 xrbot5 b4 foot vss bias_unit_r
 
-* divider foot switch
-* placed at the bottom so the idle tap sits at VDD and reverse-biases the hold switch
-xmfoot foot chg_on vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* divider switches
+* The head opens in IDLE and the foot from RESET to DONE, so the string draws
+* current only in WAKE. In IDLE the tap rests at VSS and clamps VCM to 0 V through
+* the hold switch. While VCM is held the tap rests at VDD and reverse-biases it.
+* The head is hvt, since it always has the full supply as drive and it leaks in
+* power-down. Head and foot are 8/0.15 for a few hundred ohms beside 27 and 10 kohm of string.
+xmhead top pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfoot foot hold_on vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * hold switch, NMOS only for low leakage
-xmhold tap chg_on vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmhold tap hold_on vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CVCM, 40 pF of MIM in 20 plates of 1000 um2 effective area
 * bottom plates go to vss, so their substrate parasitic is shorted out
@@ -98,7 +107,7 @@ xcv20 vcm vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=39.85
 .ends bias
 
 .subckt bias_unit_r a b sub
-xr a b sub sky130_fd_pr__res_high_po_0p69 l=6.6
+xr a b sub sky130_fd_pr__res_high_po_0p69 l=3.3
 .ends bias_unit_r
 
 .subckt bias_inv y a vdd vss
@@ -106,9 +115,9 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends bias_inv
 
-.subckt bias_nor2 y a b vdd vss
-xpa mid a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb y b mid vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-.ends bias_nor2
+.subckt bias_nand2 y a b vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bias_nand2
