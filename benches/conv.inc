@@ -133,6 +133,19 @@ let wake_to_reset_us = (t_reset - t_wake) * 1e6
 echo "wake_to_reset_us = $&wake_to_reset_us"
 end
 
+* VCM at the start of each WAKE and at each auto-zero snapshot
+if with_cal
+  meas tran vcm_wake_cal find v(xdut.vcm) when v(pd)=$&half fall=1
+  meas tran vcm_snap_cal find v(xdut.vcm) when v(xdut.az)=$&half fall=1
+  echo "vcm_wake_cal_v = $&vcm_wake_cal"
+  echo "vcm_snap_cal_v = $&vcm_snap_cal"
+end
+if with_sensor
+  meas tran vcm_wake find v(xdut.vcm) when v(pd)=$&half fall=$&k
+  echo "vcm_wake_v = $&vcm_wake"
+  echo "vcm_snap_v = $&vcm_snap"
+end
+
 * Unit capacitor of the array, from its charging current on a 1 V/us ramp
 meas tran i_unit avg i(vunit) from=0.2u to=0.8u
 let unit_ff = -i_unit / 1e6 * 1e15
