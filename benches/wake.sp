@@ -2,8 +2,8 @@
 * The bias is judged by the gate of the OTA's bias diode: 0.5 mV there is
 * about 1% of its current. The preamplifier is judged by its output, which
 * the auto-zero loop holds until the last reset clock. VCM is judged against
-* the divider level of a reference bias copy, up to the moment the hold
-* switch opens, since nothing but the divider sets it later.
+* the level that the divider of a reference bias copy gives, up to the
+* opening of the hold switch, after which the divider no longer sets it.
 
 .include spice/integrator.spice
 .include spice/flomant.spice
@@ -29,8 +29,8 @@ cx cxa cxb 8p
 cshunt cxb 0 10p
 
 * Start v3 at 0 V, the level that a long IDLE leaves it at through its open
-* switch to the clamped VCM, and the one that needs the most charge in WAKE.
-* VCM itself starts from the operating point and reaches its idle level in IDLE.
+* switch to the clamped VCM. P2 is closed at the operating point, so VCM starts
+* there too, and IDLE holds it at 0 V until the release (vcm_idle_v).
 .ic v(xdut.xint.v3)=0
 
 * reference bias copy, divider on throughout, for the held level
