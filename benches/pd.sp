@@ -56,18 +56,18 @@ xint i_s i_out i_out i_vcm vr i_ib hi lo lo lo lo lo
 * Comparator
 vdd_cmp vdd_cmp 0 {vdd}
 xcmp i_out var c_ib lo hi lo hi c_out vdd_cmp 0 comparator
-* Sensor and standard switches, ten gates
+* Sensor and standard switches, ten gates, the standard plates on the core's csa and csb
 vdd_sw vdd_sw 0 {vdd}
 xsw1 sw_a vr lo vdd_sw 0 tgate wn=2 wp=2
 xsw2 sw_a 0 hi vdd_sw 0 tgate wn=2 wp=2
 xsw3 sw_b i_s lo vdd_sw 0 tgate wn=4 wp=4
 xsw4 sw_b i_vcm lo vdd_sw 0 tgate wn=4 wp=4
 xsw5 sw_b 0 hi vdd_sw 0 tgate wn=1 wp=1
-xsw6 sw_c vr lo vdd_sw 0 tgate wn=1 wp=1
-xsw7 sw_c 0 hi vdd_sw 0 tgate wn=1 wp=1
-xsw8 sw_d i_s lo vdd_sw 0 tgate wn=2 wp=2
-xsw9 sw_d i_vcm lo vdd_sw 0 tgate wn=2 wp=2
-xsw10 sw_d 0 hi vdd_sw 0 tgate wn=1 wp=1
+xsw6 i_csa vr lo vdd_sw 0 tgate wn=1 wp=1
+xsw7 i_csa 0 hi vdd_sw 0 tgate wn=1 wp=1
+xsw8 i_csb i_s lo vdd_sw 0 tgate wn=2 wp=2
+xsw9 i_csb i_vcm lo vdd_sw 0 tgate wn=2 wp=2
+xsw10 i_csb 0 hi vdd_sw 0 tgate wn=1 wp=1
 ci_vcm i_vcm 0 40p
 
 .tran 5n 20u 0 50n

@@ -3,6 +3,9 @@
 * VCM within 30 mV, of a reference copy that started from a steady supply.
 .param vcm_nominal={0.278*vdd}
 
+* The OTA loads stand alone here, outside the drawn core
+.include spice/ota.spice
+
 * reference copy, steady supply, pd released at 0.5 us
 vref sref 0 {vdd}
 vpdr pdr_src 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0)
