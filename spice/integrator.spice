@@ -30,8 +30,12 @@ xcv3_8 v3 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=39.85
 xcv3_9 v3 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=39.85
 xcv3_10 v3 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=39.85
 
-* Keep the t-n switch small because its charge lands on the OTA input.
-xtn t n g_tn vdd vss tgate wn=0.5 wp=1
+* t-n switch with a dummy on the OTA input
+* The charge that t-n leaves on n shifts the P1 summing node by that charge over C4, and
+* the C1 pair's plates then pump it from C2 into VCM every clock (4% of dC*Vr at tt).
+* The dummy takes it back. Its nfet is at the 0.42 um minimum, so the switch is 0.84 um
+* wide to match it: 0.84 over 0.42 left -0.09% of dC*Vr on C2 at tt.
+xtn t n g_tn vdd vss tgate_dummy wn=0.84 wp=1 dn=0.42 dp=0.5
 
 * reset across C2, 6.4 pF cleared within one P1
 xrst q fb g_rst vdd vss tgate wn=2 wp=4
@@ -53,3 +57,16 @@ cws s vss 50f
 cwn n vss 20f
 cwfb fb vss 50f
 .ends integrator
+
+* Transmission gate with a dummy on its b side
+* The dummy's gates are the switch's own enable and its local complement, so it forms its
+* channel on b as the switch releases charge there.
+.subckt tgate_dummy a b en vdd vss wn=1 wp=2 dn=0.42 dp=0.42
+xinv enb en vdd vss tgate_inv
+xn a en b vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xp a enb b vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+
+* dummy, source and drain both on b
+xdn b enb b vss sky130_fd_pr__nfet_01v8 w={dn} l=0.15 ad={0.29*dn} as={0.29*dn} pd={2*dn+0.58} ps={2*dn+0.58}
+xdp b en b vdd sky130_fd_pr__pfet_01v8_lvt w={dp} l=0.35 ad={0.29*dp} as={0.29*dp} pd={2*dp+0.58} ps={2*dp+0.58}
+.ends tgate_dummy

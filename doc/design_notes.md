@@ -67,6 +67,8 @@ The loop margins below come from `signoff sim signoff/flomant.toml ota_loop --co
 - In a scratch integrator step deck outside the repository, driven by ideal phase sources, the s-q switch at wn = 4, wp = 8 left about -0.4 mV a clock on C2 from its own charge. It is wn = 2, wp = 4 now, which still settles an 8 pF sensor to 0.1% at ss_cold.
 - With CM as one 50 fF unit the output drifted about three times more in P2. CM is 200 fF now.
 - In the same deck, charge from the s-q switch and the sense-plate switches left about -0.14 mV a clock on C2 (0.06 count). It does not depend on the signal, so it is an offset of the sample phase that calibration against Cs removes only in part. It is about 1% of the 0.3 pF sample step.
+- Every CONVERT clock removed 4.4% less than dC·Vr (step_pct 95.6 in core_charge at tt), which set the 3% high words. With the C1 pair held still, C2 gained 4.0% of dC·Vr a clock and VCM rose 10 uV a clock. Each switch was replaced in turn by an ideal switch in a scratch copy of that bench. The shares on C2 at tt were -8.3% (s-q), +7.9% (s-vcm), +3.9% (t-n), +0.8% (t-v3) and -0.2% (v3-vcm), so s-q and s-vcm nearly cancel and t-n sets the error (2.8% at ss_cold, 4.2% at ff_hot). The charge that t-n leaves on n shifts the P1 summing node (0.15 mV above VCM at tt), and every capacitor on s then carries that step from C2 into VCM each clock. t-n is now 0.84/1 um with a dummy on n (nfet 0.42, lvt pfet 0.5) whose gates are the switch's enable and its local complement. With it the bench gives -0.09% at tt, +0.46% at ss_cold and -0.42% at ff_hot on C2, and VCM moves less than 0.7% of dC·Vr a clock. A 0.5 um switch with the same dummy gave -2.6%, because the smallest dummy takes more charge than a 0.5 um switch leaves on n.
+- The P2 output sits out_p2 - out_p1 above the P1 output (0.8 mV at tt), which contains the OTA offset, and CM carries CM times that difference between VCM and C2 every clock. With the systematic offset alone this is under 1% of dC·Vr, but no OTA mismatch run has checked it.
 
 ## Comparator
 
