@@ -113,3 +113,77 @@ whose run is not built yet is listed in ``signoff/pending``.
        never reached.
      - ``startup`` at every corner, and the planted fault
        ``startup_pullup_polarity``, which turns the start-up pullup off.
+
+The first whole circuit was reviewed in the same way, from its netlists,
+benches and waveform readings. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - conv_1p5 at tt read m = 248 against 240 and the CAL word 164 against
+       160. Every word was 3 to 4% high, because a per-clock switch charge
+       took about 4% of dC·Vr off every CONVERT step.
+     - serious
+     - Each switch's share was measured in ``core_charge``. The t-n switch
+       was the main source: its charge on the OTA input moved the P1
+       summing node, and the C1 pair and CM carried that step from C2 into
+       VCM every clock. It now has a dummy on n driven by its own enable and
+       local complement. s-q and s-VCM nearly cancel each other.
+     - ``core_charge`` prints the per-clock charge on C2 as a project row
+       (``core_charge_c2``, within 1% of dC·Vr at every corner).
+       ``function_corners`` and ``function_typical``.
+   * - R13
+     - The sample trip sat near 144 counts, so at ff_hot the 1.5 pF sensor
+       (140 counts at n = 2) converted at n = 3 and normalised in 298
+       clocks.
+     - serious
+     - Ct/Ca is set from the measured trip: 24 over 25 units puts it near
+       123 counts on the drawn core.
+     - ``trip`` prints the trip in counts as the project row
+       ``sample_trip`` (120 to 128 at every corner). ``clocks_1p5pf``.
+   * - R14
+     - VCM idled at 1.73 V, and the three WAKE clocks brought it only to
+       0.626 V, so every conversion after an idle ran 126 mV high.
+     - serious
+     - In IDLE the divider's head switch opens and its foot and hold
+       switches close, so the tap and VCM rest at 0 V. The divider unit was
+       halved, which lets WAKE charge VCM within 30 mV of its held level at
+       every corner.
+     - ``wake`` starts from the idle level and counts VCM in ``wake_us``.
+       The conversion benches print VCM at each WAKE.
+   * - R15
+     - vcm_return_mv was 3 to 4 mV at 6 and 8 pF against the 0.4 mV of one
+       count's charge on CVCM.
+     - minor
+     - Fixed with R12: the t-n charge was the per-clock pump into VCM.
+     - ``core_charge`` prints the per-clock charge into VCM. Every
+       conversion bench prints ``vcm_return_mv``.
+   * - R16
+     - The comparator's mismatch samples ran at the typical corner only.
+     - serious
+     - The locked row names all three corners.
+     - ``comparator_offset`` at every corner in CI.
+   * - R17
+     - ``switch_ron`` and ``nonoverlap_check`` had no row, so CI skipped
+       them.
+     - minor
+     - Project rows: the gate's peak on-resistance, the smallest phase gap
+       and the strobe delay.
+     - ``switch_ron_peak``, ``nonoverlap_gap`` and ``strobe_delay`` at every
+       corner.
+   * - R18
+     - The comparator output fell to 0 V for 3 to 11 ns at the strobe in
+       about one CONVERT clock in fifteen, with the output far above the
+       trip.
+     - minor
+     - The output register listens to the latch only once a delayed copy of
+       the strobe has risen, about 4.6 ns into evaluation at tt.
+     - Every conversion bench prints ``cmp_falls``, a project row of at
+       most one on ``conv_1p5``.
