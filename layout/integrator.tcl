@@ -219,12 +219,14 @@ proc rise {net x y} {
 }
 
 # Transmission gate with its enable inverter
-# Channel devices on the left, inverter on the right, en on a met1 tail at the bottom
-proc tgate {name x0 wn wp} {
+# Channel devices on the left, inverter on the right, en on a met1 tail at the bottom.
+# shift moves the inverter right to make room for a dummy.
+proc tgate {name x0 wn wp {shift 0}} {
     global pin
     if {$wn > 2 || $wp > 4} { error "$name: the switch row holds wn up to 2 um and wp up to 4 um" }
     set xd [expr {$x0 + 0.5}]
-    set xi [expr {$x0 + 2.6}]
+    set xi [expr {$x0 + 2.6 + $shift}]
+    set s $shift
     mos $name.n n $xd 2.2 $wn 0.15 1 bot
     mos $name.p plvt $xd 5.2 $wp 0.35 1 top
     mos $name.in n $xi 2.2 0.5 0.15 1 none
@@ -233,11 +235,11 @@ proc tgate {name x0 wn wp} {
     # inverter gate and its contact between the rows
     set gx [expr {$xi + 0.29}]
     rect poly $gx 2.7 [expr {$gx + 0.15}] 5.2
-    rect poly $gx 3.2 [expr {$x0 + 3.7}] 3.75
-    rect polycont [expr {$x0 + 3.1}] 3.33 [expr {$x0 + 3.5}] 3.62
-    rect li [expr {$x0 + 3.02}] 3.33 [expr {$x0 + 3.58}] 3.62
-    rect mcon [expr {$x0 + 3.1}] 3.33 [expr {$x0 + 3.5}] 3.62
-    rect m1 [expr {$x0 + 3.04}] 3.27 [expr {$x0 + 3.56}] 3.68
+    rect poly $gx 3.2 [expr {$x0 + $s + 3.7}] 3.75
+    rect polycont [expr {$x0 + $s + 3.1}] 3.33 [expr {$x0 + $s + 3.5}] 3.62
+    rect li [expr {$x0 + $s + 3.02}] 3.33 [expr {$x0 + $s + 3.58}] 3.62
+    rect mcon [expr {$x0 + $s + 3.1}] 3.33 [expr {$x0 + $s + 3.5}] 3.62
+    rect m1 [expr {$x0 + $s + 3.04}] 3.27 [expr {$x0 + $s + 3.56}] 3.68
 
     # a, b straps between the rows
     rect m1 [expr {$x0 + 0.515}] [expr {2.2 + $wn}] [expr {$x0 + 0.775}] 5.2
@@ -247,20 +249,21 @@ proc tgate {name x0 wn wp} {
 
     # enb from the inverter drains to the channel pfet gate
     set gy $pin($name.p.gy)
-    rect m1 [expr {$x0 + 2.615}] 2.7 [expr {$x0 + 2.875}] [expr {$gy + 0.115}]
-    rect m1 [expr {$x0 + 0.71}] [expr {$gy - 0.115}] [expr {$x0 + 2.875}] [expr {$gy + 0.115}]
+    rect m1 [expr {$x0 + $s + 2.615}] 2.7 [expr {$x0 + $s + 2.875}] [expr {$gy + 0.115}]
+    rect m1 [expr {$x0 + 0.71}] [expr {$gy - 0.115}] [expr {$x0 + $s + 2.875}] [expr {$gy + 0.115}]
 
     # inverter sources to the rails
-    rect m1 [expr {$x0 + 3.055}] 0.4 [expr {$x0 + 3.315}] 2.2
-    rect m1 [expr {$x0 + 3.055}] 6.2 [expr {$x0 + 3.315}] 10.6
+    rect m1 [expr {$x0 + $s + 3.055}] 0.4 [expr {$x0 + $s + 3.315}] 2.2
+    rect m1 [expr {$x0 + $s + 3.055}] 6.2 [expr {$x0 + $s + 3.315}] 10.6
 
     # en from the channel nfet gate to the inverter gate, and its tail for the gate net
-    rect m1 [expr {$x0 + 0.71}] 1.65 [expr {$x0 + 2.2}] 2.0
+    rect m1 [expr {$x0 + 0.71}] 1.65 [expr {$x0 + $s + 2.2}] 2.0
     rect m1 [expr {$x0 + 1.2}] 1.0 [expr {$x0 + 1.6}] 2.0
-    via [expr {$x0 + 2.0}] 1.825 1 2
-    wire m2 0.32 [expr {$x0 + 2.0}] 1.825 [expr {$x0 + 2.0}] 3.475
-    wire m2 0.32 [expr {$x0 + 2.0}] 3.475 [expr {$x0 + 3.3}] 3.475
-    via [expr {$x0 + 3.3}] 3.475 1 2
+    set ex [expr {$x0 + $s + 2.0}]
+    via $ex 1.825 1 2
+    wire m2 0.32 $ex 1.825 $ex 3.475
+    wire m2 0.32 $ex 3.475 [expr {$ex + 1.3}] 3.475
+    via [expr {$ex + 1.3}] 3.475 1 2
 
     # a and b onto met3
     via [expr {$x0 + 0.645}] 4.9 1 2
@@ -270,6 +273,27 @@ proc tgate {name x0 wn wp} {
     set pin($name.a) [list [expr {$x0 + 0.3}] 4.9]
     set pin($name.b) [list [expr {$x0 + 1.285}] 5.7]
     set pin($name.en) [list [expr {$x0 + 1.4}] 1.2]
+}
+
+# Transmission gate with a dummy beside its b terminal
+# The dummy's nfet (gate enb) and pfet (gate en) stand 0.27 um right of the channel
+# devices, each with both columns strapped to b. The inverter moves right to make room.
+proc tgate_dummy {name x0 wn wp dn dp} {
+    global pin
+    tgate $name $x0 $wn $wp 0.6
+    set xn [expr {$x0 + 0.5 + 0.73 + 0.27}]
+    set xp [expr {$x0 + 0.5 + 0.93 + 0.27}]
+    mos $name.dn n $xn 2.2 $dn 0.15 1 top
+    mos $name.dp plvt $xp 5.2 $dp 0.35 1 bot
+
+    # both dummy columns onto b
+    rect m1 [expr {$x0 + 0.955}] 2.2 [expr {[lindex $pin($name.dn.cols) 1] + 0.13}] [expr {2.2 + min($dn, 0.3)}]
+    rect m1 [expr {$x0 + 1.155}] [expr {5.2 + $dp - min($dp, 0.3)}] [expr {[lindex $pin($name.dp.cols) 1] + 0.13}] [expr {5.2 + $dp}]
+
+    # nfet gate to the enb column, pfet gate in poly to the inverter gate
+    set gy $pin($name.dn.gy)
+    rect m1 $pin($name.dn.gx) [expr {$gy - 0.115}] [expr {$x0 + 3.475}] [expr {$gy + 0.115}]
+    rect poly [expr {$xp + 0.74}] [expr {$pin($name.dp.gy) - 0.165}] [expr {$x0 + 3.64}] [expr {$pin($name.dp.gy) + 0.165}]
 }
 
 # Switches, as in the integrator netlist: instance, a, b, gate, wn, wp
@@ -284,7 +308,7 @@ set switches {
     xtv3   t   v3  g_tvcm  1   2
     xv3vcm v3  vcm g_svcm  2   4
     xsvcm  s   vcm g_svcm  2   4
-    xtn    t   n   g_tn    0.5 1
+    xtn    t   n   g_tn    0.84 1
     xsq    s   q   g_sq    2   4
     xrst   q   fb  g_rst   2   4
     xl2vss l2  vss g_l2vss 1   2
@@ -292,6 +316,12 @@ set switches {
     xr2vcm r2  vcm g_r2vcm 1   2
     xr2s   r2  s   g_r2s   1   2
 }
+
+# Switches with a dummy on their b side: instance, dummy nfet and pfet widths
+set dummies {
+    xtn    0.42 0.5
+}
+foreach {inst dn dp} $dummies { set dummy($inst) [list $dn $dp] }
 
 # Rails across the core, taps and n-well under the switch row
 set switch_end [expr {$switch_x + [llength $switches] / 6 * $switch_pitch}]
@@ -305,7 +335,11 @@ rect nwell [expr {$switch_x - 1.0}] 4.8 [expr {$switch_end + 0.6}] 11.3
 set i 0
 foreach {inst a b gate wn wp} $switches {
     set x0 [expr {$switch_x + $i * $switch_pitch}]
-    tgate $inst $x0 $wn $wp
+    if {[info exists dummy($inst)]} {
+        tgate_dummy $inst $x0 $wn $wp {*}$dummy($inst)
+    } else {
+        tgate $inst $x0 $wn $wp
+    }
     foreach side {a b} {
         lassign $pin($inst.$side) px py
         set net [set $side]
