@@ -280,7 +280,8 @@ proc tgate {name x0 wn wp {shift 0}} {
 # devices, each with both columns strapped to b. The inverter moves right to make room.
 proc tgate_dummy {name x0 wn wp dn dp} {
     global pin
-    tgate $name $x0 $wn $wp 0.6
+    set shift 0.6
+    tgate $name $x0 $wn $wp $shift
     set xn [expr {$x0 + 0.5 + 0.73 + 0.27}]
     set xp [expr {$x0 + 0.5 + 0.93 + 0.27}]
     mos $name.dn n $xn 2.2 $dn 0.15 1 top
@@ -292,8 +293,8 @@ proc tgate_dummy {name x0 wn wp dn dp} {
 
     # nfet gate to the enb column, pfet gate in poly to the inverter gate
     set gy $pin($name.dn.gy)
-    rect m1 $pin($name.dn.gx) [expr {$gy - 0.115}] [expr {$x0 + 3.475}] [expr {$gy + 0.115}]
-    rect poly [expr {$xp + 0.74}] [expr {$pin($name.dp.gy) - 0.165}] [expr {$x0 + 3.64}] [expr {$pin($name.dp.gy) + 0.165}]
+    rect m1 $pin($name.dn.gx) [expr {$gy - 0.115}] [expr {$x0 + $shift + 2.875}] [expr {$gy + 0.115}]
+    rect poly [expr {$xp + 0.74}] [expr {$pin($name.dp.gy) - 0.165}] [expr {$x0 + $shift + 3.04}] [expr {$pin($name.dp.gy) + 0.165}]
 }
 
 # Switches, as in the integrator netlist: instance, a, b, gate, wn, wp

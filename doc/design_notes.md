@@ -130,11 +130,11 @@ Every MOSFET is drawn finger by finger, and LVS merges the fingers back to the s
 | tail | 12/1 | 4 fingers of 3 um |
 | mirror, each side | 8/1 | 4 fingers of 2 um |
 | bias diode | 4/1 | 2 fingers of 2 um |
-| switches, inverters, power-down devices | as drawn | 1 finger |
+| switches, their dummies, inverters, power-down devices | as drawn | 1 finger |
 
 C1 (10 units) and C1+dC (11 units) fill a 7 by 3 block in a pattern that is symmetric about its centre unit, so the two groups share a centroid, and no two units of a group touch on a side. A ring of 24 dummy units surrounds the block, with each dummy's plates shorted to each other and to vss. A C1 unit reaches down into the gap below its row with a met3 tab to the l1 line (met2) and a top contact to the r1 line (met4). A C1+dC unit is the same turned by 180 degrees and reaches the l2 and r2 lines above its row, so both groups have the same wiring per unit. The groups' switches sit at mirrored ends of the switch row under the array, and their tracks are ordered l1, r1, vr, r2, l2, so each group's plates see the same neighbours.
 
-Magic adds met4-over-met3 capacitance (84 aF/um2) wherever met4 covers a MIM plate, as if the plate were not there, and the first draft with met4 over every plate extracted 2,355 fF of wiring, 375 fF of it across C2 and 112 fF across Cs. The top plates now come out on small contacts at their edges. A unit array chains its units through the plates themselves and short met4 bridges, and the pair's units each have one contact in the gap by the row. The extracted wiring is now 775 fF (`signoff run signoff/integrator.toml --only drc,lvs,pex`), and each array carries about the same share per unit.
+Magic adds met4-over-met3 capacitance (84 aF/um2) wherever met4 covers a MIM plate, as if the plate were not there, and the first draft with met4 over every plate extracted 2,355 fF of wiring, 375 fF of it across C2 and 112 fF across Cs. The top plates now come out on small contacts at their edges. A unit array chains its units through the plates themselves and short met4 bridges, and the pair's units each have one contact in the gap by the row. The extracted wiring is now 776 fF (`signoff run signoff/integrator.toml`), and each array carries about the same share per unit.
 
 | Parasitic | Extracted | Against its capacitor |
 |---|---|---|
@@ -143,13 +143,13 @@ Magic adds met4-over-met3 capacitance (84 aF/um2) wherever met4 covers a MIM pla
 | r1 to l1, r2 to l2 | 7.0 fF, 7.2 fF | 1.4%, 1.3% |
 | r2 to l2 and r1 to l2, less r1 to l1 and r2 to l1 | 0.4 fF | 0.9% of dC |
 | s, all | 46.8 fF | |
-| n, all | 26.8 fF | |
+| n, all | 27.3 fF | |
 
-The extracted core keeps the OTA loop margin at 77.8 to 83.8 degrees over the three corners and both sensor values (`signoff sim signoff/integrator.toml ota_loop --corner CORNER`), where the schematic without wire loads gives 79.1 degrees at tt.
+The extracted core keeps the OTA loop margin at 77.9 to 83.8 degrees over the three corners and both sensor values (`signoff run signoff/integrator.toml`), where the schematic without wire loads gives 79.1 degrees at tt.
 
 ### Changing a switch
 
-Every transmission gate is one line of the `switches` table in layout/integrator.tcl, with the instance name, the nets on its two channel terminals, its gate net and the widths of its nfet and pfet, in the order in which the switches stand in the row. A terminal on vss goes straight down to the rail, and any other net rises to its channel track, so a new net needs a track in `tracks`. Switches that share a gate net are joined below the row and labelled once. The row cell holds wn up to 2 um and wp up to 4 um, and the script stops with an error outside that range. Rebuild with `make layout` and check with `signoff run signoff/integrator.toml --only drc,lvs,pex`. A switch added to the row moves every switch to its right by 4.6 um, which the drops of the blocks above follow through `slot`.
+Every transmission gate is one line of the `switches` table in layout/integrator.tcl, with the instance name, the nets on its two channel terminals, its gate net and the widths of its nfet and pfet, in the order in which the switches stand in the row. A terminal on vss goes straight down to the rail, and any other net rises to its channel track, so a new net needs a track in `tracks`. Switches that share a gate net are joined below the row and labelled once. The row cell holds wn up to 2 um and wp up to 4 um, and the script stops with an error outside that range. A switch with a dummy on its b side is also listed in the `dummies` table with the dummy's nfet and pfet widths, as the t-n switch is (0.84/1 um, dummy 0.42 and 0.5 um on n). The `tgate_dummy` procedure draws such a switch through `tgate` with the inverter moved 0.6 um to the right, so the cell keeps its 4.6 um pitch, and places the dummy nfet and pfet 0.27 um beside the channel devices, each with both columns strapped to b by a 0.3 um met1 bar. The dummy nfet takes enb from the inverter output in met1, and the dummy pfet takes en from the inverter gate in poly. Rebuild with `make layout` and check with `signoff run signoff/integrator.toml --only drc,lvs,pex`. A switch added to the row moves every switch to its right by 4.6 um, which the drops of the blocks above follow through `slot`.
 
 ### Failures and fixes
 
