@@ -309,7 +309,7 @@ set switches {
     xtv3   t   v3  g_tvcm  1   2
     xv3vcm v3  vcm g_svcm  2   4
     xsvcm  s   vcm g_svcm  2   4
-    xtn    t   n   g_tn    0.84 1
+    xtn    t   n   g_tn    1.3  1
     xsq    s   q   g_sq    2   4
     xrst   q   fb  g_rst   2   4
     xl2vss l2  vss g_l2vss 1   2

@@ -59,10 +59,10 @@ xnclamp nbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 .ends comparator_bias
 
 
-* Ca is 25 units of 20 fF, and Ct is 24 units and a 6 fF trim plate. Ct/Ca =
-* 0.971 centres the sample trip in 120 to 128 counts over the corners (trip
-* bench), under the 128 that keeps a sensor at the top of an exponent band
-* from being normalised.
+* Ca is 25 units of 20 fF, and Ct is 24 units and a 9 fF trim plate. Ct/Ca =
+* 0.977 centres the sample trip in 120 to 128 counts over the corners with
+* the drawn integrator core (trip bench). Above 128 a sensor at the top of an
+* exponent band is normalised, and under 120 a 1.5 pF sensor trips at n = 2.
 * Top plates face x and bottom plates face the driven nodes.
 .subckt comparator_input in var x ctp ctn vss
 
@@ -118,7 +118,7 @@ xct21 x t comparator_unitcap
 xct22 x t comparator_unitcap
 xct23 x t comparator_unitcap
 xct24 x t comparator_unitcap
-xcttrim x t sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcttrim x t sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * Ct bottom plate to var or to ground, NMOS only since t stays at or below 0.3 V
 xtvar t ctp var vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

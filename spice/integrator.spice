@@ -33,10 +33,10 @@ xcv3_10 v3 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=39.85
 * t-n switch with a dummy on the OTA input
 * The charge that t-n leaves on n shifts the P1 summing node by that charge over C4, and
 * the C1 pair's plates then pump it from C2 into VCM every clock (4% of dC*Vr at tt).
-* The dummy takes it back. Its nfet is at the 0.42 um minimum, so the switch is about
-* twice as wide. At 0.9 um the charge left on C2 is within 0.7% of dC*Vr at every corner
-* (core_charge on the schematic), where 0.84 um left -1.2% at ff_hot.
-xtn t n g_tn vdd vss tgate_dummy wn=0.9 wp=1 dn=0.42 dp=0.5
+* The dummy takes it back. Its nfet is at the 0.42 um minimum, and the switch is 1.3 um
+* wide because the drawn core's wiring on n and s needs more switch charge to balance:
+* 1.3 um leaves -0.3 to +0.8% of dC*Vr on C2 over the corners (core_charge, extracted).
+xtn t n g_tn vdd vss tgate_dummy wn=1.3 wp=1 dn=0.42 dp=0.5
 
 * reset across C2, 6.4 pF cleared within one P1
 xrst q fb g_rst vdd vss tgate wn=2 wp=4
