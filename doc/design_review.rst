@@ -144,8 +144,8 @@ benches and waveform readings. Its findings follow.
        (140 counts at n = 2) converted at n = 3 and normalised in 298
        clocks.
      - serious
-     - Ct/Ca is set from the measured trip: 24 over 25 units puts it near
-       123 counts on the drawn core.
+     - Ct/Ca is set from the measured trip: 24 units and a 9 fF trim plate
+       over 25 units put it at 122.4 to 125.2 counts on the drawn core.
      - ``trip`` prints the trip in counts as the project row
        ``sample_trip`` (120 to 128 at every corner). ``clocks_1p5pf``.
    * - R14
@@ -162,7 +162,9 @@ benches and waveform readings. Its findings follow.
      - vcm_return_mv was 3 to 4 mV at 6 and 8 pF against the 0.4 mV of one
        count's charge on CVCM.
      - minor
-     - Fixed with R12: the t-n charge was the per-clock pump into VCM.
+     - Not fixed. The t-n charge was one per-clock pump into VCM and is
+       cancelled with R12, but vcm_return_mv is still 3.4 and 3.8 mV at 6
+       and 8 pF at tt. Listed in ``signoff/pending``.
      - ``core_charge`` prints the per-clock charge into VCM. Every
        conversion bench prints ``vcm_return_mv``.
    * - R16
@@ -184,6 +186,9 @@ benches and waveform readings. Its findings follow.
        trip.
      - minor
      - The output register listens to the latch only once a delayed copy of
-       the strobe has risen, about 4.6 ns into evaluation at tt.
+       the strobe has risen, about 4.6 ns into evaluation at tt. The falls
+       that remain (2 to 89 a conversion) come from the benches' coarse
+       time step, in which the idle register flips, and are listed in
+       ``signoff/pending``.
      - Every conversion bench prints ``cmp_falls``, a project row of at
        most one on ``conv_1p5``.

@@ -54,28 +54,34 @@ The controller runs inside ngspice through d_cosim with Verilator (rtl/flomant_c
 
 ## Results
 
-Every figure in this table is from the schematic with estimated wire loads, which the drawn integrator core has since replaced, and the whole circuit has not been run again without them. Each comes from the CI run of `signoff run signoff/flomant.toml` on this design (SIGNOFF OPEN, 12 of 23 rows met), except the comparator offset at ss_cold and ff_hot, which CI does not run (its mismatch samples run at tt only) and which comes from `signoff sim signoff/flomant.toml comp_offset --corner CORNER`. Rows marked unmet are listed in signoff/pending.
+The whole-circuit figures below simulate the drawn and extracted integrator core (capacitance only) with every other block as a schematic with estimated wire loads. Each comes from a rehearsal of CI, `bash .ci/run` in a clean clone of this design with an empty HOME, whose `signoff run signoff/flomant.toml` ran every row below. The per-clock charge row was added after that run, and its figures come from `signoff sim signoff/flomant.toml core_charge --corner tt,ss_cold,ff_hot` on the same netlists. Rows marked unmet are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| calibrated error, 1.5 pF | at most 2.5% | 0.81% | 0.36% | 0.42% | conv_1p5 | met |
-| calibrated error, 0.3 pF | at most 2.5% | 0.92% | | | conv_0p3 | met |
-| calibrated error, 6 pF | at most 2.5% | 0.81% | | | conv_6p0 | met |
+| calibrated error, 1.5 pF | at most 2.5% | 1.86% | 1.85% | 2.22% | conv_1p5 | met |
+| calibrated error, 0.3 pF | at most 2.5% | 4.76% | | | conv_0p3 | unmet |
+| calibrated error, 6 pF | at most 2.5% | 1.86% | | | conv_6p0 | met |
 | code error, 8 pF | at most 4 counts | 3 | | | conv_8p0 | met |
-| code error, 1.5 pF | at most 4 counts | 8 | 5.7 | 2.9 | conv_1p5 | unmet |
-| clocks, 1.5 pF | at most 270 | 259 | 224 | 298 | conv_1p5 | unmet at ff_hot |
-| active power | at most 400 uW | 194 uW | | | conv_1p5 | met |
-| wake-up | at most 5 us | 4.10 us | 4.25 us | 4.05 us | wake | met |
-| wake-up, stretch | at most 2 us | 4.10 us | 4.25 us | 4.05 us | wake | unmet (stretch) |
-| start-up on a 10 us ramp | at most 5 us | 1.42 us | 3.96 us | 0.14 us | startup | met |
-| power-down current | at most 1 uA | | | 0.029 uA | pd | met |
-| OTA loop margin, 0.25 and 8 pF | at least 55 deg | 75.4 deg | 76.7 deg | 70.9 deg | ota_loop | met |
-| preamplifier loop margin | at least 55 deg | 87.9 deg | 71.0 deg | 89.9 deg | preamp_loop | met |
-| comparator offset, 3 sigma of 30 samples | within 2 mV | -1.23 mV | -1.12 mV | -1.67 mV | comp_offset | met |
-| calibration word with the sensor shorted | at most 4 counts | 5 | | | cal_short | unmet |
-| sensor word with the sensor shorted | OVF | OVF | | | sensor_short | met |
+| code error, 1.5 pF | at most 4 counts | 3 | 1.3 | 3.1 | conv_1p5 | met |
+| clocks, 1.5 pF | at most 270 | 248 | 217 | 144 | conv_1p5 | met |
+| active power | at most 400 uW | 201 uW | | | conv_1p5 | met |
+| wake-up | at most 5 us | 4.37 us | 4.37 us | 4.05 us | wake | met |
+| wake-up, stretch | at most 2 us | 4.37 us | 4.37 us | 4.05 us | wake | unmet (stretch) |
+| start-up on a 10 us ramp | at most 5 us | 1.38 us | 3.88 us | 0 us | startup | met |
+| power-down current | at most 1 uA | | | 0.027 uA | pd | met |
+| OTA loop margin, 0.25 and 8 pF, extracted | at least 55 deg | 78.7 deg | 79.6 deg | 77.9 deg | ota_loop | met |
+| preamplifier loop margin | at least 55 deg | 87.8 deg | 70.6 deg | 89.8 deg | preamp_loop | met |
+| comparator offset, mean and 3 sigma of 30 samples | within 2 mV | -1.19 to 1.03 mV | -1.00 to 0.85 mV | -1.35 to 1.37 mV | comp_offset | met |
+| calibration word with the sensor shorted | at most 4 counts | see below | | | cal_short | |
+| sensor word with the sensor shorted | OVF | see below | | | sensor_short | |
+| sample trip (project row) | 120 to 128 counts | 124.5 | 122.4 | 125.2 | trip | met |
+| per-clock charge on C2 (project row) | within 1% of dC·Vr | +0.42% | +0.82% | -0.34% | core_charge | met |
+| comparator falls in a CONVERT (project row) | at most 1 | 27 | 2 | 89 | conv_1p5 | unmet |
+| gate peak on-resistance (project row) | at most 67 kohm | 5.5 kohm | 17.9 kohm | 3.4 kohm | switch_ron | met |
+| smallest phase gap (project row) | at least 10 ns | 14.1 ns | 21.8 ns | 11.0 ns | nonoverlap_check | met |
+| P2 to strobe (project row) | at least 30 ns | 54.2 ns | 75.1 ns | 42.4 ns | nonoverlap_check | met |
 
-The 1.5 pF conversion at tt gives n = 3 and m = 248 (ideal 240), and the calibration conversion n = 2 and m = 164 (ideal 160). Every word reads about 3% high, because each CONVERT clock removes about 3% less than dC·Vr. Calibration divides that out, but the uncalibrated code rows miss. At ff_hot the 1.5 pF sensor sits just under the comparator threshold for n = 2, so it converts at n = 3 with m near 286 and normalises, which takes 298 clocks. The behavioural model, the controller's own bench, reset test and flow, the drawn integrator core and the datasheet are not built yet, and their rows are listed in signoff/pending.
+The 1.5 pF conversion at tt gives n = 3 and m = 237 against the ideal 240, and the calibration conversion n = 2 and m = 161 against 160. At ff_hot the 1.5 pF sensor trips at n = 2 (m = 137 against 140.1) and converts in 144 clocks. Every sensor word reads 1 to 3 counts low while the calibration word reads 0 to 2 counts high, which sets the calibrated error near 2%, and the 0.3 pF word reads 8 counts low, which misses its row. The comparator-falls count comes from a time-step artefact of the benches' `set xtrtol=7` (doc/design_notes.md, comparator section). The behavioural model, the controller's own bench, reset test and flow, and the datasheet are not built yet, and their rows are listed in signoff/pending.
 
 ## Integrator layout
 
@@ -101,6 +107,11 @@ To convert a 1.5 pF sensor at the typical corner and print n, m, the clocks and 
 To run what CI runs (the controller build, the pytest tests and `signoff run signoff/flomant.toml` over every corner):
 
     make check
+
+To run each block's shortest bench at the crossings of the supply, temperature and R and C ranges, or the 1.5 pF conversion under five mismatch seeds, both outside CI:
+
+    make crossings
+    make mismatch
 
 To draw the integrator core (build/layout/integrator.gds) and plot it into doc/integrator.png:
 

@@ -18,7 +18,7 @@ The whole circuit is spice/flomant.spice with the controller cosimulated in ngsp
 
 At each clock edge P2 falls 24 ns after CLK and P1 rises 18.5 ns later, and the strobe rises 53 ns after P2. In SAMPLE the strobed output climbs 72 to 75 mV a clock for the sensor, of which 7 mV is VCM following the charge that the precharges push into it. The comparator output goes high after the eighth sample, the controller moves to CONVERT, and the first CONVERT clock returns the unused precharge (the output falls 12 mV and VCM 6.5 mV). The output then falls 2.4 mV a clock, and VCM 0.22 mV a clock, until the comparator drops at clock 441 with the output at 507.7 mV against 509.9 to 512.4 mV at the auto-zero snapshot. VCM ends within 1.05 mV of its snapshot value (vcm_return_mv).
 
-VCM idles at 1.73 V, because the hold switch leaks towards the divider tap, which sits at VDD in IDLE. The three WAKE clocks bring it only to 0.626 V before the first CAL conversion, so that conversion runs 0.13 V above the plan's 0.5 V reset level. The sensor conversion that follows starts from 0.505 V. This is not fixed yet.
+In this run VCM idled at 1.73 V, because the hold switch leaked towards the divider tap, which sat at VDD in IDLE, and the three WAKE clocks brought it only to 0.626 V before the CAL conversion. VCM now rests at 0 V in IDLE and reaches its held level in WAKE from there (see the bias section), so every conversion starts from the same VCM (vcm_wake_cal_v and vcm_wake_v in the conversion benches).
 
 At tt the 1.5 pF conversion gives n = 3 and m = 248 against an ideal 240, and the CAL conversion n = 2 and m = 164 against 160 (`signoff sim signoff/flomant.toml conv_1p5 --corner tt`). Both words are about 3% high, so the calibrated error is 0.81%, but the code error of the 1.5 pF word (8 counts) misses the 4 count row. The 8 pF word is 163 against 160 (conv_8p0 at tt). Each CONVERT clock removes about 3% less than dC·Vr, which no block bench has explained yet.
 
@@ -67,31 +67,57 @@ The loop margins below come from `signoff sim signoff/flomant.toml ota_loop --co
 - In a scratch integrator step deck outside the repository, driven by ideal phase sources, the s-q switch at wn = 4, wp = 8 left about -0.4 mV a clock on C2 from its own charge. It is wn = 2, wp = 4 now, which still settles an 8 pF sensor to 0.1% at ss_cold.
 - With CM as one 50 fF unit the output drifted about three times more in P2. CM is 200 fF now.
 - In the same deck, charge from the s-q switch and the sense-plate switches left about -0.14 mV a clock on C2 (0.06 count). It does not depend on the signal, so it is an offset of the sample phase that calibration against Cs removes only in part. It is about 1% of the 0.3 pF sample step.
-- Every CONVERT clock removed 4.4% less than dC·Vr (step_pct 95.6 in core_charge at tt), which set the 3% high words. With the C1 pair held still, C2 gained 4.0% of dC·Vr a clock and VCM rose 10 uV a clock. Each switch was replaced in turn by an ideal switch in a scratch copy of that bench. The shares on C2 at tt were -8.3% (s-q), +7.9% (s-vcm), +3.9% (t-n), +0.8% (t-v3) and -0.2% (v3-vcm), so s-q and s-vcm nearly cancel and t-n sets the error (2.8% at ss_cold, 4.2% at ff_hot). The charge that t-n leaves on n shifts the P1 summing node (0.15 mV above VCM at tt), and every capacitor on s then carries that step from C2 into VCM each clock. t-n is now 0.84/1 um with a dummy on n (nfet 0.42, lvt pfet 0.5) whose gates are the switch's enable and its local complement. With it the bench gives -0.09% at tt, +0.46% at ss_cold and -0.42% at ff_hot on C2, and VCM moves less than 0.7% of dC·Vr a clock. A 0.5 um switch with the same dummy gave -2.6%, because the smallest dummy takes more charge than a 0.5 um switch leaves on n.
+- Every CONVERT clock removed 4.4% less than dC·Vr (step_pct 95.6 in core_charge at tt), which set the 3% high words. With the C1 pair held still, C2 gained 4.0% of dC·Vr a clock and VCM rose 10 uV a clock. Each switch was replaced in turn by an ideal switch in a scratch copy of that bench. The shares on C2 at tt were -8.3% (s-q), +7.9% (s-vcm), +3.9% (t-n), +0.8% (t-v3) and -0.2% (v3-vcm), so s-q and s-vcm nearly cancel and t-n sets the error (2.8% at ss_cold, 4.2% at ff_hot). The charge that t-n leaves on n shifts the P1 summing node (0.15 mV above VCM at tt), and every capacitor on s then carries that step from C2 into VCM each clock. t-n now has a dummy on n (nfet 0.42, lvt pfet 0.5) whose gates are the switch's enable and its local complement. A 0.5 um switch with that dummy gave -2.6%, because the smallest dummy takes more charge than a 0.5 um switch leaves on n. The switch width was then set in four recorded attempts, each with `signoff sim signoff/flomant.toml core_charge --corner tt,ss_cold,ff_hot` (qc2_pct at tt, ss_cold and ff_hot):
+
+| t-n width | Core | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 0.84 um | schematic with the old wire loads (scratch copy) | -0.09% | +0.46% | -0.42% |
+| 0.84 um | schematic without wire loads | -0.32% | +0.45% | -1.18% |
+| 0.9 um | schematic without wire loads (`--schematic`) | +0.02% | +0.71% | -0.66% |
+| 0.9 um | drawn and extracted | -2.15% | -1.14% | -3.78% |
+| 1.2 um | drawn and extracted | -0.34% | +0.32% | -1.15% |
+| 1.3 um | drawn and extracted | +0.42% | +0.82% | -0.34% |
+
+The drawn core's wiring on n (27 fF) and s (47 fF) takes about 2% of dC·Vr more from C2 each clock than the schematic did, so the switch is 1.3 um wide, the width at which the extracted core holds the charge within 1% of dC·Vr at every corner. The per-clock charge into VCM is then +0.64, +1.07 and -0.49% of dC·Vr.
 - The P2 output sits out_p2 - out_p1 above the P1 output (0.8 mV at tt), which contains the OTA offset, and CM carries CM times that difference between VCM and C2 every clock. With the systematic offset alone this is under 1% of dC·Vr, but no OTA mismatch run has checked it.
 
 ## Comparator
 
-The comparator (spice/comparator.spice) is an auto-zeroed PMOS preamplifier with resistor loads and a gain near 30, a second resistor-loaded stage with a gain near 8, a StrongARM latch and an output register. The input side holds Ca (25 units of 20 fF) from the integrator output and Ct (29 units) whose bottom plate moves from VAR to ground at the first SAMPLE clock, so Ct/Ca = 1.16 and the threshold sits 0.348 V above the auto-zero level, which is 1 + C2/CVCM times Var. A matched reference capacitor on the other input makes both NMOS auto-zero switches see the same load.
+The comparator (spice/comparator.spice) is an auto-zeroed PMOS preamplifier with resistor loads and a gain near 30, a second resistor-loaded stage with a gain near 8, a StrongARM latch and an output register. The input side holds Ca (25 units of 20 fF) from the integrator output and Ct (24 units and a 9 fF trim plate) whose bottom plate moves from VAR to ground at the first SAMPLE clock, so Ct/Ca = 0.977 and the threshold sits 293 mV above the auto-zero level. A matched reference capacitor on the other input makes both NMOS auto-zero switches see the same load. The output register listens to the latch only while `settled`, a copy of the strobe delayed by three slow inverters, is high, which is about 4.6 ns into evaluation at tt.
+
+Ct/Ca is set from the sample trip that the trip bench measures on the whole circuit: a 0.25 pF sensor adds about 5 counts a clock, and the trip is interpolated between strobes from the preamplifier's differential output. The trip must lie between 120 and 128 counts. Above 128 a sensor at the top of an exponent band converts at the next exponent and is normalised, and under 120 the 1.5 pF sensor (120 counts at n = 2 at tt) trips one exponent early.
+
+| Ct/Ca | Core | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 1.16 | schematic with wire loads | 142.9 | 141.9 | 145.0 |
+| 1.0 | schematic with wire loads | 123.3 | | |
+| 1.0 | drawn, t-n without dummy | 128.3 | | |
+| 0.96 | drawn, t-n without dummy | 123.2 | | |
+| 0.971 | drawn, t-n 0.9 um with dummy | 126.8 | 124.0 | 128.5 |
+| 0.96 | drawn, t-n 1.3 um with dummy | 122.4 | 120.3 | 123.1 |
+| 0.977 | drawn, t-n 1.3 um with dummy | 124.5 | 122.4 | 125.2 |
+
+Each trip comes from `signoff sim signoff/flomant.toml trip --corner CORNER`. The trip moves with the per-clock charge, because that charge is part of every SAMPLE step, so Ct/Ca was set again after each change to the t-n switch.
 
 | Figure at tt | Value | Run |
 |---|---|---|
 | auto-zero loop margin | 87.9 deg at 6.2 MHz, 27.6 dB loop gain | `preamp_loop --corner tt` |
 | offset, no mismatch | -0.014 mV | `comp_offset --corner tt --samples 0` |
-| threshold error against 1.16 Var | 0.029 mV | same |
+| threshold error against 0.977 Var | -0.041 mV | same |
 | drift of the held levels over 320 us | 0.011 mV | same |
-| decision time | 1.39 ns | same |
+| decision time, strobe to output | 7.2 ns (1.39 ns before the register waited for `settled`) | same |
 | offset, 3 sigma of 30 mismatch samples | -1.23 mV (tt), -1.12 mV (ss_cold), -1.67 mV (ff_hot) | `comp_offset --corner CORNER` |
 
 ### Failures and fixes
 
 - The first-stage pair was a regular pfet_01v8. Its source-gate voltage near 1.1 V at 5 uA, with the body at VDD, left the tail only 0.19 V at tt, so it would have left saturation at ss_cold. Both preamplifier pairs are now pfet_01v8_lvt, which moves the tails to 0.6 to 0.7 V.
 - With the lvt pair at L = 0.5 um its output conductance was larger than the 360 kohm load, and the loop gain fell to 21 dB. The pair is now 30/1.5 um.
+- The review of the first whole circuit saw cmp fall to 0 V for 3 to 11 ns at the strobe in about one CONVERT clock in fifteen. The register was a NOR latch that followed the latch outputs from the first moment of evaluation, when both outputs rise together, so it now listens only once `settled` has risen. The falls stayed (cmp_falls of 10 to 14 in conv_1p5 and conv_8p0 at tt). Two copies of the same scratch deck (a 1.5 pF sensor for 100 us on the drawn core, counting falls with the conversion benches' own code) separate the cause. With ngspice's default truncation tolerance the count is 0 in CONVERT, over 88,480 time points. With `set xtrtol=7`, which every bench uses to halve the run time, it is 2, over 45,546 points. In that waveform the register flips in one 2 ns time step near a clock edge while la, lb and settled all sit at 0 V and the latch is in reset, and q then rings about its new level from step to step. Nothing drives the register there, so the fall is a product of the coarse time step and not of the circuit. The count that the benches print is therefore listed in signoff/pending, and a remedy (a tighter tolerance on the comparator alone, or a register that holds more charge) is not chosen yet.
 - The output register first used a NOR3 on the clearing side and a NOR2 on the setting side. The 10% load imbalance on the latch outputs gave -1.8 mV of input offset at tt with no mismatch. Both halves are NOR3 now (the spare input tied low), and the nominal offset is -0.01 mV.
 
 ## Bias, non-overlap generator and transmission gate
 
-The bias is a beta multiplier at 1.25 uA a branch with eight and four output units (10 uA for the OTA, 5 uA for the comparator). Its start-up pullup, four hvt 0.42/6 devices in series, holds the injector on until the core sinks more than it sources, so no power-down edge is needed. VCM is a held node on a 40 pF MIM reservoir, charged from a 13 over 5 unit poly divider (0.278 VDD) only while vcm_chg is high.
+The bias is a beta multiplier at 1.25 uA a branch with eight and four output units (10 uA for the OTA, 5 uA for the comparator). Its start-up pullup, four hvt 0.42/6 devices in series, holds the injector on until the core sinks more than it sources, so no power-down edge is needed. VCM is a held node on a 40 pF MIM reservoir, charged from a 13 over 5 unit poly divider (0.278 VDD, about 7.6 kohm Thevenin) only while vcm_chg is high. In IDLE an hvt head switch at the top of the divider opens, and the foot and hold switches close, so the tap and VCM rest at 0 V. From RESET to DONE the foot is open and the head closed, so the tap sits at VDD and keeps the hold switch reverse-biased. The divider draws current in WAKE only. WAKE brings VCM within 30 mV of its held level from 0 V (vcm_settle_us of 2.04, 2.26 and 1.74 us at tt, ss_cold and ff_hot, `signoff sim signoff/flomant.toml wake --corner CORNER`).
 
 The transmission gate pairs an nfet_01v8 (L 0.15 um) with a pfet_01v8_lvt (L 0.35 um, the lvt minimum). The default 1/2 gate peaks at 17.9 kohm at ss_cold and 0.8 V (switch_ron). A regular pfet_01v8 measured 115 to 130 kohm at that point. If a switch needs less resistance at 0.7 to 1.0 V, widen wp, since the nfet is nearly off there.
 
@@ -107,6 +133,7 @@ The transmission gate pairs an nfet_01v8 (L 0.15 um) with a pfet_01v8_lvt (L 0.3
 - The start-up pullup was first one pfet_01v8_hvt 0.42/20, then 0.42/8 and 0.42/7.9. At ss the model check aborts the operating point for all three (Pclm negative in the 4 to 8 um bin at W = 0.42), so the run fails at that corner only. The pullup is now four 0.42/6 devices in series, which source 0.18 to 0.6 uA over the corners.
 - With 2.5 um dead-time inverters the first cut gave a 6.5 ns gap at tt, and the strobe came 41 ns after P2, which would have been under 40 ns at ff_hot. The dead-time inverters are now 4.1 um long, and the strobe resistor went from 132 to 189 um.
 - The first startup bench measured settling against the run's own final values, so a bias that never started looked settled at once. It now compares the ramped copy against a reference copy in the same deck, with the real OTA and comparator as loads, and reports `started = 0` and `ready_us = 1000` when the levels are never reached. The planted fault tests/faults/startup_pullup_polarity.patch shows this (`ready_us = 1000` at tt).
+- VCM idled at 1.73 V, because the hold switch leaked towards the tap, which sat at VDD in IDLE, and WAKE brought it only to 0.626 V. A tap that rests at VSS in IDLE defines the idle level at 0 V at no power. With the first 12 kohm divider WAKE could not charge about 80 pF (CVCM, the sense plate and v3) from 0 V within 30 mV in three clocks at ss_cold, so the divider unit was halved. At 0 V the 8 pF word read 165 against 160 instead of 163, because it no longer ran from the high VCM that hid part of the CONVERT deficit.
 - The leakage onto the held VCM, from an operating point with VCM forced, is 1.0 pA at ff_hot, an 8 uV droop on 40 pF over 320 us. That is 0.34% of a count, against the 0.05% that the plan aimed at. No 320 us hold transient has been run for it.
 
 ## Controller
@@ -167,6 +194,28 @@ Every transmission gate is one line of the `switches` table in layout/integrator
 - In a .control loop, `{$c}` expands in vector names but not inside `$&name` in an echo string. Copy the value into a plain vector first.
 - A bench with a `samples` row runs every sample in parallel on every core. Use `--samples 0` for a nominal run.
 
+## Crossings
+
+Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI, with `make crossings` (`signoff sim benches/crossings.toml ... --samples 0`, on the drawn core, t-n at 1.3 um and Ct/Ca = 0.977). The corners are ss at 0 C and 1.98 V with high R and C (ss_cold_hv), ff at 70 C and 1.62 V with low R and C (ff_hot_lv), ss at 0 C and 1.62 V with low R and C (ss_cold_lowrc), and ff at 70 C and 1.98 V with high R and C (ff_hot_highrc).
+
+| Figure | ss_cold_hv | ff_hot_lv | ss_cold_lowrc | ff_hot_highrc |
+|---|---|---|---|---|
+| per-clock charge on C2 (core_charge, limit 1%) | +0.10% | **+1.60%** | +0.84% | +0.09% |
+| per-clock charge into VCM (core_charge) | +0.25% | +1.80% | +1.15% | +0.04% |
+| sample trip (trip, 120 to 128 counts) | 124.5 | 123.4 | 124.2 | 123.1 |
+| wake-up (wake, limit 5 us) | 4.37 us | 4.07 us | 4.37 us | 4.05 us |
+| VCM within 30 mV (wake) | 2.31 us | 1.71 us | 1.64 us | 2.42 us |
+| start-up on a 10 us ramp (startup, limit 5 us) | 1.90 us | 0.50 us | 2.21 us | 0.70 us |
+| power-down current (pd, limit 1 uA) | 0.008 uA | 0.011 uA | 0.006 uA | 0.027 uA |
+| OTA loop margin, worst of 0.25 and 8 pF (ota_loop) | 78.4 to 82.9 deg over the four | | | |
+| preamplifier loop margin (preamp_loop) | 87.4 deg | 88.0 deg | 84.2 deg | 89.1 deg |
+| gate peak on-resistance (switch_ron, limit 67 kohm) | 5.5 kohm | 5.7 kohm | 17.9 kohm | 3.4 kohm |
+| smallest phase gap (nonoverlap_check, limit 10 ns) | 12.4 ns | 16.7 ns | 21.8 ns | 11.0 ns |
+| P2 to strobe (nonoverlap_check, limit 30 ns) | 64.4 ns | 44.8 ns | 47.0 ns | 70.1 ns |
+| comparator offset, no mismatch (comp_offset) | -0.014 mV | -0.014 mV | -0.014 mV | -0.014 mV |
+
+Every block works at every crossing. The per-clock charge on C2 misses its 1% at ff, 70 C and 1.62 V (+1.60%). Each switch's share was not measured at that crossing, so the cause is not isolated, and the case is listed in signoff/pending. The conversion benches were not run at the crossings.
+
 ## Not run yet
 
-The whole-circuit benches have not been run on the drawn core. signoff/flomant.toml still simulates the integrator's schematic, which no longer carries wire loads. The core is extracted with capacitance only. No 320 us hold transient of the VCM node was run. The OTA alone has no mismatch run, so its random offset and the per-unit capacitor spread are not covered. Supply ramps other than 10 us were not run. The crossings outside the three corners (slow and cold at high supply, fast and hot at low supply) have not been run for any block.
+The 1.5 pF conversion under mismatch (`make mismatch`, five fixed seeds at tt) was not run, because its five conversions on the drawn core take about 30 minutes on five cores. No 320 us hold transient of the VCM node was run. The OTA alone has no mismatch run, so its random offset and the per-unit capacitor spread are not covered. Supply ramps other than 10 us were not run. The core is extracted with capacitance only.
