@@ -54,7 +54,7 @@ The controller runs inside ngspice through d_cosim with Verilator (rtl/flomant_c
 
 ## Results
 
-The whole-circuit figures below simulate the drawn and extracted integrator core (capacitance only) with every other block as a schematic with estimated wire loads. Each comes from a rehearsal of CI, `bash .ci/run` in a clean clone of this design with an empty HOME, whose `signoff run signoff/flomant.toml` ran every row below. The per-clock charge row was added after that run, and its figures come from `signoff sim signoff/flomant.toml core_charge --corner tt,ss_cold,ff_hot` on the same netlists. Rows marked unmet are listed in signoff/pending.
+The whole-circuit figures below simulate the drawn and extracted integrator core (capacitance only) with every other block as a schematic with estimated wire loads. Each comes from a rehearsal of CI, `bash .ci/run` in a clean clone of this design with an empty HOME, whose `signoff run signoff/flomant.toml` ran every row below. That run ended SIGNOFF FAIL only because three pending rows it carried had become met, and they have since been removed. The extracted-core margins come from `signoff run signoff/integrator.toml` (SIGNOFF PASS). The per-clock charge row was added after that run, and its figures come from `signoff sim signoff/flomant.toml core_charge --corner tt,ss_cold,ff_hot` on the same netlists. Rows marked unmet are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -72,8 +72,8 @@ The whole-circuit figures below simulate the drawn and extracted integrator core
 | OTA loop margin, 0.25 and 8 pF, extracted | at least 55 deg | 78.7 deg | 79.6 deg | 77.9 deg | ota_loop | met |
 | preamplifier loop margin | at least 55 deg | 87.8 deg | 70.6 deg | 89.8 deg | preamp_loop | met |
 | comparator offset, mean and 3 sigma of 30 samples | within 2 mV | -1.19 to 1.03 mV | -1.00 to 0.85 mV | -1.35 to 1.37 mV | comp_offset | met |
-| calibration word with the sensor shorted | at most 4 counts | see below | | | cal_short | |
-| sensor word with the sensor shorted | OVF | see below | | | sensor_short | |
+| calibration word with the sensor shorted | at most 4 counts | 1 | | | cal_short | met |
+| sensor word with the sensor shorted | OVF | OVF | | | sensor_short | met |
 | sample trip (project row) | 120 to 128 counts | 124.5 | 122.4 | 125.2 | trip | met |
 | per-clock charge on C2 (project row) | within 1% of dC·Vr | +0.42% | +0.82% | -0.34% | core_charge | met |
 | comparator falls in a CONVERT (project row) | at most 1 | 27 | 2 | 89 | conv_1p5 | unmet |
@@ -120,6 +120,6 @@ To draw the integrator core (build/layout/integrator.gds) and plot it into doc/i
 
 `make check` also draws the core and runs `signoff run signoff/integrator.toml`, which checks it with KLayout's and Magic's DRC, matches it to the schematic with Netgen, extracts its capacitance, and simulates the OTA loop bench on the extracted core at tt, ss_cold and ff_hot.
 
-CI is .ci/run, which installs its packages and then calls `make check`. The whole run took 27.6 minutes on 8 cores, 27.5 of them in `make check`.
+CI is .ci/run, which installs its packages and then calls `make check`. In the rehearsal on 8 cores the spec check of `signoff run signoff/flomant.toml` alone took 52.5 minutes, because every conversion bench now simulates the extracted core, and `signoff run signoff/integrator.toml` takes under a minute. That is over the 30 minutes that CI aims at.
 
 doc/design_notes.md keeps each block's design, its failures and their fixes, and a reading of the conversion waveforms. doc/design_review.rst keeps the review of the plan.

@@ -20,9 +20,21 @@ At each clock edge P2 falls 24 ns after CLK and P1 rises 18.5 ns later, and the 
 
 In this run VCM idled at 1.73 V, because the hold switch leaked towards the divider tap, which sat at VDD in IDLE, and the three WAKE clocks brought it only to 0.626 V before the CAL conversion. VCM now rests at 0 V in IDLE and reaches its held level in WAKE from there (see the bias section), so every conversion starts from the same VCM (vcm_wake_cal_v and vcm_wake_v in the conversion benches).
 
-At tt the 1.5 pF conversion gives n = 3 and m = 248 against an ideal 240, and the CAL conversion n = 2 and m = 164 against 160 (`signoff sim signoff/flomant.toml conv_1p5 --corner tt`). Both words are about 3% high, so the calibrated error is 0.81%, but the code error of the 1.5 pF word (8 counts) misses the 4 count row. The 8 pF word is 163 against 160 (conv_8p0 at tt). Each CONVERT clock removes about 3% less than dC·Vr, which no block bench has explained yet.
+The table and the two paragraphs above describe the first whole circuit, before the t-n dummy, the new Ct/Ca, the 0 V idle level and the drawn core.
 
-At ss_cold the 1.5 pF conversion gives n = 3, m = 213 against an ideal 207.3 for that corner's 57.9 fF unit, 224 clocks and 0.36% after calibration. At ff_hot it gives n = 2, m = 143 against an ideal 140.2 and 0.42%, but it takes 298 clocks, which misses the 270 clock row. The strobed output per count is smaller than the plan assumed, because the P2 output also carries the v3 term, so the trip sits near 144 counts instead of 133. With the low capacitor corner (a 42.8 fF unit) 1.5 pF is 140 counts at n = 2, just under that threshold, so the sensor is converted at n = 3 and normalised. Ct/Ca near 1.08 (27 units over 25) should bring the threshold back to about 134 counts. It was not run, because it changes every conversion figure.
+On the present design, with the drawn core, the CI rehearsal (`bash .ci/run` in a clean clone) gave these words:
+
+| Bench and corner | CAL word (ideal 160) | Sensor word | Ideal | Clocks | Calibrated error |
+|---|---|---|---|---|---|
+| conv_1p5, tt | n = 2, m = 161 | n = 3, m = 237 | 240 | 248 | 1.86% |
+| conv_1p5, ss_cold | n = 2, m = 162 | n = 3, m = 206 | 207.3 | 217 | 1.85% |
+| conv_1p5, ff_hot | n = 2, m = 160 | n = 2, m = 137 | 140.1 | 144 | 2.22% |
+| conv_0p3, tt | n = 2, m = 161 | n = 5, m = 184 | 192 | 219 | 4.76% |
+| conv_6p0, tt | n = 2, m = 161 | n = 1, m = 237 | 240 | 242 | 1.86% |
+| conv_8p0, tt | | n = 0, m = 157 | 160 | 161 | |
+| cal_short, tt | n = 2, m = 161 | | | | |
+
+Every sensor word reads 1 to 3 counts low, and the 0.3 pF word 8 counts low, while the calibration word reads 0 to 2 counts high. The 0.3 pF error misses its 2.5% row, which the first whole circuit met at 0.92%. Its cause was not found. The pattern fits a summing-node error of about 0.36 mV in each SAMPLE transfer, which the 10 pF shunt turns into about a quarter of a count a transfer (8 counts over 32 transfers at 0.3 pF), together with the unreturned VCM at 6 and 8 pF (vcm_return_mv of 3.41 and 3.83 mV, about 1.5 counts). That reading is an estimate from the words alone, and no bench isolates it yet.
 
 ### Failures and fixes
 
