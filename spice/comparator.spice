@@ -136,7 +136,7 @@ xc top bottom sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 .ends comparator_unitcap
 
 
-* Matches the 49 units on x so that the two auto-zero switches see the same
+* Matches the 49 units on x, less the 9 fF trim plate, so that the two auto-zero switches see the same
 * load and inject the same charge.
 .subckt comparator_refcap xr vss
 xcr xr vss sky130_fd_pr__cap_mim_m3_1 w=23.07 l=23.07
