@@ -45,7 +45,10 @@ xctrl clk rst_n start cal cmp
 + exp2 exp1 exp0 mant7 mant6 mant5 mant4 mant3 mant2 mant1 mant0
 + done busy ovf unf controller
 
-.tran 2n {tstop} 0 20n
+* A 5 ns step limit: at 20 ns the output register's idle state flipped in
+* single steps near the clock edges (16 to 21 falls a conversion at tt), and at
+* 5 ns only the trip remains.
+.tran 2n {tstop} 0 5n
 
 .control
 set num_threads=1

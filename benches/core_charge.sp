@@ -51,14 +51,14 @@ cshunt cxb 0 10p
 * sensor switches
 xcxavr  cxa vr      cxa_vr  vdd 0 tgate wn=2 wp=2
 xcxavss cxa 0       cxa_vss vdd 0 tgate wn=2 wp=2
-xcxbs   cxb s       cxb_s   vdd 0 tgate wn=4 wp=4
-xcxbvcm cxb vcm cxb_vcm vdd 0 tgate wn=4 wp=4
+xcxbs   cxb s       cxb_s   vdd 0 tgate_dummy wn=4 wp=4 dn=4 dp=4
+xcxbvcm vcm cxb cxb_vcm vdd 0 tgate_dummy wn=2 wp=2 dn=0.9 dp=0.9
 xcxbvss cxb 0       low     vdd 0 tgate wn=1 wp=1
 
 * standard capacitor switches
 xcsavr  csa vr      csa_vr  vdd 0 tgate wn=1 wp=1
 xcsavss csa 0       csa_vss vdd 0 tgate wn=1 wp=1
-xcsbs   csb s       csb_s   vdd 0 tgate wn=2 wp=2
+xcsbs   csb s       csb_s   vdd 0 tgate_dummy wn=2 wp=2 dn=1.2 dp=1.2
 xcsbvcm csb vcm csb_vcm vdd 0 tgate wn=2 wp=2
 xcsbvss csb 0       high    vdd 0 tgate wn=1 wp=1
 

@@ -22,16 +22,28 @@ xint s out out vcm vr ib_ota pd p1e p2e p1e p2e rst_int
 xcmp out var ib_cmp az ct_var stb pd cmp vdd vss comparator
 
 * Sensor switches
+* The sense plate and its 10 pF shunt carry into C2, at the next transfer, every
+* charge left on them and any difference between the level at which the plate
+* left VCM and the summing node's level at the end of P1. cxb-s forms its
+* channel from s when it closes, so a full-size dummy on s hands that charge
+* back. cxb-vcm is halved to 2 um, which still charges 18 pF with a time
+* constant near 10 ns, and its 0.9 um dummy on the plate releases the plate about
+* 55 uV above VCM, where the summing node ends P1 (sample_charge at tt: -3.3 fC
+* a transfer with the plain 4 um switches, +0.01 fC with these).
 xcxavr  cxa vr  cxa_vr  vdd vss tgate wn=2 wp=2
 xcxavss cxa vss cxa_vss vdd vss tgate wn=2 wp=2
-xcxbs   cxb s   cxb_s   vdd vss tgate wn=4 wp=4
-xcxbvcm cxb vcm cxb_vcm vdd vss tgate wn=4 wp=4
+xcxbs   cxb s   cxb_s   vdd vss tgate_dummy wn=4 wp=4 dn=4 dp=4
+xcxbvcm vcm cxb cxb_vcm vdd vss tgate_dummy wn=2 wp=2 dn=0.9 dp=0.9
 xcxbvss cxb vss park_s  vdd vss tgate wn=1 wp=1
 
 * Standard capacitor switches
 xcsavr  csa vr  csa_vr  vdd vss tgate wn=1 wp=1
 xcsavss csa vss csa_vss vdd vss tgate wn=1 wp=1
-xcsbs   csb s   csb_s   vdd vss tgate wn=2 wp=2
+* csb-s has a dummy on s like cxb-s, at 1.2 um because a full-size one returned
+* 1.2 fC a transfer too much (sample_charge at tt: +0.16 fC at 1.2 um). Cs's
+* plate is 2 pF against VCM's 60 pF, so csb-vcm leaves little of its channel on
+* it and has no dummy.
+xcsbs   csb s   csb_s   vdd vss tgate_dummy wn=2 wp=2 dn=1.2 dp=1.2
 xcsbvcm csb vcm csb_vcm vdd vss tgate wn=2 wp=2
 xcsbvss csb vss park_c  vdd vss tgate wn=1 wp=1
 

@@ -28,6 +28,7 @@ The technique is the autoranging dual-slope switched-capacitor interface. In SAM
 | comparator | spice/comparator.spice | auto-zeroed preamplifier, second stage, StrongARM latch, output register, Ca and Ct |
 | bias | spice/bias.spice | beta multiplier with start-up and power-down, VCM divider, hold switch and CVCM |
 | switch | spice/tgate.spice | transmission gate with its local inverter |
+| switch with a dummy | spice/tgate_dummy.spice | transmission gate with a dummy on one side, for the t-n and sense-plate switches |
 | non-overlap | spice/nonoverlap.spice | P1, P2, their early copies and the comparator strobe |
 | switch drivers | spice/swdrv.spice | gates that combine phases and enables, auto-zero latch |
 | capacitors | spice/caparray.spice | cap_mim_m3_1 units of 50 fF: C2, C1, C1+ΔC, Cs, C3, C4, CM |

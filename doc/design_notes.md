@@ -34,7 +34,7 @@ On the present design, with the drawn core, the CI rehearsal (`bash .ci/run` in 
 | conv_8p0, tt | | n = 0, m = 157 | 160 | 161 | |
 | cal_short, tt | n = 2, m = 161 | | | | |
 
-Every sensor word reads 1 to 3 counts low, and the 0.3 pF word 8 counts low, while the calibration word reads 0 to 2 counts high. The 0.3 pF error misses its 2.5% row, which the first whole circuit met at 0.92%. Its cause was not found. The pattern fits a summing-node error of about 0.36 mV in each SAMPLE transfer, which the 10 pF shunt turns into about a quarter of a count a transfer (8 counts over 32 transfers at 0.3 pF), together with the unreturned VCM at 6 and 8 pF (vcm_return_mv of 3.41 and 3.83 mV, about 1.5 counts). That reading is an estimate from the words alone, and no bench isolates it yet.
+In the CI rehearsal of commit 228f2e4 every sensor word read 1 to 3 counts low and the 0.3 pF word 8 counts low (4.76%), while the calibration word read 0 to 2 counts high. The cause was the charge that each SAMPLE clock left on the sense plate, which the fix below removed. With it, `signoff sim signoff/flomant.toml conv_0p3 --corner tt` read the 0.3 pF sensor as 192 against 192 and Cs as 162 against 160 (1.24%), and conv_1p5 at tt read 239 against 240 and Cs 162 (1.65%). Those two runs had the first sizes of the fix (a 0.65 um dummy on cxb-vcm and a 2 um dummy on csb-s) and a 20 ns step limit; the figures of the final sizes are in the README's results table. Cs now reads high and the sensor reads right. The drawn core adds 19.6 fF of wiring across Cs (1.0% of it, see the layout section), which a standard of 40 units does not count, and that alone moves the calibration word about 1.6 counts up. A trimmed Cs unit would take it out; it is not drawn yet.
 
 ### Failures and fixes
 
@@ -42,6 +42,22 @@ Every sensor word reads 1 to 3 counts low, and the 0.3 pF word 8 counts low, whi
 - At ss_cold and ff_hot the sensor conversion of conv_1p5 never started. The bench's second START pulse fell exactly at a rising clock edge, 1 us after the edge where the controller returned to IDLE, so the controller saw it at tt only. START now rises 0.1 us after a clock edge and stays high for 1 us, as the first pulse does, and the sensor conversion starts at 185 us, at least 5 clocks after the calibration conversion ends.
 - The auto-zero latch was set half a clock early. az_last rises at the clock edge that ends the previous P2, a few ns before p2e falls, so az_last AND p2e pulsed and set the latch at the start of the last RESET clock. The comparator then stored the output before the integrator reset was released, and the CAL word read 4 counts high. The set input is now also gated by the inverted clock.
 - The C1 pair's right plates were switched between VCM and the summing node every CONVERT clock. In a scratch integrator step deck outside the repository (a block-level transient driven by ideal phase sources) the CONVERT step was 2.40 mV against 2.26 mV, and halving those four switches took 0.12 mV off the error. The plates now stay on the summing node through CONVERT, since the summing node itself sits on VCM in P2. With this and the auto-zero fault both present the 8 pF word read 155; with both fixed it reads 163.
+- The 0.3 pF calibrated error rose from 0.92% to 4.76% between the first whole circuit and the drawn core. benches/sample_charge.sp measures the charge that a SAMPLE clock leaves on C2 beside the transfer, with the sensor's drive plate parked at VSS so that only the sense plate, its 10 pF shunt and their switches act. At tt it was -3.27 fC a clock, -3.6% of a 0.3 pF sensor's Cx·Vr, which reads the word 7 counts low over 32 transfers. Scratch copies of that deck with one switch changed at a time split it up. cxb-s forms its channel from s when it closes, so its whole channel charge (about 5.5 fC at 4 um) comes from C2. cxb-vcm leaves about a third of its channel on the sense plate when it opens (the plate stood 175 uV below VCM, -1.8 fC). The summing node ends P1 51 to 80 uV above VCM, and the shunt turns the difference between that level and the plate's release level into charge on C2. The first whole circuit read 0.3 pF within 0.92% with the same sense-plate switches, so a part that changed since had been offsetting them. The t-n dummy, which moves the summing node's P1 level, is the likely one, but the old level was not measured. The fix: cxb-s and csb-s have dummies on s, cxb-vcm is halved to 2 um with a dummy on the plate, and the dummy's width sets the plate's release level to the summing node's P1 level. Measured with the deck's variants at tt (qsample_fc):
+
+| cxb-s, dummy on s | cxb-vcm, dummy on the plate | Charge a SAMPLE clock |
+|---|---|---|
+| 4 um, none | 4 um, none | -3.27 fC |
+| 4 um, none | 4 um, 2 um | -6.03 fC |
+| 4 um, 2 um | 4 um, 2 um | -3.25 fC |
+| 2 um, 1 um | 2 um, 1 um | -1.52 fC |
+| 4 um, 4 um | 4 um, 1.3 um | +0.49 fC |
+| 4 um, 4 um | 2 um, none | +1.26 fC |
+| 4 um, 4 um | 2 um, 0.65 um | +0.33 fC |
+| 2 um, 2 um | 2 um, 0.65 um | +0.36 fC |
+| 4 um, 4 um | 2 um, 0.9 um | +0.01 fC |
+| 4 um, 4 um | 2 um, 1.0 um | -0.04 fC |
+
+With 0.9 um, `signoff sim signoff/flomant.toml sample_charge --corner tt,ss_cold,ff_hot` gives +0.01, +0.23 and +0.10 fC (0.01, 0.26 and 0.12% of the 0.3 pF Cx·Vr). The architecture's error budget gives the per-clock charge 0.2% at 0.25 pF (0.15 fC), which ss_cold exceeds by 0.08 fC. Cs's plate with a full 2 um dummy on csb-s returned +1.2 fC a clock too much (0.20% of Cs·Vr); 1.2 um gives +0.16 fC and 1.5 um +0.56 fC at tt, so it is 1.2 um. Both figures are project rows at every corner (sample_charge_sensor and sample_charge_standard, within 0.5%).
 
 ## Integrator and OTA
 
@@ -124,7 +140,7 @@ Each trip comes from `signoff sim signoff/flomant.toml trip --corner CORNER`. Th
 
 - The first-stage pair was a regular pfet_01v8. Its source-gate voltage near 1.1 V at 5 uA, with the body at VDD, left the tail only 0.19 V at tt, so it would have left saturation at ss_cold. Both preamplifier pairs are now pfet_01v8_lvt, which moves the tails to 0.6 to 0.7 V.
 - With the lvt pair at L = 0.5 um its output conductance was larger than the 360 kohm load, and the loop gain fell to 21 dB. The pair is now 30/1.5 um.
-- The review of the first whole circuit saw cmp fall to 0 V for 3 to 11 ns at the strobe in about one CONVERT clock in fifteen. The register was a NOR latch that followed the latch outputs from the first moment of evaluation, when both outputs rise together, so it now listens only once `settled` has risen. The falls stayed (cmp_falls of 10 to 14 in conv_1p5 and conv_8p0 at tt). Two copies of the same scratch deck (a 1.5 pF sensor for 100 us on the drawn core, counting falls with the conversion benches' own code) separate the cause. With ngspice's default truncation tolerance the count is 0 in CONVERT, over 88,480 time points. With `set xtrtol=7`, which every bench uses to halve the run time, it is 2, over 45,546 points. In that waveform the register flips in one 2 ns time step near a clock edge while la, lb and settled all sit at 0 V and the latch is in reset, and q then rings about its new level from step to step. Nothing drives the register there, so the fall is a product of the coarse time step and not of the circuit. The count that the benches print is therefore listed in signoff/pending, and a remedy (a tighter tolerance on the comparator alone, or a register that holds more charge) is not chosen yet.
+- The review of the first whole circuit saw cmp fall to 0 V for 3 to 11 ns at the strobe in about one CONVERT clock in fifteen. The register was a NOR latch that followed the latch outputs from the first moment of evaluation, when both outputs rise together, so it now listens only once `settled` has risen. The falls stayed (cmp_falls of 10 to 14 in conv_1p5 and conv_8p0 at tt). Two copies of the same scratch deck (a 1.5 pF sensor for 100 us on the drawn core, counting falls with the conversion benches' own code) separate the cause. With ngspice's default truncation tolerance the count is 0 in CONVERT, over 88,480 time points. With `set xtrtol=7`, which every bench uses to halve the run time, it is 2, over 45,546 points. In that waveform the register flips in one 2 ns time step near a clock edge while la, lb and settled all sit at 0 V and the latch is in reset, and q then rings about its new level from step to step. Nothing drives the register there, so the fall is a product of the coarse time step and not of the circuit. The count that the benches print was therefore listed in signoff/pending. Three more attempts, each a CAL conversion of the conv_1p5 deck at tt cut at 182 us and run outside the repository on the drawn core, counted the falls with the benches' own code: ngspice's Gear integration instead of the trapezoidal rule (a whole conv_1p5 deck, 14 and 10 falls, so the ringing of the trapezoidal rule is not the cause), 10 fF instead of 1 fF on each register node (16 falls against 21 in the unchanged deck), and a 5 ns step limit instead of 20 ns (1 fall, the trip, in a run 13% longer). The conversion benches now limit the step to 5 ns.
 - The output register first used a NOR3 on the clearing side and a NOR2 on the setting side. The 10% load imbalance on the latch outputs gave -1.8 mV of input offset at tt with no mismatch. Both halves are NOR3 now (the spare input tied low), and the nominal offset is -0.01 mV.
 
 ## Bias, non-overlap generator and transmission gate
