@@ -149,7 +149,9 @@ proc botdrop {net x y} {
 # Array of unit plates on one bottom sheet
 # The units of a row are chained through their top plates, by met4 bridges between
 # contacts on their left and right edges. The rows meet on a met4 spine on the left.
-proc unitarray {x y cols rows} {
+# An array of unit plates chained along each row; last, if given, is the side of
+# a smaller trim plate in the top row's last place.
+proc unitarray {x y cols rows {last 0}} {
     set p 5.85
     set u 4.85
     set right [expr {$x + ($cols - 1) * $p + $u}]
@@ -160,6 +162,11 @@ proc unitarray {x y cols rows} {
         set yb2 [expr {$yr + 2.825}]
         for {set c 0} {$c < $cols} {incr c} {
             set xc [expr {$x + $c * $p}]
+            if {$last > 0 && $r == $rows - 1 && $c == $cols - 1} {
+                mim $xc $yr $last $last
+                topcontact [expr {$xc + 0.1}] $yb1 [expr {$xc + 0.5}] $yb2
+                continue
+            }
             mim $xc $yr $u $u
             topcontact [expr {$xc + 0.1}] $yb1 [expr {$xc + 0.5}] $yb2
             topcontact [expr {$xc + 4.35}] $yb1 [expr {$xc + 4.75}] $yb2
@@ -616,8 +623,9 @@ unitarray 410 $block_y 16 8
 drop q 408.25 [expr {$block_y - 1.8}]
 botdrop fb 413.5 $block_y
 
-# Cs, 40 units between csb (top) and csa (bottom)
-unitarray 510 $block_y 10 4
+# Cs, 39 units and a 3.75 um trim plate between csb (top) and csa (bottom). The
+# array's wiring adds 19.6 fF across Cs, which the trim plate gives back.
+unitarray 510 $block_y 10 4 3.75
 label_port csa m3 512.5 [expr {$block_y - 0.07}]
 label_port csb m4 508.25 [expr {$block_y + 1}]
 

@@ -158,7 +158,9 @@ xc1d_8 c1d_top c1d_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc1d_9 c1d_top c1d_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc1d_10 c1d_top c1d_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* Cs, 40 units
+* Cs, 39 units and one trimmed unit of 3.75 um (30.4 fF). The drawn array's
+* wiring adds 19.6 fF between csb and csa (pex), so the trimmed unit makes the
+* standard 40 units, 2 pF, with its wiring counted.
 xcs_0 cs_top cs_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcs_1 cs_top cs_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcs_2 cs_top cs_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -198,7 +200,7 @@ xcs_35 cs_top cs_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcs_36 cs_top cs_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcs_37 cs_top cs_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcs_38 cs_top cs_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcs_39 cs_top cs_bot sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcs_39 cs_top cs_bot sky130_fd_pr__cap_mim_m3_1 w=3.75 l=3.75
 
 * C3, 1 pF output sample
 xc3 c3_top c3_bot sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21

@@ -34,7 +34,7 @@ On the present design, with the drawn core, the CI rehearsal (`bash .ci/run` in 
 | conv_8p0, tt | | n = 0, m = 157 | 160 | 161 | |
 | cal_short, tt | n = 2, m = 161 | | | | |
 
-In the CI rehearsal of commit 228f2e4 every sensor word read 1 to 3 counts low and the 0.3 pF word 8 counts low (4.76%), while the calibration word read 0 to 2 counts high. The cause was the charge that each SAMPLE clock left on the sense plate, which the fix below removed. With it, `signoff sim signoff/flomant.toml conv_0p3 --corner tt` read the 0.3 pF sensor as 192 against 192 and Cs as 162 against 160 (1.24%), and conv_1p5 at tt read 239 against 240 and Cs 162 (1.65%). Those two runs had the first sizes of the fix (a 0.65 um dummy on cxb-vcm and a 2 um dummy on csb-s) and a 20 ns step limit; the figures of the final sizes are in the README's results table. Cs now reads high and the sensor reads right. The drawn core adds 19.6 fF of wiring across Cs (1.0% of it, see the layout section), which a standard of 40 units does not count, and that alone moves the calibration word about 1.6 counts up. A trimmed Cs unit would take it out; it is not drawn yet.
+In the CI rehearsal of commit 228f2e4 every sensor word read 1 to 3 counts low and the 0.3 pF word 8 counts low (4.76%), while the calibration word read 0 to 2 counts high. The cause was the charge that each SAMPLE clock left on the sense plate, which the fix below removed. With it, `signoff sim signoff/flomant.toml conv_0p3 --corner tt` read the 0.3 pF sensor as 192 against 192 and Cs as 162 against 160 (1.24%), and conv_1p5 at tt read 239 against 240 and Cs 162 (1.65%). Those two runs had the first sizes of the fix (a 0.65 um dummy on cxb-vcm and a 2 um dummy on csb-s) and a 20 ns step limit; the figures of the final sizes are in the README's results table. Cs now reads high and the sensor reads right. The drawn core adds 19.6 fF of wiring across Cs (1.0% of it, see the layout section), which a standard of 40 units does not count, and that alone moves the calibration word about 1.6 counts up. Cs is now 39 units and a 3.75 um trim plate (30.4 fF), so with its extracted wiring (19.5 fF) it is 40 units again.
 
 ### Failures and fixes
 
@@ -194,7 +194,7 @@ Magic adds met4-over-met3 capacitance (84 aF/um2) wherever met4 covers a MIM pla
 | Parasitic | Extracted | Against its capacitor |
 |---|---|---|
 | q to fb | 67.5 fF | 1.1% of C2 |
-| csb to csa | 19.6 fF | 1.0% of Cs |
+| csb to csa | 19.5 fF | 1.0% of Cs, given back by a 3.75 um trim plate |
 | r1 to l1, r2 to l2 | 7.0 fF, 7.2 fF | 1.4%, 1.3% |
 | r2 to l2 and r1 to l2, less r1 to l1 and r2 to l1 | 0.4 fF | 0.9% of dC |
 | s, all | 46.8 fF | |
