@@ -136,16 +136,25 @@ benches and waveform readings. Its findings follow.
        summing node, and the C1 pair and CM carried that step from C2 into
        VCM every clock. It now has a dummy on n driven by its own enable and
        local complement. s-q and s-VCM nearly cancel each other.
+       The SAMPLE part, which calibration does not cancel, came from the
+       sense plates' switches and the 10 pF shunt (-3.3 fC a transfer at
+       tt, 4.76% at 0.3 pF). cxb-s and csb-s have dummies on s, and cxb-vcm
+       is halved with a dummy on the plate that releases it at the summing
+       node's P1 level.
      - ``core_charge`` prints the per-clock charge on C2 as a project row
        (``core_charge_c2``, within 1% of dC·Vr at every corner).
-       ``function_corners`` and ``function_typical``.
+       ``sample_charge`` prints the charge of a SAMPLE clock for the sensor
+       and for Cs (``sample_charge_sensor`` and ``sample_charge_standard``,
+       within 0.5% at every corner). ``function_corners``,
+       ``function_typical`` and ``error_0p3pf``.
    * - R13
      - The sample trip sat near 144 counts, so at ff_hot the 1.5 pF sensor
        (140 counts at n = 2) converted at n = 3 and normalised in 298
        clocks.
      - serious
-     - Ct/Ca is set from the measured trip: 24 units and a 9 fF trim plate
-       over 25 units put it at 122.4 to 125.2 counts on the drawn core.
+     - Ct/Ca is set from the measured trip: 25 units and a 6 fF trim plate
+       over 25 units put it at 123.2 to 124.7 counts on the drawn core with
+       the sense plates' switch charge cancelled.
      - ``trip`` prints the trip in counts as the project row
        ``sample_trip`` (120 to 128 at every corner). ``clocks_1p5pf``.
    * - R14
@@ -187,8 +196,8 @@ benches and waveform readings. Its findings follow.
      - minor
      - The output register listens to the latch only once a delayed copy of
        the strobe has risen, about 4.6 ns into evaluation at tt. The falls
-       that remain (2 to 89 a conversion) come from the benches' coarse
-       time step, in which the idle register flips, and are listed in
-       ``signoff/pending``.
+       that remained (2 to 89 a conversion) came from the benches' 20 ns
+       step limit, in which the idle register flipped. With a 5 ns limit a
+       CAL conversion at tt shows only the trip.
      - Every conversion bench prints ``cmp_falls``, a project row of at
        most one on ``conv_1p5``.

@@ -59,10 +59,11 @@ xnclamp nbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 .ends comparator_bias
 
 
-* Ca is 25 units of 20 fF, and Ct is 24 units and a 9 fF trim plate. Ct/Ca =
-* 0.977 centres the sample trip in 120 to 128 counts over the corners with
-* the drawn integrator core (trip bench). Above 128 a sensor at the top of an
-* exponent band is normalised, and under 120 a 1.5 pF sensor trips at n = 2.
+* Ca is 25 units of 22 fF, and Ct is 25 units and a 6 fF trim plate. Ct/Ca =
+* 1.011 centres the sample trip in 120 to 128 counts over the corners with
+* the drawn integrator core and the sense plates' switch charge cancelled
+* (trip bench; 0.977 put it at 119.1 to 120.5). Above 128 a sensor at the top
+* of an exponent band is normalised, and under 120 a 1.5 pF sensor trips at n = 2.
 * Top plates face x and bottom plates face the driven nodes.
 .subckt comparator_input in var x ctp ctn vss
 
@@ -93,7 +94,7 @@ xca23 x in comparator_unitcap
 xca24 x in comparator_unitcap
 xca25 x in comparator_unitcap
 
-* Ct, 24 units
+* Ct, 25 units
 xct1 x t comparator_unitcap
 xct2 x t comparator_unitcap
 xct3 x t comparator_unitcap
@@ -118,7 +119,8 @@ xct21 x t comparator_unitcap
 xct22 x t comparator_unitcap
 xct23 x t comparator_unitcap
 xct24 x t comparator_unitcap
-xcttrim x t sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xct25 x t comparator_unitcap
+xcttrim x t sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 
 * Ct bottom plate to var or to ground, NMOS only since t stays at or below 0.3 V
 xtvar t ctp var vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -126,7 +128,7 @@ xtgnd t ctn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 
 * estimated bottom-plate loads, 15% of each array
 cbin in vss 75f
-cbt t vss 72f
+cbt t vss 75f
 * estimated wire load on x
 cwx x vss 5f
 .ends comparator_input
@@ -136,10 +138,10 @@ xc top bottom sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 .ends comparator_unitcap
 
 
-* Matches the 49 units on x, less the 9 fF trim plate, so that the two auto-zero switches see the same
+* Matches the 50 units on x, less the 6 fF trim plate, so that the two auto-zero switches see the same
 * load and inject the same charge.
 .subckt comparator_refcap xr vss
-xcr xr vss sky130_fd_pr__cap_mim_m3_1 w=23.07 l=23.07
+xcr xr vss sky130_fd_pr__cap_mim_m3_1 w=23.25 l=23.25
 cwx xr vss 5f
 .ends comparator_refcap
 

@@ -111,7 +111,7 @@ The drawn core's wiring on n (27 fF) and s (47 fF) takes about 2% of dC·Vr more
 
 ## Comparator
 
-The comparator (spice/comparator.spice) is an auto-zeroed PMOS preamplifier with resistor loads and a gain near 30, a second resistor-loaded stage with a gain near 8, a StrongARM latch and an output register. The input side holds Ca (25 units of 20 fF) from the integrator output and Ct (24 units and a 9 fF trim plate) whose bottom plate moves from VAR to ground at the first SAMPLE clock, so Ct/Ca = 0.977 and the threshold sits 293 mV above the auto-zero level. A matched reference capacitor on the other input makes both NMOS auto-zero switches see the same load. The output register listens to the latch only while `settled`, a copy of the strobe delayed by three slow inverters, is high, which is about 4.6 ns into evaluation at tt.
+The comparator (spice/comparator.spice) is an auto-zeroed PMOS preamplifier with resistor loads and a gain near 30, a second resistor-loaded stage with a gain near 8, a StrongARM latch and an output register. The input side holds Ca (25 units of 22 fF) from the integrator output and Ct (25 units and a 6 fF trim plate) whose bottom plate moves from VAR to ground at the first SAMPLE clock, so Ct/Ca = 1.011 and the threshold sits 303 mV above the auto-zero level. A matched reference capacitor on the other input makes both NMOS auto-zero switches see the same load. The output register listens to the latch only while `settled`, a copy of the strobe delayed by three slow inverters, is high, which is about 4.6 ns into evaluation at tt.
 
 Ct/Ca is set from the sample trip that the trip bench measures on the whole circuit: a 0.25 pF sensor adds about 5 counts a clock, and the trip is interpolated between strobes from the preamplifier's differential output. The trip must lie between 120 and 128 counts. Above 128 a sensor at the top of an exponent band converts at the next exponent and is normalised, and under 120 the 1.5 pF sensor (120 counts at n = 2 at tt) trips one exponent early.
 
@@ -124,14 +124,16 @@ Ct/Ca is set from the sample trip that the trip bench measures on the whole circ
 | 0.971 | drawn, t-n 0.9 um with dummy | 126.8 | 124.0 | 128.5 |
 | 0.96 | drawn, t-n 1.3 um with dummy | 122.4 | 120.3 | 123.1 |
 | 0.977 | drawn, t-n 1.3 um with dummy | 124.5 | 122.4 | 125.2 |
+| 0.977 | drawn, sense-plate switches with dummies (CI rehearsal of bc30b0f) | 120.0 | 119.1 | 120.5 |
+| 1.011 | drawn, sense-plate switches with dummies | 124.2 | 123.2 | 124.7 |
 
-Each trip comes from `signoff sim signoff/flomant.toml trip --corner CORNER`. The trip moves with the per-clock charge, because that charge is part of every SAMPLE step, so Ct/Ca was set again after each change to the t-n switch.
+Each trip comes from `signoff sim signoff/flomant.toml trip --corner CORNER`. The trip moves with the per-clock charge, because that charge is part of every SAMPLE step, so Ct/Ca was set again after each change to the t-n switch and after the sense plates' switch charge was cancelled.
 
 | Figure at tt | Value | Run |
 |---|---|---|
 | auto-zero loop margin | 87.9 deg at 6.2 MHz, 27.6 dB loop gain | `preamp_loop --corner tt` |
 | offset, no mismatch | -0.014 mV | `comp_offset --corner tt --samples 0` |
-| threshold error against 0.977 Var | -0.041 mV | same |
+| threshold error against 1.0112 Var | +0.17 mV (Ct/Ca = 1.011) | same |
 | drift of the held levels over 320 us | 0.011 mV | same |
 | decision time, strobe to output | 7.2 ns (1.39 ns before the register waited for `settled`) | same |
 | offset, 3 sigma of 30 mismatch samples | -1.23 mV (tt), -1.12 mV (ss_cold), -1.67 mV (ff_hot) | `comp_offset --corner CORNER` |
