@@ -142,7 +142,7 @@ Each trip comes from `signoff sim signoff/flomant.toml trip --corner CORNER`. Th
 
 - The first-stage pair was a regular pfet_01v8. Its source-gate voltage near 1.1 V at 5 uA, with the body at VDD, left the tail only 0.19 V at tt, so it would have left saturation at ss_cold. Both preamplifier pairs are now pfet_01v8_lvt, which moves the tails to 0.6 to 0.7 V.
 - With the lvt pair at L = 0.5 um its output conductance was larger than the 360 kohm load, and the loop gain fell to 21 dB. The pair is now 30/1.5 um.
-- The review of the first whole circuit saw cmp fall to 0 V for 3 to 11 ns at the strobe in about one CONVERT clock in fifteen. The register was a NOR latch that followed the latch outputs from the first moment of evaluation, when both outputs rise together, so it now listens only once `settled` has risen. The falls stayed (cmp_falls of 10 to 14 in conv_1p5 and conv_8p0 at tt). Two copies of the same scratch deck (a 1.5 pF sensor for 100 us on the drawn core, counting falls with the conversion benches' own code) separate the cause. With ngspice's default truncation tolerance the count is 0 in CONVERT, over 88,480 time points. With `set xtrtol=7`, which every bench uses to halve the run time, it is 2, over 45,546 points. In that waveform the register flips in one 2 ns time step near a clock edge while la, lb and settled all sit at 0 V and the latch is in reset, and q then rings about its new level from step to step. Nothing drives the register there, so the fall is a product of the coarse time step and not of the circuit. The count that the benches print was therefore listed in signoff/pending. Three more attempts, each a CAL conversion of the conv_1p5 deck at tt cut at 182 us and run outside the repository on the drawn core, counted the falls with the benches' own code: ngspice's Gear integration instead of the trapezoidal rule (a whole conv_1p5 deck, 14 and 10 falls, so the ringing of the trapezoidal rule is not the cause), 10 fF instead of 1 fF on each register node (16 falls against 21 in the unchanged deck), and a 5 ns step limit instead of 20 ns (1 fall, the trip, in a run 13% longer). The conversion benches now limit the step to 5 ns.
+- The review of the first whole circuit saw cmp fall to 0 V for 3 to 11 ns at the strobe in about one CONVERT clock in fifteen. The register was a NOR latch that followed the latch outputs from the first moment of evaluation, when both outputs rise together, so it now listens only once `settled` has risen. The falls stayed (cmp_falls of 10 to 14 in conv_1p5 and conv_8p0 at tt). Two copies of the same scratch deck (a 1.5 pF sensor for 100 us on the drawn core, counting falls with the conversion benches' own code) separate the cause. With ngspice's default truncation tolerance the count is 0 in CONVERT, over 88,480 time points. With `set xtrtol=7`, which every bench uses to halve the run time, it is 2, over 45,546 points. In that waveform the register flips in one 2 ns time step near a clock edge while la, lb and settled all sit at 0 V and the latch is in reset, and q then rings about its new level from step to step. Nothing drives the register there, so the fall is a product of the coarse time step and not of the circuit. The count that the benches print was therefore listed in signoff/pending. Three more attempts, each a CAL conversion of the conv_1p5 deck at tt cut at 182 us and run outside the repository on the drawn core, counted the falls with the benches' own code: ngspice's Gear integration instead of the trapezoidal rule (a whole conv_1p5 deck, 14 and 10 falls, so the ringing of the trapezoidal rule is not the cause), 10 fF instead of 1 fF on each register node (16 falls against 21 in the unchanged deck), and a 5 ns step limit instead of 20 ns (1 fall, the trip, in a run 13% longer). The conversion benches now limit the step to 5 ns. In the CI rehearsal of commit bc30b0f conv_1p5 then counted 1 fall (the trip) at tt and ss_cold, but 4 at ff_hot, all in the CAL conversion. The same CAL conversion at ff_hot, cut at 182 us, gave 4 falls with the 5 ns limit and 2 with a 2 ns limit (a run 20% longer). Its waveform, written from that scratch deck, shows the fall in CONVERT at 153.57 us: the register goes from q = 1.98 V to 0.17 V in one 0.5 ns step at the start of a strobe, while la, lb and `settled` all sit within 3 mV of 0 V, and the latch then decides the other way and sets it back once `settled` rises. A static NOR latch cannot flip with idle inputs, so this is still a failure of the solver at the strobe edge, not of the register. The row stays in signoff/pending with its best figure (4 falls at ff_hot with the 5 ns limit) after these four recorded attempts (the delayed `settled`, Gear integration, 10 fF register nodes, the 5 and 2 ns limits). What is left to try is ngspice's default truncation tolerance for these benches alone, which doubles their run time and with it CI's.
 - The output register first used a NOR3 on the clearing side and a NOR2 on the setting side. The 10% load imbalance on the latch outputs gave -1.8 mV of input offset at tt with no mismatch. Both halves are NOR3 now (the spare input tied low), and the nominal offset is -0.01 mV.
 
 ## Bias, non-overlap generator and transmission gate
@@ -245,6 +245,18 @@ Each block's shortest bench was run once at the crossings of the specification's
 | comparator offset, no mismatch (comp_offset) | -0.014 mV | -0.014 mV | -0.014 mV | -0.014 mV |
 
 Every block works at every crossing. The per-clock charge on C2 misses its 1% at ff, 70 C and 1.62 V (+1.60%). Each switch's share was not measured at that crossing, so the cause is not isolated, and the case is listed in signoff/pending. The conversion benches were not run at the crossings.
+
+After the sense plates' switches got their dummies, Cs its trim plate and Ct/Ca became 1.011, the benches that those changes touch were run again at the four crossings (`signoff sim benches/crossings.toml sample_charge trip core_charge --corner ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc --samples 0`, commit 0e3e0d4):
+
+| Figure | ss_cold_hv | ff_hot_lv | ss_cold_lowrc | ff_hot_highrc |
+|---|---|---|---|---|
+| charge of a SAMPLE clock, sensor (sample_charge, limit 0.5%) | +0.07% | +0.45% | +0.18% | +0.20% |
+| charge of a SAMPLE clock, Cs (sample_charge, limit 0.5%) | +0.02% | +0.05% | +0.04% | +0.01% |
+| sample trip (trip, 120 to 128 counts) | 123.6 | 124.3 | 125.5 | 122.4 |
+| per-clock charge on C2 (core_charge, limit 1%) | +0.23% | **+1.67%** | +0.88% | +0.22% |
+| per-clock charge into VCM (core_charge) | +0.42% | +1.91% | +1.22% | +0.20% |
+
+The per-clock charge on C2 still misses its 1% at ff, 70 C and 1.62 V and stays listed; the others hold.
 
 ## Not run yet
 
