@@ -55,34 +55,36 @@ The controller runs inside ngspice through d_cosim with Verilator (rtl/flomant_c
 
 ## Results
 
-The whole-circuit figures below simulate the drawn and extracted integrator core (capacitance only) with every other block as a schematic with estimated wire loads. Each comes from a rehearsal of CI, `bash .ci/run` in a clean clone of this design with an empty HOME, whose `signoff run signoff/flomant.toml` ran every row below. That run ended SIGNOFF FAIL only because three pending rows it carried had become met, and they have since been removed. The extracted-core margins come from `signoff run signoff/integrator.toml` (SIGNOFF PASS). The per-clock charge row was added after that run, and its figures come from `signoff sim signoff/flomant.toml core_charge --corner tt,ss_cold,ff_hot` on the same netlists. Rows marked unmet are listed in signoff/pending.
+The whole-circuit figures below simulate the drawn and extracted integrator core (capacitance only) with every other block as a schematic with estimated wire loads. Each comes from a rehearsal of CI on commit 725a2b3, `bash .ci/run` in a clean clone with an empty HOME, whose `signoff run signoff/flomant.toml` ran every row below and ended SIGNOFF OPEN, with only the rows of signoff/pending failing, and whose `signoff run signoff/integrator.toml` ended SIGNOFF PASS. The commits after it change only documents and the wording of one pending row. Rows marked unmet are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| calibrated error, 1.5 pF | at most 2.5% | 1.86% | 1.85% | 2.22% | conv_1p5 | met |
-| calibrated error, 0.3 pF | at most 2.5% | 4.76% | | | conv_0p3 | unmet |
-| calibrated error, 6 pF | at most 2.5% | 1.86% | | | conv_6p0 | met |
+| calibrated error, 1.5 pF | at most 2.5% | 0.42% | 0.76% | 0.88% | conv_1p5 | met |
+| calibrated error, 0.3 pF | at most 2.5% | 0.52% | | | conv_0p3 | met |
+| calibrated error, 6 pF | at most 2.5% | 1.25% | | | conv_6p0 | met |
 | code error, 8 pF | at most 4 counts | 3 | | | conv_8p0 | met |
-| code error, 1.5 pF | at most 4 counts | 3 | 1.3 | 3.1 | conv_1p5 | met |
-| clocks, 1.5 pF | at most 270 | 248 | 217 | 144 | conv_1p5 | met |
+| code error, 1.5 pF | at most 4 counts | 1 | 0.3 | 2.1 | conv_1p5 | met |
+| clocks, 1.5 pF | at most 270 | 250 | 218 | 145 | conv_1p5 | met |
 | active power | at most 400 uW | 201 uW | | | conv_1p5 | met |
-| wake-up | at most 5 us | 4.37 us | 4.37 us | 4.05 us | wake | met |
-| wake-up, stretch | at most 2 us | 4.37 us | 4.37 us | 4.05 us | wake | unmet (stretch) |
-| start-up on a 10 us ramp | at most 5 us | 1.38 us | 3.88 us | 0 us | startup | met |
+| wake-up | at most 5 us | 4.37 us | 4.36 us | 4.05 us | wake | met |
+| wake-up, stretch | at most 2 us | 4.37 us | 4.36 us | 4.05 us | wake | unmet (stretch) |
+| start-up on a 10 us ramp | at most 5 us | 1.42 us | 3.90 us | 0 us | startup | met |
 | power-down current | at most 1 uA | | | 0.027 uA | pd | met |
 | OTA loop margin, 0.25 and 8 pF, extracted | at least 55 deg | 78.7 deg | 79.6 deg | 77.9 deg | ota_loop | met |
-| preamplifier loop margin | at least 55 deg | 87.8 deg | 70.6 deg | 89.8 deg | preamp_loop | met |
-| comparator offset, mean and 3 sigma of 30 samples | within 2 mV | -1.19 to 1.03 mV | -1.00 to 0.85 mV | -1.35 to 1.37 mV | comp_offset | met |
-| calibration word with the sensor shorted | at most 4 counts | 1 | | | cal_short | met |
+| preamplifier loop margin | at least 55 deg | 87.8 deg | 70.8 deg | 89.9 deg | preamp_loop | met |
+| comparator offset, mean and 3 sigma of 30 samples | within 2 mV | -0.92 to 1.16 mV | -0.90 to 0.94 mV | -1.12 to 1.64 mV | comp_offset | met |
+| calibration word with the sensor shorted | at most 4 counts | 0 | | | cal_short | met |
 | sensor word with the sensor shorted | OVF | OVF | | | sensor_short | met |
-| sample trip (project row) | 120 to 128 counts | 124.5 | 122.4 | 125.2 | trip | met |
-| per-clock charge on C2 (project row) | within 1% of dC·Vr | +0.42% | +0.82% | -0.34% | core_charge | met |
-| comparator falls in a CONVERT (project row) | at most 1 | 27 | 2 | 89 | conv_1p5 | unmet |
+| sample trip (project row) | 120 to 128 counts | 124.2 | 123.2 | 124.6 | trip | met |
+| per-clock charge on C2 (project row) | within 1% of dC·Vr | +0.52% | +0.83% | -0.16% | core_charge | met |
+| charge of a SAMPLE clock, sensor (project row) | within 0.5% of Cx·Vr at 0.3 pF | +0.05% | +0.25% | +0.13% | sample_charge | met |
+| charge of a SAMPLE clock, Cs (project row) | within 0.5% of Cs·Vr | +0.02% | +0.04% | 0.00% | sample_charge | met |
+| comparator falls in a CONVERT (project row) | at most 1 | 1 | 2 | 2 | conv_1p5 | unmet |
 | gate peak on-resistance (project row) | at most 67 kohm | 5.5 kohm | 17.9 kohm | 3.4 kohm | switch_ron | met |
 | smallest phase gap (project row) | at least 10 ns | 14.1 ns | 21.8 ns | 11.0 ns | nonoverlap_check | met |
 | P2 to strobe (project row) | at least 30 ns | 54.2 ns | 75.1 ns | 42.4 ns | nonoverlap_check | met |
 
-The 1.5 pF conversion at tt gives n = 3 and m = 237 against the ideal 240, and the calibration conversion n = 2 and m = 161 against 160. At ff_hot the 1.5 pF sensor trips at n = 2 (m = 137 against 140.1) and converts in 144 clocks. Every sensor word reads 1 to 3 counts low while the calibration word reads 0 to 2 counts high, which sets the calibrated error near 2%, and the 0.3 pF word reads 8 counts low, which misses its row. The comparator-falls count comes from a time-step artefact of the benches' `set xtrtol=7` (doc/design_notes.md, comparator section). The behavioural model, the controller's own bench, reset test and flow, and the datasheet are not built yet, and their rows are listed in signoff/pending.
+The 1.5 pF conversion at tt gives n = 3 and m = 239 against the ideal 240, and the calibration conversion n = 2 and m = 160 against 160. At ff_hot the 1.5 pF sensor trips at n = 2 (m = 138) and converts in 145 clocks. The 0.3 pF sensor reads 191 against 192. The comparator-falls count comes from the output register flipping in one solver step at a strobe edge with its inputs idle (Design notes, Comparator). The behavioural model, the controller's own bench, reset test and flow, and the datasheet are not built yet, and their rows are listed in signoff/pending.
 
 ## Integrator layout
 
@@ -123,4 +125,4 @@ To draw the integrator core (build/layout/integrator.gds) and plot it into doc/i
 
 CI is .ci/run, which installs its packages and then calls `make check`. In the rehearsal on 8 cores the spec check of `signoff run signoff/flomant.toml` alone took 52.5 minutes, because every conversion bench now simulates the extracted core, and `signoff run signoff/integrator.toml` takes under a minute. That is over the 30 minutes that CI aims at.
 
-doc/design_notes.md keeps each block's design, its failures and their fixes, and a reading of the conversion waveforms. doc/design_review.rst keeps the review of the plan.
+The design notes (in doc/) keep each block's design, its failures and their fixes, and a reading of the conversion waveforms, and the design review keeps the review of the plan.

@@ -34,7 +34,7 @@ On the present design, with the drawn core, the CI rehearsal (`bash .ci/run` in 
 | conv_8p0, tt | | n = 0, m = 157 | 160 | 161 | |
 | cal_short, tt | n = 2, m = 161 | | | | |
 
-In the CI rehearsal of commit 228f2e4 every sensor word read 1 to 3 counts low and the 0.3 pF word 8 counts low (4.76%), while the calibration word read 0 to 2 counts high. The cause was the charge that each SAMPLE clock left on the sense plate, which the fix below removed. With it, `signoff sim signoff/flomant.toml conv_0p3 --corner tt` read the 0.3 pF sensor as 192 against 192 and Cs as 162 against 160 (1.24%), and conv_1p5 at tt read 239 against 240 and Cs 162 (1.65%). Those two runs had the first sizes of the fix (a 0.65 um dummy on cxb-vcm and a 2 um dummy on csb-s) and a 20 ns step limit; the figures of the final sizes are in the README's results table. Cs now reads high and the sensor reads right. The drawn core adds 19.6 fF of wiring across Cs (1.0% of it, see the layout section), which a standard of 40 units does not count, and that alone moves the calibration word about 1.6 counts up. Cs is now 39 units and a 3.75 um trim plate (30.4 fF), so with its extracted wiring (19.5 fF) it is 40 units again.
+In the CI rehearsal of commit 228f2e4 every sensor word read 1 to 3 counts low and the 0.3 pF word 8 counts low (4.76%), while the calibration word read 0 to 2 counts high. The cause was the charge that each SAMPLE clock left on the sense plate, which the fix below removed. With it, `signoff sim signoff/flomant.toml conv_0p3 --corner tt` read the 0.3 pF sensor as 192 against 192 and Cs as 162 against 160 (1.24%), and conv_1p5 at tt read 239 against 240 and Cs 162 (1.65%). Those two runs had the first sizes of the fix (a 0.65 um dummy on cxb-vcm and a 2 um dummy on csb-s) and a 20 ns step limit. In the CI rehearsal of commit 725a2b3, with the final sizes, the Cs trim plate and Ct/Ca = 1.011, the calibrated error is 0.52% at 0.3 pF, 0.42, 0.76 and 0.88% at 1.5 pF and 1.25% at 6 pF, and the calibration word reads 159 to 161. Cs now reads high and the sensor reads right. The drawn core adds 19.6 fF of wiring across Cs (1.0% of it, see the layout section), which a standard of 40 units does not count, and that alone moves the calibration word about 1.6 counts up. Cs is now 39 units and a 3.75 um trim plate (30.4 fF), so with its extracted wiring (19.5 fF) it is 40 units again.
 
 ### Failures and fixes
 
@@ -108,6 +108,15 @@ The loop margins below come from `signoff sim signoff/flomant.toml ota_loop --co
 
 The drawn core's wiring on n (27 fF) and s (47 fF) takes about 2% of dC·Vr more from C2 each clock than the schematic did, so the switch is 1.3 um wide, the width at which the extracted core holds the charge within 1% of dC·Vr at every corner. The per-clock charge into VCM is then +0.64, +1.07 and -0.49% of dC·Vr.
 - The P2 output sits out_p2 - out_p1 above the P1 output (0.8 mV at tt), which contains the OTA offset, and CM carries CM times that difference between VCM and C2 every clock. With the systematic offset alone this is under 1% of dC·Vr, but no OTA mismatch run has checked it.
+
+### The charge benches' waveforms
+
+Copies of the core_charge and sample_charge decks of commit 725a2b3 at tt (`signoff sim signoff/flomant.toml core_charge sample_charge --corner tt`, each with a `write` of its nodes added after `run`, outside the repository) were read over one clock, from mid-P2 of clock 17 (core_charge) and clock 13 (sample_charge).
+
+- core_charge, C1 pair held still: when s-vcm opens the summing node steps 0.66 mV down, and when P1 starts it overshoots 0.67 mV up and settles within 50 ns to 65 uV above VCM. C2 loses 0.53 fC during P1 and gains 0.65 fC as s-q opens, when the summing node steps 0.54 mV down and returns to VCM within 50 ns of P2. The clock ends with +0.09 fC on C2. The output sits 9.3 mV below VCM in P2 and 0.26 mV lower in P1.
+- core_charge, pair toggling: the output falls 2.240 mV a clock at mid-P2 (-38.63, -40.87, -43.11 and -45.35 mV against VCM over clocks 16 to 19), 98.5% of dC·Vr/(C2 + CM). Within a clock it falls in P1 and comes back 0.3 mV in P2.
+- sample_charge, drive plate parked: the sense plate leaves VCM at +54 uV when cxb-vcm opens, follows the summing node in P1 (+63.7 against +63.4 uV at the end of P1), and is pulled 0.35 mV down when cxb-s opens, from where cxb-vcm brings it back within 50 ns of P2. C2 loses 0.50 fC during P1 and gains 0.65 fC as s-q opens. That clock ends at +0.15 fC; the bench's eight-clock average is +0.01 fC.
+- sample_charge, 0.3 pF sensor transferring: C2 gains 86.1 fC a clock (276.4 to 965.5 fC over clocks 6 to 14) for a Cx·Vr of 90 fC, and VCM rises 1.44 mV a clock, the 90 fC that each precharge pushes into it over about 62 pF.
 
 ## Comparator
 
@@ -258,6 +267,21 @@ After the sense plates' switches got their dummies, Cs its trim plate and Ct/Ca 
 
 The per-clock charge on C2 still misses its 1% at ff, 70 C and 1.62 V and stays listed; the others hold.
 
+## Mismatch
+
+`make mismatch` (conv_1p5 at tt under five fixed mismatch seeds) ran on commit bc30b0f, which has the sense-plate dummies but not yet the Cs trim plate or Ct/Ca = 1.011. The final design has not been run under mismatch.
+
+| Seed | Calibration word | Sensor word | Code error | Calibrated error |
+|---|---|---|---|---|
+| none | 162 | 239 | -1.0 counts | 1.65% |
+| 1 | 147 | 217 | -22.8 counts | 1.51% |
+| 2 | 165 | 244 | +4.0 counts | 1.40% |
+| 3 | 161 | 238 | -1.8 counts | 1.37% |
+| 4 | 152 | 224 | -16.0 counts | 1.74% |
+| 5 | 171 | none | none | none |
+
+Both words move together by up to 9% with the seed. That is dC, the difference between C1+dC (11 units) and C1 (10 units), whose mismatch is that of 21 units set against one. Calibration removes it: the calibrated error stays between 1.37 and 1.74% over the four complete seeds, around the nominal 1.65%, and the Cs trim plate moves all of them down by about 1.2% (0.42% nominal in the CI rehearsal of 725a2b3). The uncalibrated code rows are not met under mismatch (up to 23 counts at 1.5 pF). With seed 5 the calibration conversion read 171 and ended at 185 us, the moment when the bench's second START arrives, so the controller, then in DONE, did not take it and no sensor conversion ran (a copy of that deck run to 720 us with its waveforms written, outside the repository: DONE rose once, at 185 us). The bench's sensor start leaves too little room for a calibration word above about 168; it stays at 185 us because every conversion bench in CI shares it, and the mismatch run keeps seed 5 as a listed miss.
+
 ## Not run yet
 
-The 1.5 pF conversion under mismatch (`make mismatch`, five fixed seeds at tt) was not run, because its five conversions on the drawn core take about 30 minutes on five cores. No 320 us hold transient of the VCM node was run. The OTA alone has no mismatch run, so its random offset and the per-unit capacitor spread are not covered. Supply ramps other than 10 us were not run. The core is extracted with capacitance only.
+No 320 us hold transient of the VCM node was run. Beyond the whole 1.5 pF conversion above, the OTA has no mismatch run of its own, so its random offset is not read out separately. Supply ramps other than 10 us were not run. The core is extracted with capacitance only.
