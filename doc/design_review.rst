@@ -171,9 +171,10 @@ benches and waveform readings. Its findings follow.
      - vcm_return_mv was 3 to 4 mV at 6 and 8 pF against the 0.4 mV of one
        count's charge on CVCM.
      - minor
-     - Not fixed. The t-n charge was one per-clock pump into VCM and is
-       cancelled with R12, but vcm_return_mv is still 3.4 and 3.8 mV at 6
-       and 8 pF at tt. Listed in ``signoff/pending``.
+     - Not fixed. The t-n and sense-plate charges were per-clock pumps into
+       VCM and are cancelled with R12, but vcm_return_mv is still 2.5 and
+       3.1 mV at 6 and 8 pF at tt (CI rehearsal of 725a2b3). Listed in
+       ``signoff/pending``.
      - ``core_charge`` prints the per-clock charge into VCM. Every
        conversion bench prints ``vcm_return_mv``.
    * - R16
