@@ -46,8 +46,8 @@ xctrl clk rst_n start cal cmp
 + done busy ovf unf controller
 
 * A 5 ns step limit: at 20 ns the output register's idle state flipped in
-* single steps near the clock edges (16 to 21 falls a conversion at tt), and at
-* 5 ns only the trip remains.
+* single steps near the clock edges (16 to 21 falls a conversion at tt). At 5 ns
+* only the trip remains at tt, and one or two flips remain at ss_cold and ff_hot.
 .tran 2n {tstop} 0 5n
 
 .control

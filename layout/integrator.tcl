@@ -149,8 +149,7 @@ proc botdrop {net x y} {
 # Array of unit plates on one bottom sheet
 # The units of a row are chained through their top plates, by met4 bridges between
 # contacts on their left and right edges. The rows meet on a met4 spine on the left.
-# An array of unit plates chained along each row; last, if given, is the side of
-# a smaller trim plate in the top row's last place.
+# last, if given, is the side of a smaller trim plate in the top row's last place.
 proc unitarray {x y cols rows {last 0}} {
     set p 5.85
     set u 4.85
