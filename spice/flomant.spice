@@ -29,7 +29,8 @@ xcmp out var ib_cmp az ct_var stb pd cmp vdd vss comparator
 * back. cxb-vcm is halved to 2 um, which still charges 18 pF with a time
 * constant near 10 ns, and its 0.9 um dummy on the plate releases the plate about
 * 55 uV above VCM, where the summing node ends P1 (sample_charge at tt: -3.3 fC
-* a transfer with the plain 4 um switches, +0.01 fC with these).
+* a transfer with the plain 4 um switches, +0.05 fC with these in the CI
+* rehearsal of 725a2b3).
 xcxavr  cxa vr  cxa_vr  vdd vss tgate wn=2 wp=2
 xcxavss cxa vss cxa_vss vdd vss tgate wn=2 wp=2
 xcxbs   cxb s   cxb_s   vdd vss tgate_dummy wn=4 wp=4 dn=4 dp=4
