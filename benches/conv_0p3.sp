@@ -2,7 +2,7 @@
 .param cx=0.3p
 .param with_cal=1
 .param with_sensor=1
-.param tsensor=185u
+.param tsensor=200u
 .param tstop=520u
 
 * Array unit on a 1 V/us ramp, for dC and Cs in this deck
