@@ -4,7 +4,7 @@ PYTHON ?= python3
 RTL := rtl/flomant_clkgate.sv rtl/flomant_ctrl.sv rtl/flomant_cosim.sv
 COSIM := build/cosim/flomant_cosim.so
 
-.PHONY: all cosim test sim layout plot crossings mismatch check clean
+.PHONY: all cosim ctrl test sim layout plot crossings mismatch check clean
 
 all: cosim
 
@@ -20,6 +20,22 @@ $(COSIM): $(RTL)
 	mv build/cosim/.so $@
 
 cosim: $(COSIM)
+
+# Route the controller and write it as kit-cell transistors for the pd bench
+CTRL_PORTS := clk rst_n start cal cmp pd vcm_chg rst_int az_en az_last ct_var conv conv_n \
+	c1_hold c1_idle pre_s samp_s hold_s park_s pre_c samp_c hold_c park_c \
+	exp_out mant_out done busy ovf unf
+CTRL_FLOW := build/ctrl/flow
+CTRL_SPICE := build/ctrl/flomant_ctrl.spice
+
+$(CTRL_SPICE): rtl/flomant_clkgate.sv rtl/flomant_ctrl.sv flow/config.mk flow/flomant_ctrl.sdc \
+		flow/post_cts.tcl flow/logic_flow.py flomant/cell_netlist.py
+	rm -rf build/ctrl && mkdir -p $(CTRL_FLOW)
+	SIGNOFF_DIR=$(CTRL_FLOW) $(PYTHON) flow/logic_flow.py > $(CTRL_FLOW)/logic_flow.out 2>&1 || { tail -n 40 $(CTRL_FLOW)/logic_flow.out; exit 1; }
+	$(PYTHON) -m flomant.cell_netlist $(CTRL_FLOW)/flomant_ctrl_cells.v $@ --ports "$(CTRL_PORTS)" \
+		--spef $(CTRL_FLOW)/results/sky130hd/flomant_ctrl/base/6_final.spef
+
+ctrl: $(CTRL_SPICE)
 
 # Draw the integrator core with Magic in batch
 # Magic ends with status 0 even when the script fails, so the GDS is removed first and
@@ -52,14 +68,14 @@ sim: cosim
 # R and C ranges (benches/crossings.toml), outside CI
 CROSSING_BENCHES := switch_ron nonoverlap_check ota_loop preamp_loop comp_offset core_charge sample_charge startup wake pd trip
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc
-crossings: cosim layout
+crossings: cosim ctrl layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
 
 # The 1.5 pF conversion under five fixed mismatch seeds at tt, outside CI
 mismatch: cosim layout
 	signoff sim benches/mismatch.toml conv_1p5 --corner tt --samples 5 --out build/mismatch
 
-check: cosim test layout
+check: cosim ctrl test layout
 	signoff run signoff/flomant.toml
 	signoff run signoff/integrator.toml
 

@@ -4,7 +4,6 @@
 
 .include spice/integrator.spice
 .include spice/flomant.spice
-.include benches/controller.inc
 
 vdd vdd 0 {vdd}
 vr_src vr_s 0 0.3
@@ -28,11 +27,14 @@ xdut clk cxa cxb vr var cmp
 + pd vcm_chg rst_int az_en az_last ct_var conv conv_n c1_hold c1_idle
 + pre_s samp_s hold_s park_s pre_c samp_c hold_c park_c vdd 0 flomant
 
+* Controller as kit-cell transistors from the routed netlist (make ctrl)
+* A 0 V source in its supply gives its own current, which idd_ua includes.
+vctrl vdd vdd_ctrl 0
 xctrl clk rst_n start cal cmp
 + pd vcm_chg rst_int az_en az_last ct_var conv conv_n c1_hold c1_idle
 + pre_s samp_s hold_s park_s pre_c samp_c hold_c park_c
 + exp2 exp1 exp0 mant7 mant6 mant5 mant4 mant3 mant2 mant1 mant0
-+ done busy ovf unf controller
++ done busy ovf unf vdd_ctrl 0 flomant_ctrl
 
 * IDLE levels for the block copies
 vhi hi 0 {vdd}
@@ -74,10 +76,12 @@ ci_vcm i_vcm 0 40p
 
 .control
 set num_threads=1
-save i(vdd) i(vdd_bias) i(vdd_nov) i(vdd_drv) i(vdd_int) i(vdd_cmp) i(vdd_sw) v(pd)
+save i(vdd) i(vctrl) v(busy) i(vdd_bias) i(vdd_nov) i(vdd_drv) i(vdd_int) i(vdd_cmp) i(vdd_sw) v(pd)
 run
 meas tran pd_level find v(pd) at=19u
+meas tran busy_level find v(busy) at=19u
 meas tran i_total avg i(vdd) from=10u to=20u
+meas tran i_ctrl avg i(vctrl) from=10u to=20u
 meas tran i_bias avg i(vdd_bias) from=10u to=20u
 meas tran i_nov avg i(vdd_nov) from=10u to=20u
 meas tran i_drv avg i(vdd_drv) from=10u to=20u
@@ -85,6 +89,7 @@ meas tran i_int avg i(vdd_int) from=10u to=20u
 meas tran i_cmp avg i(vdd_cmp) from=10u to=20u
 meas tran i_sw avg i(vdd_sw) from=10u to=20u
 let idd_ua = -i_total * 1e6
+let controller_na = i_ctrl * 1e9
 let bias_na = -i_bias * 1e9
 let nonoverlap_na = -i_nov * 1e9
 let swdrv_na = -i_drv * 1e9
@@ -92,7 +97,9 @@ let integrator_na = -i_int * 1e9
 let comparator_na = -i_cmp * 1e9
 let switches_na = -i_sw * 1e9
 echo "pd_level_v = $&pd_level"
+echo "busy_level_v = $&busy_level"
 echo "idd_ua = $&idd_ua"
+echo "controller_na = $&controller_na"
 echo "bias_na = $&bias_na"
 echo "nonoverlap_na = $&nonoverlap_na"
 echo "swdrv_na = $&swdrv_na"
