@@ -10,9 +10,12 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from flomant import model  # noqa: E402
+
 RTL = [ROOT / "rtl/flomant_clkgate.sv", ROOT / "rtl/flomant_ctrl.sv"]
 RESET_CLOCKS = 2
-STOP_COUNT = 511
 DELTA_C = 50e-15
 
 
@@ -24,39 +27,18 @@ class BenchParams:
     charge_per_clock: float = 0.0
 
 
-# Expected words
-# This stands in for flomant.model.convert, with the controller's decision rules
-# on an ideal charge. To use the model, call it here with parameters from
-# bench_params() that give the same trip and per-clock charge as the testbench's
-# charge model, and return its exponent, mantissa, ovf, unf and clocks.
+# Expected words from the behavioural model, with ideal capacitors and gain and
+# the bench's trip and per-clock charge
+def model_params(params: BenchParams) -> model.Parameters:
+    return replace(model.Parameters.ideal(), unit_ff=params.dc_farad * 1e15,
+                   dc_ff=params.dc_farad * 1e15, cs_ff=params.cs_farad * 1e15,
+                   trip_counts=params.trip_counts, qc2_pct=100 * params.charge_per_clock)
+
+
 def convert(cx_farad: float, params: BenchParams, standard: bool = False):
-    units = (params.cs_farad if standard else cx_farad) / params.dc_farad
-
-    # trip after transfer k at a power of two, or 128 transfers without one
-    charge = 0.0
-    exponent, underflow = 7, True
-    for transfers in range(1, 129):
-        charge = charge + units
-        if transfers & (transfers - 1) == 0 and charge >= params.trip_counts:
-            exponent, underflow = transfers.bit_length() - 1, False
-            break
-
-    # removals until the output is below its starting level
-    removals = 0
-    while removals < STOP_COUNT:
-        removals += 1
-        charge = charge + params.charge_per_clock - 1.0
-        if charge < 0.0:
-            break
-
-    clocks = RESET_CLOCKS + (1 << exponent) + removals + 1
-    if removals == STOP_COUNT:
-        return exponent, 255, True, underflow, clocks
-    if removals >= 256 and exponent > 0:
-        return exponent - 1, removals >> 1, False, underflow, clocks
-    if removals >= 256:
-        return exponent, 255, True, underflow, clocks
-    return exponent, removals, False, underflow, clocks
+    capacitance = params.cs_farad if standard else cx_farad
+    result = model.convert(capacitance, model_params(params), standard=standard)
+    return result.exponent, result.mantissa, result.ovf, result.unf, result.clocks
 
 
 def bench_params(trip_counts: float = 124.0, charge_per_clock: float = 0.0,

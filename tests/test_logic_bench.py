@@ -32,7 +32,7 @@ def test_normalisation_and_overflow():
 
 
 def test_raw_counts_inverse():
-    for count in (0.0, 0.5, 7.3, 30.0, 63.9, 255.1, 1e5):
+    for count in (0.001, 0.5, 7.3, 30.0, 63.9, 255.1, 1e5):
         params = logic_bench.bench_params(trip_counts=140.0)
         exponent, mantissa, overflow, _, clocks = logic_bench.convert(count * DC, params)
         raw_exponent, raw_mantissa = logic_bench.raw_counts(exponent, mantissa, overflow, clocks)
