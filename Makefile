@@ -4,7 +4,7 @@ PYTHON ?= python3
 RTL := rtl/flomant_clkgate.sv rtl/flomant_ctrl.sv rtl/flomant_cosim.sv
 COSIM := build/cosim/flomant_cosim.so
 
-.PHONY: all cosim ctrl test sim layout plot crossings mismatch check clean
+.PHONY: all cosim ctrl test sim layout plot plots crossings mismatch check clean
 
 all: cosim
 
@@ -52,6 +52,11 @@ layout:
 # Plot the drawn core for the documents
 plot: layout
 	$(PYTHON_EXE) layout/render.py build/layout/integrator.gds doc/integrator.png
+
+# Draw the datasheet plots into doc/ from a whole signoff run
+RUNS ?= build/signoff/flomant
+plots:
+	$(PYTHON) -m flomant.plots $(RUNS) --doc doc
 
 test:
 	$(PYTHON) -m pytest -q tests

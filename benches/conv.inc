@@ -175,4 +175,5 @@ meas tran i_unit avg i(vunit) from=0.2u to=0.8u
 let unit_ff = -i_unit / 1e6 * 1e15
 
 echo "unit_ff = $&unit_ff"
+write conv_wave.raw v(xdut.out) v(pd) v(vcm_chg) v(xdut.az) v(conv) v(done) v(cmp)
 .endc

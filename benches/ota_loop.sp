@@ -132,6 +132,9 @@ foreach c r s c h
   meas ac phu_{$c} find ph_{$c} when mag_{$c}=0 fall=1
 end
 
+* write each configuration's loop gain for the plots
+wrdata ota_loop_gain.txt mag_r ph_r mag_s ph_s mag_c ph_c mag_h ph_h
+
 * report each configuration
 let pm = 180 + phu_r
 let f = ugf_r/1e6

@@ -23,8 +23,9 @@ whose run is not built yet is listed in ``signoff/pending``.
      - serious
      - VCM is a held node on a 40 pF reservoir, charged in WAKE and cut off
        from the divider from RESET to DONE. Ct/Ca is set near 1 + C2/CVCM.
-     - Every conversion bench prints ``vcm_return_mv``. The model's held
-       node is pending.
+     - Every conversion bench prints ``vcm_return_mv``. The model takes
+       the held node's effect on the trip from the ``trip`` bench, and
+       carries no unreturned VCM charge (R15).
    * - R2
      - With the sensor on the summing node in every P1, each CONVERT clock
        adds 450 fC against 15 fC removed, and every conversion ends OVF. In
@@ -33,7 +34,8 @@ whose run is not built yet is listed in ``signoff/pending``.
      - The sense plate reaches the summing node only in SAMPLE P1, and the
        drive plate reaches VR only in SAMPLE P2 and the last RESET P2.
      - ``conv_1p5`` prints its clock count. ``ota_loop`` prints the margin of
-       every configuration. The logic bench is pending.
+       every configuration. ``logic_bench`` checks every enable against
+       the state in each clock of 73 cases.
    * - R3
      - About 40 minimum-length pfet_01v8 devices in the custom logic leak 0.8
        to 1.3 uA at ff, 70 C and 1.98 V, against the 1 uA row.
@@ -48,7 +50,8 @@ whose run is not built yet is listed in ``signoff/pending``.
      - serious
      - The controller clock is gated in IDLE by the kit's clock-gate cell,
        and the bridges swing to the corner's supply.
-     - Pending: ``pd`` with the routed controller as kit-cell transistors.
+     - ``pd`` at ff_hot simulates the routed controller as kit-cell
+       transistors (``make ctrl``) and prints its own current.
    * - R5
      - The noise budget missed the two samplings of the shunt in each
        transfer and the OTA noise, taking the worst case to 2.53%. Offset
@@ -57,8 +60,10 @@ whose run is not built yet is listed in ``signoff/pending``.
      - serious
      - C4 is refreshed every clock, the noise line is 0.35%, and the
        feedthrough allowance is halved to 0.75 fF.
-     - Pending: a model unit test (0.073% rms at 0.25 pF and 70 C) and
-       ``error_model`` at every corner.
+     - The model's unit test (0.0735% rms at 0.25 pF and 70 C) and
+       ``error_model`` at every corner. The .noise estimate of the OTA
+       noise is about three times the review's figure (0.33% rms at
+       0.25 pF), and ``error_model`` with noise stays within 1.5%.
    * - R6
      - Auto-zero opening at the same edge as Ct dropping restores 10% of
        the 0.3 V step within 100 ps, a 28 mV threshold shift.
@@ -71,7 +76,9 @@ whose run is not built yet is listed in ``signoff/pending``.
        0.30% at 8 pF and 60 dB against a 0.2% line.
      - minor
      - OTA gain of at least 64 dB at both output extremes at every corner.
-     - ``conv_8p0``. The model at 8 pF is pending.
+     - ``conv_8p0``, and the model's known-answer test at 8 pF and 60 dB.
+       The ``model`` bench prints the residual at 8 pF with the simulated
+       gain.
    * - R8
      - A transmission gate of nfet 1/0.15 and pfet_01v8 2/0.15 measures
        115 to 130 kohm at 0.8 to 0.9 V at ss, 0 C and 1.62 V.
