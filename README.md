@@ -37,7 +37,7 @@ The technique is the autoranging dual-slope switched-capacitor interface. In SAM
 | top | spice/flomant.spice | all analog blocks with the sensor and Cs switches |
 | controller | rtl/flomant_ctrl.sv | IDLE, WAKE, RESET, SAMPLE, CONVERT, DONE, normalisation, OVF and UNF |
 
-The controller runs inside ngspice through d_cosim with Verilator (rtl/flomant_cosim.sv, benches/controller.inc). The calibration arithmetic is Python product code in flomant/calibrate.py.
+The controller runs inside ngspice through d_cosim with Verilator (rtl/flomant_cosim.sv, benches/controller.inc). It is checked in Icarus by its own bench and reset test, routed by the stock OpenROAD flow on sky130hd (flow/), and simulated as kit-cell transistors in the power-down bench. The calibration arithmetic is Python product code in flomant/calibrate.py, and flomant/model.py is the behavioural model of a conversion. The user guide with the main curves is the datasheet in doc/.
 
 ## Ports
 
@@ -84,7 +84,22 @@ The whole-circuit figures below simulate the drawn and extracted integrator core
 | smallest phase gap (project row) | at least 10 ns | 14.1 ns | 21.8 ns | 11.0 ns | nonoverlap_check | met |
 | P2 to strobe (project row) | at least 30 ns | 54.2 ns | 75.1 ns | 42.4 ns | nonoverlap_check | met |
 
-The 1.5 pF conversion at tt gives n = 3 and m = 239 against the ideal 240, and the calibration conversion n = 2 and m = 160 against 160. At ff_hot the 1.5 pF sensor trips at n = 2 (m = 138) and converts in 145 clocks. The 0.3 pF sensor reads 191 against 192. The comparator-falls count comes from the output register flipping in one solver step at a strobe edge with its inputs idle (Design notes, Comparator). The behavioural model, the controller's own bench, reset test and flow, and the datasheet are not built yet, and their rows are listed in signoff/pending.
+The model and logic rows below come from `signoff sim` runs of their benches: the model at each corner with the files of commit dd320dc, and the controller's three benches with those of commit c4569d0. The power-down current with the routed controller as transistors comes from `signoff sim` of pd at ff_hot with the deck and flow of commit f12d6a2.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| worst calibrated error over 0.25 to 8 pF, model with noise | at most 2.5% | 1.14% | 1.42% | 1.32% | model | met |
+| the same, stretch | at most 1.5% | 1.14% | 1.42% | 1.32% | model | met (stretch) |
+| model mantissa against the transistors at 1.5 pF | at most 2 counts | 1 | 1 | 1 | model | met |
+| longest conversion over the range, model | at most 320 clocks | 284 | 283 | 283 | model | met |
+| controller bench failures, 73 cases | 0 | 0 | | | logic_bench | met |
+| controller outputs unknown after reset | 0 | 0 | | | logic_reset | met |
+| route violations | 0 | 0 | | | logic_flow | met |
+| worst slack, slow Liberty with a 5% derate | at least 0 ns | 1.05 ns | | | logic_flow | met |
+| worst slack, fast Liberty with a 5% derate | at least 0 ns | 0.34 ns | | | logic_flow | met |
+| power-down current, routed controller as transistors | at most 1 uA | | | 0.29 uA | pd | met |
+
+The 1.5 pF conversion at tt gives n = 3 and m = 239 against the ideal 240, and the calibration conversion n = 2 and m = 160 against 160. At ff_hot the 1.5 pF sensor trips at n = 2 (m = 138) and converts in 145 clocks. The 0.3 pF sensor reads 191 against 192. The comparator-falls count comes from the output register flipping in one solver step at a strobe edge with its inputs idle (Design notes, Comparator), and its row records the attempts that did not remove it. The model's noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Integrator layout
 
@@ -101,7 +116,7 @@ The core is one flat cell of 575 by 114 um. From the left, the row of blocks hol
 
 ## Using it
 
-You need ngspice 45 with d_cosim, Verilator, Python 3 with pytest, the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's sign-off tool. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending.
+You need ngspice 45 with d_cosim, Verilator, Icarus Verilog, OpenROAD with Yosys and OpenSTA, OpenROAD-flow-scripts under $FLOW_HOME (/opt/orfs/flow by default), Magic, Netgen, KLayout, Python 3 with pytest and matplotlib, the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's sign-off tool. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is listed in signoff/pending.
 
 To convert a 1.5 pF sensor at the typical corner and print n, m, the clocks and the calibrated Cx:
 
@@ -120,6 +135,11 @@ To draw the integrator core (build/layout/integrator.gds) and plot it into doc/i
 
     make layout
     make plot
+
+To route the controller and write it as transistors for the power-down bench (build/ctrl/), and to draw the datasheet's plots into doc/ from the run folders that `make check` leaves:
+
+    make ctrl
+    make plots
 
 `make check` also draws the core and runs `signoff run signoff/integrator.toml`, which checks it with KLayout's and Magic's DRC, matches it to the schematic with Netgen, extracts its capacitance, and simulates the OTA loop bench on the extracted core at tt, ss_cold and ff_hot.
 

@@ -4,7 +4,7 @@ These notes keep what each block's first cut taught, with every failure, its cau
 
 ## Whole circuit
 
-The whole circuit is spice/flomant.spice with the controller cosimulated in ngspice. The readings below come from a copy of the conv_1p5 deck at tt that also wrote its waveforms (the run of `make sim`, with the same deck and options). It converts Cs (the CAL conversion) from a 3.1 us START, then the 1.5 pF sensor from a START at 180 us (185 us in the committed deck).
+The whole circuit is spice/flomant.spice with the controller cosimulated in ngspice. The readings below come from a copy of the conv_1p5 deck at tt that also wrote its waveforms (the run of `make sim`, with the same deck and options). It converts Cs (the CAL conversion) from a 3.1 us START, then the 1.5 pF sensor from a START at 180 us (200 us in the committed deck).
 
 | Event | CAL conversion | Sensor conversion |
 |---|---|---|
@@ -39,7 +39,7 @@ In the CI rehearsal of commit 228f2e4 every sensor word read 1 to 3 counts low a
 ### Failures and fixes
 
 - The first whole-circuit run read Cs 3.75% low (m = 154) and the sensor right (m = 239), so the calibrated error was 3.46%. C3 sampled the output against VCM in every P1, so VCM rose by C3·dVout/CVCM (2.2 mV for Cs) during the transfer. The sense plate and its 10 pF shunt carried that step onto C2, which read the sensor about 4% high and Cs 0.7% high. Two fixes failed. With C3 sampled against its own held copy of VCM, charged only in WAKE, the P2 output sat 68 mV above the P1 output, CM pumped that difference onto C2 every clock and cancelled the CONVERT removal, so no conversion ended. With C3 across the summing node and the output in P1, C3 carried the OTA's P2 input error onto C2 every clock, and the 8 pF word fell to 147. C3 now samples against v3, a 20 pF copy of VCM that rejoins VCM in every P2, so VCM no longer moves in P1.
-- At ss_cold and ff_hot the sensor conversion of conv_1p5 never started. The bench's second START pulse fell exactly at a rising clock edge, 1 us after the edge where the controller returned to IDLE, so the controller saw it at tt only. START now rises 0.1 us after a clock edge and stays high for 1 us, as the first pulse does, and the sensor conversion starts at 185 us, at least 5 clocks after the calibration conversion ends.
+- At ss_cold and ff_hot the sensor conversion of conv_1p5 never started. The bench's second START pulse fell exactly at a rising clock edge, 1 us after the edge where the controller returned to IDLE, so the controller saw it at tt only. START now rises 0.1 us after a clock edge and stays high for 1 us, as the first pulse does, and the sensor conversion starts at 200 us (185 us until the mismatch run below showed a longer calibration word).
 - The auto-zero latch was set half a clock early. az_last rises at the clock edge that ends the previous P2, a few ns before p2e falls, so az_last AND p2e pulsed and set the latch at the start of the last RESET clock. The comparator then stored the output before the integrator reset was released, and the CAL word read 4 counts high. The set input is now also gated by the inverted clock.
 - The C1 pair's right plates were switched between VCM and the summing node every CONVERT clock. In a scratch integrator step deck outside the repository (a block-level transient driven by ideal phase sources) the CONVERT step was 2.40 mV against 2.26 mV, and halving those four switches took 0.12 mV off the error. The plates now stay on the summing node through CONVERT, since the summing node itself sits on VCM in P2. With this and the auto-zero fault both present the 8 pF word read 155; with both fixed it reads 163.
 - The 0.3 pF calibrated error rose from 0.92% to 4.76% between the first whole circuit and the drawn core. benches/sample_charge.sp measures the charge that a SAMPLE clock leaves on C2 beside the transfer, with the sensor's drive plate parked at VSS so that only the sense plate, its 10 pF shunt and their switches act. At tt it was -3.27 fC a clock, -3.6% of a 0.3 pF sensor's Cx·Vr, which reads the word 7 counts low over 32 transfers. Scratch copies of that deck with one switch changed at a time split it up. cxb-s forms its channel from s when it closes, so its whole channel charge (about 5.5 fC at 4 um) comes from C2. cxb-vcm leaves about a third of its channel on the sense plate when it opens (the plate stood 175 uV below VCM, -1.8 fC). The summing node ends P1 51 to 80 uV above VCM, and the shunt turns the difference between that level and the plate's release level into charge on C2. The first whole circuit read 0.3 pF within 0.92% with the same sense-plate switches, so a part that changed since had been offsetting them. The t-n dummy, which moves the summing node's P1 level, is the likely one, but the old level was not measured. The fix: cxb-s and csb-s have dummies on s, cxb-vcm is halved to 2 um with a dummy on the plate, and the dummy's width sets the plate's release level to the summing node's P1 level. Measured with the deck's variants at tt (qsample_fc):
@@ -179,9 +179,37 @@ The transmission gate pairs an nfet_01v8 (L 0.15 um) with a pfet_01v8_lvt (L 0.3
 
 The controller (rtl/flomant_ctrl.sv) runs IDLE, WAKE (3 clocks), RESET (2 clocks), SAMPLE, CONVERT and DONE. Every analog enable is a register loaded from the next state, so it changes with the state at the same clock edge. In IDLE the clock is gated by the kit's clock-gate cell (a latch model in simulation).
 
+The controller's own bench (benches/logic_bench.py and logic_bench.sv, in Icarus) runs 73 cases: CAL and sensor conversions at every exponent, both sides of each exponent and normalisation boundary, OVF at n = 0, the 511 stop, UNF, a START during SAMPLE and CONVERT, and a reset in WAKE and in CONVERT. A charge model in the testbench stands in for the integrator and comparator, and the expected words come from flomant/model.py with ideal capacitors and gain. Every clock it checks each of the 18 enables against the state (R2), BUSY, DONE, the held word and the clock count. benches/logic_reset.sv starts every flop unknown and counts unknown outputs after reset.
+
+The flow (flow/logic_flow.py, with flow/config.mk and the SDC) runs the stock OpenROAD flow on sky130hd and times the routed netlist with OpenSTA, one corner at a time, on sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_100C_1v95 with a 5% derate. These are the Liberty files nearest 1.62 and 1.98 V, and 100 C lies nearer 70 C than -40 C does to 0 C. The SDC gives cmp an input delay of 550 to 600 ns (strobe and latch in P2) and requires every output within 10 ns of the rising edge, the non-overlap gap before P1. `make ctrl` writes the routed controller as kit-cell transistors (flomant/cell_netlist.py, with the SPEF wire capacitance of each net to ground), and the pd bench simulates it in IDLE with the clock running.
+
 ### Failures and fixes
 
+- With the flow's default buffering, every one of the 37 ports got a clkdlybuf4s15_1 and the clock tree was built from clkbuf_16. The controller then drew 1.19 uA in IDLE at ff_hot and the pd bench read 1.21 uA against its 1 uA. The flow now buffers only the inputs, with buf_1, and builds the tree from clkbuf_2, and the controller draws 263 nA (pd at ff_hot through `signoff sim`, with the deck and flow of commit f12d6a2). With the clock stopped it leaks 17 nA, so nearly all of it is the free-running clock path in front of the clock gate, which stays shut in IDLE.
 - ngspice's Verilator shim tests each output bit with `1 << i` on an int. With one 33-bit output vector, bit 32 (pd) read as bit 0 and bit 31 (vcm_chg) took in every bit above it, so pd never rose and vcm_chg was high in IDLE. The wake bench found it, because its power-down edge never came. The outputs are now two ports of 18 and 15 bits, and the Makefile checks the port order that the shim reports.
+
+## Behavioural model
+
+flomant/model.py follows a conversion step by step in charge on C2: each SAMPLE transfer adds Cx·Vr less the gain residual and plus the sense plate's per-clock charge, the trip is rebuilt from the trip bench's transfers of 0.25 pF, each CONVERT clock removes dC·Vr less its residual and the per-clock charge on C2, and the comparator offset shifts the end level. The gain residual is (charge at the summing node)/(A·(C2 + CM)), with A interpolated between the OTA's gain at 0.5 and 1.2 V. Noise is kT/C of two samplings of Cx + 10 pF a transfer and of 2·C1 + dC a CONVERT clock, plus OTA noise. The OTA noise is an estimate from .noise of the P1 loop (benches/ota_noise.sp, on the OTA's schematic because the extracted core is flat), weighted for C4's storage, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+The model bench (benches/model.py) simulates at its corner core_caps (C2, dC, Cs, the C1 pair and the summing-node strays of the extracted core), core_charge, sample_charge, trip, comp_offset, ota_loop's gain figures, ota_noise and one transistor conversion of 1.5 pF. It then converts 74 capacitances over 0.25 to 8 pF (64 log-spaced, and both sides of each exponent edge) with 16 seeded noise draws each, each draw against its own CAL conversion. These figures are from `signoff sim` runs of the model bench with the files of commit dd320dc:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| worst calibrated error with noise (limit 2.5%) | 1.14% at 6.21 pF | 1.42% at 0.45 pF | 1.32% at 0.35 pF |
+| worst calibrated error without noise | 0.33% | 0.53% | 0.55% |
+| longest conversion (limit 320 clocks) | 284 | 283 | 283 |
+| model word at 1.5 pF | n = 3, m = 240 | n = 3, m = 208 | n = 2, m = 139 |
+| transistor word at 1.5 pF | n = 3, m = 239 | n = 3, m = 207 | n = 2, m = 138 |
+| noise at 0.25 pF, rms | 0.36% | 0.34% | 0.38% |
+| sample kT/C alone at 0.25 pF, rms | 0.069% | 0.066% | 0.073% |
+| OTA gain at 0.5 and 1.2 V | 68.7 and 69.8 dB | 68.7 and 68.4 dB | 68.3 and 69.7 dB |
+
+The OTA noise is about three times what the design review assumed. At 0.25 pF it puts 1.38 fC on C2 a transfer (0.33% rms over the conversion), because the spectrum is flicker noise up to about 3 MHz and C4's storage, refreshed every clock, removes only its slowest part. Three sigma of all noise is then about 1.1% at 0.25 pF against the 0.35% line of the error budget, and the worst error with noise comes within 0.08% of the 1.5% stretch row at ss_cold. The binding row keeps a margin of 1.1%.
+
+The model's CONVERT step is 0.7 to 0.8% larger than the one core_charge measures (99.28% against 98.58% of dC·Vr/(C2 + CM) at tt). The cause is not found. The words still agree within one count at every corner. The model carries no unreturned VCM charge and no random dC, because no block bench isolates either.
+
+The planted fault for the model (tests/faults/sense_dummy_width.patch) widens the dummy of cxb-vcm from 0.9 to 9 um. In a scratch copy at tt the transistor word fell to 233 while the model, whose per-clock charge comes from sample_charge's own copy of the switches, stayed at 240, so model_agreement read 7 counts. The trip rose to 146.1 counts and clocks_model to 328 as well.
 
 ## Integrator layout
 
@@ -265,22 +293,24 @@ After the sense plates' switches got their dummies, Cs its trim plate and Ct/Ca 
 | per-clock charge on C2 (core_charge, limit 1%) | +0.23% | **+1.67%** | +0.88% | +0.22% |
 | per-clock charge into VCM (core_charge) | +0.42% | +1.91% | +1.22% | +0.20% |
 
-The per-clock charge on C2 still misses its 1% at ff, 70 C and 1.62 V and stays listed; the others hold. The comparator's new Ct and reference capacitor were crossed with `signoff sim benches/crossings.toml comp_offset preamp_loop --corner ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc --samples 0` (commit e023905): offset without mismatch -0.014 mV at all four, threshold error against 1.0112 Var +0.17, -0.33, +0.17 and +0.17 mV, preamplifier loop margin 87.4, 88.1, 84.2 and 89.1 deg. The Cs trim plate was not crossed, since no conversion bench runs at the crossings.
+The per-clock charge on C2 still misses its 1% at ff, 70 C and 1.62 V and stays listed; the others hold. Its split at that crossing (`signoff sim benches/crossings.toml core_charge --corner ff_hot_lv --samples 0`, commit dd320dc) is -1.10% during P1, +2.85% as s-q opens and -0.11% in P2, +1.67% in all. Against tt, where P1 takes about 3.5% and s-q's opening returns about 4.3%, the P1 loss shrinks more than the return at the low supply, so the balance that the t-n dummy sets at the three corners moves up by a percent there. No remedy was tried, because both switches are in the drawn core. The comparator's new Ct and reference capacitor were crossed with `signoff sim benches/crossings.toml comp_offset preamp_loop --corner ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc --samples 0` (commit e023905): offset without mismatch -0.014 mV at all four, threshold error against 1.0112 Var +0.17, -0.33, +0.17 and +0.17 mV, preamplifier loop margin 87.4, 88.1, 84.2 and 89.1 deg. The Cs trim plate was not crossed, since no conversion bench runs at the crossings.
 
 ## Mismatch
 
-`make mismatch` (conv_1p5 at tt under five fixed mismatch seeds) ran on commit bc30b0f, which has the sense-plate dummies but not yet the Cs trim plate or Ct/Ca = 1.011. The final design has not been run under mismatch.
+`make mismatch` runs conv_1p5 at tt under five fixed mismatch seeds, outside CI. On the final design (`signoff sim benches/mismatch.toml conv_1p5 --corner tt --samples 5 -j 2`, with the files of commit bd44a59):
 
 | Seed | Calibration word | Sensor word | Code error | Calibrated error |
 |---|---|---|---|---|
-| none | 162 | 239 | -1.0 counts | 1.65% |
-| 1 | 147 | 217 | -22.8 counts | 1.51% |
-| 2 | 165 | 244 | +4.0 counts | 1.40% |
-| 3 | 161 | 238 | -1.8 counts | 1.37% |
-| 4 | 152 | 224 | -16.0 counts | 1.74% |
-| 5 | 171 | none | none | none |
+| none | 160 | 239 | -1.0 counts | 0.42% |
+| 1 | 146 | 217 | -22.8 counts | 0.84% |
+| 2 | 164 | 244 | +4.0 counts | 0.80% |
+| 3 | 159 | 238 | -1.8 counts | 0.13% |
+| 4 | 151 | 224 | -16.0 counts | 1.09% |
+| 5 | 169 | 252 | +11.6 counts | 0.74% |
 
-Both words move together by up to 9% with the seed. That is dC, the difference between C1+dC (11 units) and C1 (10 units), whose mismatch is that of 21 units set against one. Calibration removes it: the calibrated error stays between 1.37 and 1.74% over the four complete seeds, around the nominal 1.65%, and the Cs trim plate moves all of them down by about 1.2% (0.42% nominal in the CI rehearsal of 725a2b3). The uncalibrated code rows are not met under mismatch (up to 23 counts at 1.5 pF). With seed 5 the calibration conversion read 171 and ended at 185 us, the moment when the bench's second START arrives, so the controller, then in DONE, did not take it and no sensor conversion ran (a copy of that deck run to 720 us with its waveforms written, outside the repository: DONE rose once, at 185 us). The bench's sensor start leaves too little room for a calibration word above about 168; it stays at 185 us because every conversion bench in CI shares it, and the mismatch run keeps seed 5 as a listed miss.
+Both words move together by up to 9% with the seed. That is dC, the difference between C1+dC (11 units) and C1 (10 units), whose mismatch is that of 21 units set against one. Calibration removes it: the calibrated error is 1.78% at three sigma about the mean (limit 2.5%). The uncalibrated code error is 37 counts at three sigma against the 4 counts of the code rows, so those rows hold for the nominal capacitors only, and the miss is listed in signoff/pending. No remedy was tried.
+
+The first mismatch run, on commit bc30b0f before the Cs trim plate and the new Ct/Ca, gave 1.37 to 1.74% over four seeds. With its seed 5 the calibration word read 171 and ended at 185 us, just as the bench's second START came, so no sensor conversion ran. The sensor conversion of the CAL-first benches now starts at 200 us, which leaves room for a calibration word of up to about 185.
 
 ## Not run yet
 

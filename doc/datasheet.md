@@ -1,0 +1,130 @@
+# Flomant capacitance-to-digital converter
+
+Flomant converts the capacitance of a skin-contact or respiration electrode of 0.25 to 8 pF into a floating-point word, a 3-bit exponent n and an 8-bit mantissa m, with Cx = m·ΔC/2^n and ΔC = 50 fF. After calibration against its on-chip 2 pF standard Cs, the reading is within 2.5% of the true capacitance. The IP wakes from power-down in under 5 us, converts and returns to power-down by itself. It is built on SKY130 and works from 1.62 to 1.98 V and 0 to 70 C, with a 1 MHz clock.
+
+The converter is an autoranging dual-slope switched-capacitor interface. During SAMPLE the integrator adds Cx·Vr to C2 (6.4 pF) once a clock, and at each power of two 2^n the comparator checks whether the output has risen by Var. During CONVERT the capacitor pair C1 and C1+ΔC removes ΔC·Vr a clock until the output is back at its reset level, and m counts those clocks. C2 and Vr cancel, so the word depends only on Cx/ΔC.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| CLK | in | 1 MHz conversion clock |
+| RST_N | in | controller reset, active low |
+| START | in | starts a conversion from IDLE, sampled at a rising CLK edge |
+| CAL | in | converts Cs instead of the sensor, sampled with START |
+| CXA | analog | sensor drive plate |
+| CXB | analog | sensor sense plate |
+| VR, VAR | analog | 0.3 V references |
+| EXP[2:0] | out | exponent n |
+| MANT[7:0] | out | mantissa m |
+| DONE | out | one-clock pulse when the word is valid |
+| BUSY | out | high from START to the return to IDLE |
+| OVF | out | input above the range |
+| UNF | out | input below the range |
+
+Connect the electrode between CXA and CXB. The sense plate CXB may carry up to 10 pF of shunt capacitance to ground, which is the case that every figure below was simulated with. VR and VAR are expected to come from a 0.3 V reference with up to 1 kohm of source resistance and 10 pF of decoupling at the pin.
+
+## Converting
+
+Hold RST_N low for at least one clock after power-up. The controller then sits in IDLE with the analog blocks powered down, the sensor plates parked at VSS and its own clock gated.
+
+To convert, raise START for one clock with CAL low. The controller leaves IDLE at the next rising edge and runs these states:
+
+| State | Clocks | What happens |
+|---|---|---|
+| WAKE | 3 | bias, OTA and comparator settle, and VCM is charged |
+| RESET | 2 | the integrator is reset and the comparator auto-zeroed |
+| SAMPLE | 2^n | one sensor transfer a clock, until the output passes Var at a power of two |
+| CONVERT | m | one removal of ΔC·Vr a clock, until the output is back at its reset level |
+| DONE | 1 | the word is registered, DONE pulses, and the controller returns to IDLE |
+
+A conversion takes 2 + 2^n + m + 1 clocks from the first RESET clock, and three more for WAKE. Read EXP, MANT, OVF and UNF when DONE is high or at any time afterwards; they hold until the next conversion ends. A START during a conversion is ignored.
+
+The reading in units of ΔC is D = m/2^n. Over 0.25 to 8 pF the exponent runs from 5 down to 0 and m lies between 128 and 255. These special words carry no reading:
+
+| Flags | Word | Meaning |
+|---|---|---|
+| OVF | n = 0, m = 255 | the input is above about 12.8 pF, or CONVERT reached 511 clocks (for example with a shorted electrode) |
+| UNF | n = 7 | no trip within 128 transfers, so the input is below about 0.05 pF |
+
+## Calibrating
+
+The on-chip standard Cs is converted like a sensor when CAL is high at START. Cs is 2 pF, and its exact value is measured at factory test. The sensor's capacitance is then
+
+    Cx = (Dx / Ds) · Cs
+
+where Dx and Ds are the readings m/2^n of the sensor and of Cs. Errors that scale every reading alike (the value of ΔC, the per-clock charge of the convert switches) cancel in the ratio. Convert Cs at least once after each power-up and whenever the supply or temperature has moved. The calibration word is near n = 2 and m = 160. In a CAL conversion the electrode stays parked at VSS, so a shorted electrode does not disturb the calibration.
+
+flomant/calibrate.py holds the arithmetic as a Python reference, with OVF and UNF words refused:
+
+    from flomant.calibrate import Word, capacitance
+    cx = capacitance(Word(3, 239), Word(2, 160), 2.0e-12)   # 1.494 pF
+
+## Performance
+
+Each figure names its source. Transistor figures simulate the whole circuit in ngspice with the drawn integrator core extracted (capacitance only), every other analog block as a schematic with estimated wire loads, and the controller cosimulated. Model figures come from flomant/model.py, whose parameters are simulated by the same run at the same corner. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C).
+
+| Parameter | Condition | tt | ss_cold | ff_hot | Limit | Source |
+|---|---|---|---|---|---|---|
+| calibrated error | 0.25 to 8 pF, worst, with noise | 1.14% | 1.42% | 1.32% | 2.5% | model (B) |
+| calibrated error | 1.5 pF | 0.42% | 0.76% | 0.88% | 2.5% | extracted (A) |
+| calibrated error | 0.3 pF | 0.52% | | | 2.5% | extracted (A) |
+| calibrated error | 6 pF | 1.25% | | | 2.5% | extracted (A) |
+| code error, uncalibrated | 1.5 pF | 1 | 0.3 | 2.1 counts | 4 counts | extracted (A) |
+| code error, uncalibrated | 8 pF | 3 counts | | | 4 counts | extracted (A) |
+| model mantissa against transistors | 1.5 pF | 1 | 1 | 1 count | 2 counts | model and extracted (B) |
+| conversion time | 1.5 pF, first RESET clock to DONE | 250 | 218 | 145 clocks | 270 clocks | extracted (A) |
+| conversion time | 0.25 to 8 pF, longest | 284 | 283 | 283 clocks | 320 clocks | model (B) |
+| wake-up | power-down release to the first valid conversion clock | 4.37 us | 4.36 us | 4.05 us | 5 us | extracted (A) |
+| start-up | after a 10 us supply ramp | 1.42 us | 3.90 us | 0 us | 5 us | extracted (A) |
+| active power | analog blocks, 1.5 pF conversion | 201 uW | | | 400 uW | extracted (A) |
+| power-down current | clock running, controller as transistors | | | 0.29 uA | 1 uA | extracted (C) |
+| OTA loop phase margin | worst configuration, 0.25 and 8 pF | 78.7 deg | 79.6 deg | 77.9 deg | 55 deg | extracted (A) |
+| preamplifier loop phase margin | auto-zero | 87.8 deg | 70.8 deg | 89.9 deg | 55 deg | schematic (A) |
+| comparator offset | mean and 3 sigma of 30 mismatch samples | -0.92 to 1.16 mV | -0.90 to 0.94 mV | -1.12 to 1.64 mV | 2 mV | schematic (A) |
+| calibration word | 100 ohm across the electrode | 0 counts | | | 4 counts | extracted (A) |
+| controller | self-checking bench, 73 cases | 0 failures | | | 0 | RTL (D) |
+| controller | outputs unknown after reset | 0 | | | 0 | RTL (D) |
+| controller | route violations, slack at the slow and fast Liberty corners with a 5% derate | 0, 1.05 ns, 0.34 ns | | | 0, 0 ns, 0 ns | routed (D) |
+
+Extracted means that the integrator core is the drawn layout, extracted with capacitance only, and that the rest of the circuit is as above. The sources are these runs:
+
+- (A) the rehearsal of CI on commit 725a2b3, `signoff run signoff/flomant.toml` in a clean clone.
+- (B) `signoff sim` of the model bench at each corner with the files of commit dd320dc.
+- (C) `signoff sim` of the pd bench at ff_hot with the deck and flow of commit f12d6a2.
+- (D) `signoff sim` of logic_bench, logic_reset and logic_flow on commit c4569d0.
+
+The noise in the model is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Without noise the model's worst error is 0.33%, 0.53% and 0.55% at the three corners.
+
+## Curves
+
+The plots are drawn by `make plots` (flomant/plots.py) from the run folders of a whole `signoff run signoff/flomant.toml`. Those below come from the rehearsal of CI that the README's results name.
+
+![Calibrated error against Cx](calibrated_error.png)
+
+Calibrated error against the sensor capacitance at the three corners. The lines are the model, the worst of 16 noise draws at each capacitance, and the points are the transistor conversions at 0.3, 1.5 and 6 pF.
+
+![Integrator output through a 1.5 pF conversion](conversion.png)
+
+The integrator output through the sensor conversion of the 1.5 pF bench at tt. In SAMPLE the output rises by about 75 mV a clock, and the comparator trips at the decision after the eighth transfer (n = 3). In CONVERT it falls about 2.3 mV a clock until it is back at its reset level.
+
+![OTA loop gain](ota_loop_gain.png)
+
+Loop gain and phase of the integrator on the extracted core at tt, in each switch configuration, for the configuration and sensor with the smallest margin.
+
+![Comparator offset](comparator_offset.png)
+
+The comparator's offset after auto-zero over 30 mismatch samples at each corner, with the mean plus and minus three sigma and the 2 mV limit.
+
+![Integrator core layout](integrator.png)
+
+The drawn integrator core, 575 by 114 um.
+
+## Limitations
+
+- The uncalibrated words move by up to 9% under capacitor mismatch, because ΔC is the difference of 11 and 10 units. Calibration removes this, so use the calibrated reading.
+- VCM comes back to within 2.5 to 3.1 mV of its start at 6 and 8 pF, against one count's 0.4 mV, which moves the end of CONVERT by about one count. The cause is not found.
+- The per-clock charge of the convert switches is within 1% of ΔC·Vr at the three corners, but reaches 1.67% at ff, 70 C and 1.62 V. It cancels in the calibrated reading and adds up to about 4 counts to the uncalibrated word there.
+- The comparator output can fall for a few nanoseconds at a strobe edge in simulation (1 or 2 times a conversion), an artefact of the solver's time step with the register's inputs idle. The controller samples the output 0.4 us later.
+- The figures come from the extracted integrator core with capacitance only. The other blocks are schematics with estimated wire loads.
