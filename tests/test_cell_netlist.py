@@ -112,7 +112,7 @@ endmodule
 
 
 def test_wire_capacitance_lumped():
-    wires = cell_netlist.parse_spef((CASES / "routed.spef").read_text())
+    wires = cell_netlist.parse_spef((CASES / "routed_parasitics.txt").read_text())
     assert wires == pytest.approx({"a": 2e-15, "state[0]": 5e-16, "bus[1]": 1e-15, "low": 2.5e-16})
     module = parse_verilog((CASES / "routed.v").read_text())
     kit = parse_kit((CASES / "kit.spice").read_text())
@@ -124,7 +124,7 @@ def test_wire_capacitance_lumped():
 
 
 def test_wire_capacitance_garbled():
-    text = (CASES / "routed.spef").read_text()
+    text = (CASES / "routed_parasitics.txt").read_text()
     with pytest.raises(NetlistError, match="C_UNIT"):
         cell_netlist.parse_spef(text.replace("*C_UNIT 1 PF", ""))
     with pytest.raises(NetlistError, match="name map"):
