@@ -293,7 +293,9 @@ After the sense plates' switches got their dummies, Cs its trim plate and Ct/Ca 
 | per-clock charge on C2 (core_charge, limit 1%) | +0.23% | **+1.67%** | +0.88% | +0.22% |
 | per-clock charge into VCM (core_charge) | +0.42% | +1.91% | +1.22% | +0.20% |
 
-The per-clock charge on C2 still misses its 1% at ff, 70 C and 1.62 V and stays listed; the others hold. The power-down bench with the routed controller as transistors was run at the four crossings (`signoff sim benches/crossings.toml pd --corner ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc --samples 0`, commit f12d6a2): 0.199, 0.187, 0.154 and 0.290 uA (limit 1 uA), of which the controller draws 191, 177, 148 and 263 nA. Its split at that crossing (`signoff sim benches/crossings.toml core_charge --corner ff_hot_lv --samples 0`, commit dd320dc) is -1.10% during P1, +2.85% as s-q opens and -0.11% in P2, +1.67% in all. Against tt, where P1 takes about 3.5% and s-q's opening returns about 4.3%, the P1 loss shrinks more than the return at the low supply, so the balance that the t-n dummy sets at the three corners moves up by a percent there. No remedy was tried, because both switches are in the drawn core. The comparator's new Ct and reference capacitor were crossed with `signoff sim benches/crossings.toml comp_offset preamp_loop --corner ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc --samples 0` (commit e023905): offset without mismatch -0.014 mV at all four, threshold error against 1.0112 Var +0.17, -0.33, +0.17 and +0.17 mV, preamplifier loop margin 87.4, 88.1, 84.2 and 89.1 deg. The Cs trim plate was not crossed, since no conversion bench runs at the crossings.
+The per-clock charge on C2 still misses its 1% at ff, 70 C and 1.62 V and stays listed; the others hold. Its split at that crossing (`signoff sim benches/crossings.toml core_charge --corner ff_hot_lv --samples 0`, commit dd320dc) is -1.10% during P1, +2.85% as s-q opens and -0.11% in P2, +1.67% in all. Against tt, where P1 takes about 3.5% and s-q's opening returns about 4.3%, the P1 loss shrinks more than the return at the low supply, so the balance that the t-n dummy sets at the three corners moves up by a percent there. No remedy was tried, because both switches are in the drawn core.
+
+The power-down bench with the routed controller as transistors was run at the four crossings (`signoff sim benches/crossings.toml pd --corner ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc --samples 0`, commit f12d6a2): 0.199, 0.187, 0.154 and 0.290 uA (limit 1 uA), of which the controller draws 191, 177, 148 and 263 nA. The comparator's new Ct and reference capacitor were crossed with `signoff sim benches/crossings.toml comp_offset preamp_loop --corner ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc --samples 0` (commit e023905): offset without mismatch -0.014 mV at all four, threshold error against 1.0112 Var +0.17, -0.33, +0.17 and +0.17 mV, preamplifier loop margin 87.4, 88.1, 84.2 and 89.1 deg. The Cs trim plate was not crossed, since no conversion bench runs at the crossings.
 
 ## Mismatch
 
