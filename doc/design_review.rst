@@ -179,9 +179,11 @@ benches and waveform readings. Its findings follow.
        count's charge on CVCM.
      - minor
      - Not fixed. The t-n and sense-plate charges were per-clock pumps into
-       VCM and are cancelled with R12, but vcm_return_mv is still 2.5 and
-       3.1 mV at 6 and 8 pF at tt (CI rehearsal of 725a2b3). Listed in
-       ``signoff/pending``.
+       VCM and are cancelled with R12, but vcm_return_mv is still 2.45 and
+       3.11 mV at 6 and 8 pF at tt (CI rehearsal of d0fe63c). A waveform of
+       the 8 pF conversion places the cause at the return of the last
+       precharge, 16 ns before s leaves VCM (Design notes, VCM at the return
+       of the last precharge). Listed in ``signoff/pending``.
      - ``core_charge`` prints the per-clock charge into VCM. Every
        conversion bench prints ``vcm_return_mv``.
    * - R16

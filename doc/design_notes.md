@@ -109,6 +109,12 @@ The loop margins below come from `signoff sim signoff/flomant.toml ota_loop --co
 The drawn core's wiring on n (27 fF) and s (47 fF) takes about 2% of dC·Vr more from C2 each clock than the schematic did, so the switch is 1.3 um wide, the width at which the extracted core holds the charge within 1% of dC·Vr at every corner. The per-clock charge into VCM is then +0.64, +1.07 and -0.49% of dC·Vr.
 - The P2 output sits out_p2 - out_p1 above the P1 output (0.8 mV at tt), which contains the OTA offset, and CM carries CM times that difference between VCM and C2 every clock. With the systematic offset alone this is under 1% of dC·Vr, but no OTA mismatch run has checked it.
 
+### VCM at the return of the last precharge
+
+vcm_return_mv grows with the sensor (0.67, 2.45 and 3.11 mV at 1.5, 6 and 8 pF in the CI rehearsal of commit d0fe63c) but not with the number of transfers, so the charge that VCM keeps comes once a conversion. A copy of the conv_8p0 deck of that rehearsal at tt, cut at 16 us and writing its switch gates, VCM, s and the plates (run outside the repository), shows where. The unused last precharge is returned at the rising clock edge that starts CONVERT (11.0016 us), when the drive plate's enables change, because the switch drivers close cxa-vss with the enable and not with a phase. The early P2 that ties s to VCM falls only 16 ns later (11.0176 us). The return pushes 2.4 pC into VCM through cxa-vss with a time constant of about 10 ns, so VCM falls from 576.1 mV to about 550 mV by the time s is released and settles at 539.2 mV 50 ns later. C4 has then stored the amplifier's input while VCM was still moving, and in the P1 that follows s sits 5.1 mV below VCM, against 1.0 mV below in the SAMPLE P1 before it. In the next P2 s rejoins VCM and the difference is gone. Each precharge, by contrast, starts at the beginning of a P2 and has the whole phase to settle.
+
+The candidate fix is to return the precharge in the first CONVERT P2 instead, with the drive plate left floating at VR through the first CONVERT P1 and cxa-vss closed with P2, so that the step settles while s is tied to VCM. Cs's plate returns in the same way in a CAL conversion, and would take the same change. It is not built or run yet. It changes the switch drivers, so every conversion bench must run again after it.
+
 ### The charge benches' waveforms
 
 Copies of the core_charge and sample_charge decks of commit 725a2b3 at tt (`signoff sim signoff/flomant.toml core_charge sample_charge --corner tt`, each with a `write` of its nodes added after `run`, outside the repository) were read over one clock, from mid-P2 of clock 17 (core_charge) and clock 13 (sample_charge).
