@@ -55,7 +55,7 @@ The controller runs inside ngspice through d_cosim with Verilator (rtl/flomant_c
 
 ## Results
 
-The whole-circuit figures below simulate the drawn and extracted integrator core (capacitance only) with every other block as a schematic with estimated wire loads. Each comes from a rehearsal of CI on commit 725a2b3, `bash .ci/run` in a clean clone with an empty HOME, whose `signoff run signoff/flomant.toml` ran every row below and ended SIGNOFF OPEN, with only the rows of signoff/pending failing, and whose `signoff run signoff/integrator.toml` ended SIGNOFF PASS. The commits after it change only documents and the wording of one pending row. Rows marked unmet are listed in signoff/pending.
+The whole-circuit figures below simulate the drawn and extracted integrator core (capacitance only) with every other block as a schematic with estimated wire loads, and the model and controller rows come from their own benches. Each comes from a rehearsal of CI on commit d0fe63c, `bash .ci/run` in a clean clone with an empty HOME, whose `signoff run signoff/flomant.toml` ran every row below and ended SIGNOFF OPEN, with only the rows of signoff/pending failing, and whose `signoff run signoff/integrator.toml` ended SIGNOFF PASS. The commits after it change only documents, the datasheet's plots (drawn from that rehearsal's runs), the wording of two pending rows, and the comparator-falls row, which lost an out_of_reach list that signoff reads as file names. Rows marked unmet are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The whole-circuit figures below simulate the drawn and extracted integrator core
 | wake-up | at most 5 us | 4.37 us | 4.36 us | 4.05 us | wake | met |
 | wake-up, stretch | at most 2 us | 4.37 us | 4.36 us | 4.05 us | wake | unmet (stretch) |
 | start-up on a 10 us ramp | at most 5 us | 1.42 us | 3.90 us | 0 us | startup | met |
-| power-down current | at most 1 uA | | | 0.027 uA | pd | met |
+| power-down current, routed controller as transistors | at most 1 uA | | | 0.29 uA | pd | met |
 | OTA loop margin, 0.25 and 8 pF, extracted | at least 55 deg | 78.7 deg | 79.6 deg | 77.9 deg | ota_loop | met |
 | preamplifier loop margin | at least 55 deg | 87.8 deg | 70.8 deg | 89.9 deg | preamp_loop | met |
 | comparator offset, mean and 3 sigma of 30 samples | within 2 mV | -0.92 to 1.16 mV | -0.90 to 0.94 mV | -1.12 to 1.64 mV | comp_offset | met |
@@ -79,12 +79,12 @@ The whole-circuit figures below simulate the drawn and extracted integrator core
 | per-clock charge on C2 (project row) | within 1% of dC·Vr | +0.52% | +0.83% | -0.16% | core_charge | met |
 | charge of a SAMPLE clock, sensor (project row) | within 0.5% of Cx·Vr at 0.3 pF | +0.05% | +0.25% | +0.13% | sample_charge | met |
 | charge of a SAMPLE clock, Cs (project row) | within 0.5% of Cs·Vr | +0.02% | +0.04% | 0.00% | sample_charge | met |
-| comparator falls in a CONVERT (project row) | at most 1 | 1 | 2 | 2 | conv_1p5 | unmet |
+| comparator falls in a CONVERT (project row) | at most 1 | 1 | 2 | 4 | conv_1p5 | unmet |
 | gate peak on-resistance (project row) | at most 67 kohm | 5.5 kohm | 17.9 kohm | 3.4 kohm | switch_ron | met |
 | smallest phase gap (project row) | at least 10 ns | 14.1 ns | 21.8 ns | 11.0 ns | nonoverlap_check | met |
 | P2 to strobe (project row) | at least 30 ns | 54.2 ns | 75.1 ns | 42.4 ns | nonoverlap_check | met |
 
-The model and logic rows below come from `signoff sim` runs of their benches: the model at each corner with the files of commit dd320dc, and the controller's three benches with those of commit c4569d0. The power-down current with the routed controller as transistors comes from `signoff sim` of pd at ff_hot with the deck and flow of commit f12d6a2.
+The model and controller rows of the same rehearsal:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -97,7 +97,6 @@ The model and logic rows below come from `signoff sim` runs of their benches: th
 | route violations | 0 | 0 | | | logic_flow | met |
 | worst slack, slow Liberty with a 5% derate | at least 0 ns | 1.05 ns | | | logic_flow | met |
 | worst slack, fast Liberty with a 5% derate | at least 0 ns | 0.34 ns | | | logic_flow | met |
-| power-down current, routed controller as transistors | at most 1 uA | | | 0.29 uA | pd | met |
 
 The 1.5 pF conversion at tt gives n = 3 and m = 239 against the ideal 240, and the calibration conversion n = 2 and m = 160 against 160. At ff_hot the 1.5 pF sensor trips at n = 2 (m = 138) and converts in 145 clocks. The 0.3 pF sensor reads 191 against 192. The comparator-falls count comes from the output register flipping in one solver step at a strobe edge with its inputs idle (Design notes, Comparator), and its row records the attempts that did not remove it. The model's noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
@@ -122,7 +121,7 @@ To convert a 1.5 pF sensor at the typical corner and print n, m, the clocks and 
 
     make sim
 
-To run what CI runs (the controller build, the pytest tests and `signoff run signoff/flomant.toml` over every corner):
+To run what CI runs (the controller's builds, the pytest tests and both `signoff run` configurations):
 
     make check
 
@@ -143,6 +142,6 @@ To route the controller and write it as transistors for the power-down bench (bu
 
 `make check` also draws the core and runs `signoff run signoff/integrator.toml`, which checks it with KLayout's and Magic's DRC, matches it to the schematic with Netgen, extracts its capacitance, and simulates the OTA loop bench on the extracted core at tt, ss_cold and ff_hot.
 
-CI is .ci/run, which installs its packages and then calls `make check`. In the rehearsal on 8 cores the spec check of `signoff run signoff/flomant.toml` alone took 52.5 minutes, because every conversion bench now simulates the extracted core, and `signoff run signoff/integrator.toml` takes under a minute. That is over the 30 minutes that CI aims at.
+CI is .ci/run, which installs its packages and then calls `make check`. The rehearsal on 8 cores took 137 minutes after the installs. In `signoff run signoff/flomant.toml` the benches took 81 minutes and the three planted faults 54. That is far over the 30 minutes that CI aims at. The model bench takes about 30 minutes at each corner, one simulation after another, and its planted fault runs it again at every corner once the other benches are done. The longest conversion benches (sensor_short, cal_short) come late in the bench list and start about 45 minutes in.
 
 The design notes (in doc/) keep each block's design, its failures and their fixes, and a reading of the conversion waveforms, and the design review keeps the review of the plan.

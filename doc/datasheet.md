@@ -67,39 +67,34 @@ Each figure names its source. Transistor figures simulate the whole circuit in n
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
-| calibrated error | 0.25 to 8 pF, worst, with noise | 1.14% | 1.42% | 1.32% | 2.5% | model (B) |
-| calibrated error | 1.5 pF | 0.42% | 0.76% | 0.88% | 2.5% | extracted (A) |
-| calibrated error | 0.3 pF | 0.52% | | | 2.5% | extracted (A) |
-| calibrated error | 6 pF | 1.25% | | | 2.5% | extracted (A) |
-| code error, uncalibrated | 1.5 pF | 1 | 0.3 | 2.1 counts | 4 counts | extracted (A) |
-| code error, uncalibrated | 8 pF | 3 counts | | | 4 counts | extracted (A) |
-| model mantissa against transistors | 1.5 pF | 1 | 1 | 1 count | 2 counts | model and extracted (B) |
-| conversion time | 1.5 pF, first RESET clock to DONE | 250 | 218 | 145 clocks | 270 clocks | extracted (A) |
-| conversion time | 0.25 to 8 pF, longest | 284 | 283 | 283 clocks | 320 clocks | model (B) |
-| wake-up | power-down release to the first valid conversion clock | 4.37 us | 4.36 us | 4.05 us | 5 us | extracted (A) |
-| start-up | after a 10 us supply ramp | 1.42 us | 3.90 us | 0 us | 5 us | extracted (A) |
-| active power | analog blocks, 1.5 pF conversion | 201 uW | | | 400 uW | extracted (A) |
-| power-down current | clock running, controller as transistors | | | 0.29 uA | 1 uA | extracted (C) |
-| OTA loop phase margin | worst configuration, 0.25 and 8 pF | 78.7 deg | 79.6 deg | 77.9 deg | 55 deg | extracted (A) |
-| preamplifier loop phase margin | auto-zero | 87.8 deg | 70.8 deg | 89.9 deg | 55 deg | schematic (A) |
-| comparator offset | mean and 3 sigma of 30 mismatch samples | -0.92 to 1.16 mV | -0.90 to 0.94 mV | -1.12 to 1.64 mV | 2 mV | schematic (A) |
-| calibration word | 100 ohm across the electrode | 0 counts | | | 4 counts | extracted (A) |
-| controller | self-checking bench, 73 cases | 0 failures | | | 0 | RTL (D) |
-| controller | outputs unknown after reset | 0 | | | 0 | RTL (D) |
-| controller | route violations, slack at the slow and fast Liberty corners with a 5% derate | 0, 1.05 ns, 0.34 ns | | | 0, 0 ns, 0 ns | routed (D) |
+| calibrated error | 0.25 to 8 pF, worst, with noise | 1.14% | 1.42% | 1.32% | 2.5% | model |
+| calibrated error | 1.5 pF | 0.42% | 0.76% | 0.88% | 2.5% | extracted |
+| calibrated error | 0.3 pF | 0.52% | | | 2.5% | extracted |
+| calibrated error | 6 pF | 1.25% | | | 2.5% | extracted |
+| code error, uncalibrated | 1.5 pF | 1 | 0.3 | 2.1 counts | 4 counts | extracted |
+| code error, uncalibrated | 8 pF | 3 counts | | | 4 counts | extracted |
+| model mantissa against transistors | 1.5 pF | 1 | 1 | 1 count | 2 counts | model and extracted |
+| conversion time | 1.5 pF, first RESET clock to DONE | 250 | 218 | 145 clocks | 270 clocks | extracted |
+| conversion time | 0.25 to 8 pF, longest | 284 | 283 | 283 clocks | 320 clocks | model |
+| wake-up | power-down release to the first valid conversion clock | 4.37 us | 4.36 us | 4.05 us | 5 us | extracted |
+| start-up | after a 10 us supply ramp | 1.42 us | 3.90 us | 0 us | 5 us | extracted |
+| active power | analog blocks, 1.5 pF conversion | 201 uW | | | 400 uW | extracted |
+| power-down current | clock running, controller as transistors | | | 0.29 uA | 1 uA | extracted |
+| OTA loop phase margin | worst configuration, 0.25 and 8 pF | 78.7 deg | 79.6 deg | 77.9 deg | 55 deg | extracted |
+| preamplifier loop phase margin | auto-zero | 87.8 deg | 70.8 deg | 89.9 deg | 55 deg | schematic |
+| comparator offset | mean and 3 sigma of 30 mismatch samples | -0.92 to 1.16 mV | -0.90 to 0.94 mV | -1.12 to 1.64 mV | 2 mV | schematic |
+| calibration word | 100 ohm across the electrode | 0 counts | | | 4 counts | extracted |
+| controller | self-checking bench, 73 cases | 0 failures | | | 0 | RTL |
+| controller | outputs unknown after reset | 0 | | | 0 | RTL |
+| controller | route violations, slack at the slow and fast Liberty corners with a 5% derate | 0, 1.05 ns, 0.34 ns | | | 0, 0 ns, 0 ns | routed |
 
-Extracted means that the integrator core is the drawn layout, extracted with capacitance only, and that the rest of the circuit is as above. The sources are these runs:
-
-- (A) the rehearsal of CI on commit 725a2b3, `signoff run signoff/flomant.toml` in a clean clone.
-- (B) `signoff sim` of the model bench at each corner with the files of commit dd320dc.
-- (C) `signoff sim` of the pd bench at ff_hot with the deck and flow of commit f12d6a2.
-- (D) `signoff sim` of logic_bench, logic_reset and logic_flow on commit c4569d0.
+Extracted means that the integrator core is the drawn layout, extracted with capacitance only, and that the rest of the circuit is as above. Every figure comes from one rehearsal of CI on commit d0fe63c, `signoff run signoff/flomant.toml` in a clean clone.
 
 The noise in the model is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Without noise the model's worst error is 0.33%, 0.53% and 0.55% at the three corners.
 
 ## Curves
 
-The plots are drawn by `make plots` (flomant/plots.py) from the run folders of a whole `signoff run signoff/flomant.toml`. Those below come from the rehearsal of CI that the README's results name.
+The plots are drawn by `make plots` (flomant/plots.py) from the run folders of a whole `signoff run signoff/flomant.toml`. Those below come from the rehearsal of CI on commit d0fe63c.
 
 ![Calibrated error against Cx](calibrated_error.png)
 
