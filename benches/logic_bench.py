@@ -150,7 +150,7 @@ def case_line(case: Case) -> str:
 def simulate(top: str, source: Path, work: Path, figure: str) -> int:
     binary = work / f"{top}.vvp"
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-Wno-sensitivity-entire-array",
-               "-I", str(work), "-s", top, "-o", str(binary), str(source), *map(str, RTL)]
+               "-I", str(work), "-I", str(ROOT / "benches"), "-s", top, "-o", str(binary), str(source), *map(str, RTL)]
     print(f"compiling {source.name}", flush=True)
     built = subprocess.run(command, capture_output=True, text=True)
     sys.stdout.write(built.stdout + built.stderr)

@@ -1,0 +1,33 @@
+// Controller under test, enables packed from pd down to park_c
+
+  flomant_ctrl dut (
+      .clk     (clk),
+      .rst_n   (rst_n),
+      .start   (start),
+      .cal     (cal),
+      .cmp     (cmp),
+      .pd      (enables[17]),
+      .vcm_chg (enables[16]),
+      .rst_int (enables[15]),
+      .az_en   (enables[14]),
+      .az_last (enables[13]),
+      .ct_var  (enables[12]),
+      .conv    (enables[11]),
+      .conv_n  (enables[10]),
+      .c1_hold (enables[9]),
+      .c1_idle (enables[8]),
+      .pre_s   (enables[7]),
+      .samp_s  (enables[6]),
+      .hold_s  (enables[5]),
+      .park_s  (enables[4]),
+      .pre_c   (enables[3]),
+      .samp_c  (enables[2]),
+      .hold_c  (enables[1]),
+      .park_c  (enables[0]),
+      .exp_out (exp_out),
+      .mant_out(mant_out),
+      .done    (done),
+      .busy    (busy),
+      .ovf     (ovf),
+      .unf     (unf)
+  );
