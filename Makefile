@@ -80,9 +80,22 @@ crossings: cosim ctrl layout
 mismatch: cosim layout
 	signoff sim benches/mismatch.toml conv_1p5 --corner tt --samples 5 --out build/mismatch
 
+# The shorted-electrode configuration and the drawn core run on one core beside
+# the main configuration, so that the 520-clock shorted conversion does not
+# start last. Their log is printed when the main run ends. The main run is
+# given nine workers, one more than the cores, because signoff splits them
+# evenly between its three planted faults and three let the model's fault run
+# its three corners at once; ten processes then share eight cores while the
+# benches run.
 check: cosim ctrl test layout
-	signoff run signoff/flomant.toml
-	signoff run signoff/integrator.toml
+	mkdir -p build
+	( signoff run signoff/electrode.toml -j 1; electrode=$$?; \
+	  signoff run signoff/integrator.toml -j 1; drawn=$$?; \
+	  test $$electrode -eq 0 && test $$drawn -eq 0 ) > build/check_side.log 2>&1 & side=$$!; \
+	signoff run signoff/flomant.toml -j 9; main=$$?; \
+	wait $$side; side_status=$$?; \
+	cat build/check_side.log; \
+	test $$main -eq 0 && test $$side_status -eq 0
 
 clean:
 	rm -rf build

@@ -172,7 +172,7 @@ def block_parameters() -> dict:
         figures[key] = c2 * cds_rms(read_spectrum(folder / file))
 
     samples = simulate("sample_charge", (ROOT / "benches/sample_charge.sp").read_text(),
-                       ["qsample_fc", "qstandard_fc"])
+                       ["qsample_fc", "qstandard_fc", "qsample_pct", "qstandard_pct"])
     figures.update(samples)
 
     offset = simulate("comp_offset", (ROOT / "benches/comp_offset.sp").read_text(), ["offset_mv"])
@@ -204,11 +204,16 @@ def main() -> int:
     # Simulate the blocks and load their figures through the model's loader
     figures = block_parameters()
     step_pct = figures.pop("step_pct")
+    sample_pct = {key: figures.pop(key) for key in ["qsample_pct", "qstandard_pct"]}
     text = "".join(f"{name} = {value:.9g}\n" for name, value in figures.items())
     (run_dir / "model_parameters.txt").write_text(text)
     params = model.Parameters.from_text(text)
     for name in model.Parameters.names():
         print(f"{name} = {getattr(params, name):.6g}")
+
+    # The per-clock charge rows read these from the block simulations above
+    for name, value in sample_pct.items():
+        print(f"{name} = {value:.6g}")
 
     # Convert 1.5 pF on transistors
     transistor, conversion = transistor_word()

@@ -101,7 +101,8 @@ whose run is not built yet is listed in ``signoff/pending``.
        plate joins VCM only from WAKE of a sensor conversion.
      - ``cal_short`` and ``sensor_short`` with 100 ohm across the sensor,
        at tt: the calibration word against its ideal code, and the sensor
-       word flagged OVF.
+       word flagged OVF. Both are rows of signoff/electrode.toml, which CI
+       runs beside the main configuration.
    * - R11
      - A start-up bench that applies START after the ramp only repeats the
        wake test, so a start-up circuit that fails on a slow ramp passes.
@@ -152,7 +153,8 @@ benches and waveform readings. Its findings follow.
        (``core_charge_c2``, within 1% of dC·Vr at every corner).
        ``sample_charge`` prints the charge of a SAMPLE clock for the sensor
        and for Cs (``sample_charge_sensor`` and ``sample_charge_standard``,
-       within 0.5% at every corner). ``function_corners``,
+       within 0.5% at every corner). In CI both decks run inside the model
+       bench, which prints these figures. ``function_corners``,
        ``function_typical`` and ``error_0p3pf``.
    * - R13
      - The sample trip sat near 144 counts, so at ff_hot the 1.5 pF sensor
@@ -163,7 +165,8 @@ benches and waveform readings. Its findings follow.
        over 25 units put it at 123.2 to 124.7 counts on the drawn core with
        the sense plates' switch charge cancelled.
      - ``trip`` prints the trip in counts as the project row
-       ``sample_trip`` (120 to 128 at every corner). ``clocks_1p5pf``.
+       ``sample_trip`` (120 to 128 at every corner), in CI from inside the
+       model bench. ``clocks_1p5pf``.
    * - R14
      - VCM idled at 1.73 V, and the three WAKE clocks brought it only to
        0.626 V, so every conversion after an idle ran 126 mV high.

@@ -121,7 +121,7 @@ To convert a 1.5 pF sensor at the typical corner and print n, m, the clocks and 
 
     make sim
 
-To run what CI runs (the controller's builds, the pytest tests and both `signoff run` configurations):
+To run what CI runs (the controller's builds, the pytest tests and the three `signoff run` configurations):
 
     make check
 
@@ -140,7 +140,7 @@ To route the controller and write it as transistors for the power-down bench (bu
     make ctrl
     make plots
 
-`make check` also draws the core and runs `signoff run signoff/integrator.toml`, which checks it with KLayout's and Magic's DRC, matches it to the schematic with Netgen, extracts its capacitance, and simulates the OTA loop bench on the extracted core at tt, ss_cold and ff_hot.
+`make check` runs signoff/flomant.toml, and beside it on one core signoff/electrode.toml, the shorted-electrode case of the design review, whose sensor conversion runs 520 clocks to its OVF stop. It also draws the core and runs `signoff run signoff/integrator.toml`, which checks it with KLayout's and Magic's DRC, matches it to the schematic with Netgen, extracts its capacitance, and simulates the OTA loop bench on the extracted core at tt, ss_cold and ff_hot.
 
 CI is .ci/run, which installs its packages and then calls `make check`. The rehearsal on 8 cores took 137 minutes after the installs. In `signoff run signoff/flomant.toml` the benches took 81 minutes and the three planted faults 54. That is far over the 30 minutes that CI aims at. The model bench takes about 30 minutes at each corner, one simulation after another, and its planted fault runs it again at every corner once the other benches are done. The longest conversion benches (sensor_short, cal_short) come late in the bench list and start about 45 minutes in.
 

@@ -215,6 +215,8 @@ The OTA noise is about three times what the design review assumed. At 0.25 pF it
 
 The model's CONVERT step is 0.7 to 0.8% larger than the one core_charge measures (99.28% against 98.58% of dC·Vr/(C2 + CM) at tt). The cause is not found. The words still agree within one count at every corner. The model carries no unreturned VCM charge and no random dC, because no block bench isolates either.
 
+The model bench also prints the figures of the project rows sample_trip, core_charge_c2, sample_charge_sensor and sample_charge_standard from the same block simulations, so CI runs those decks once at each corner.
+
 The planted fault for the model (tests/faults/sense_dummy_width.patch) widens the dummy of cxb-vcm from 0.9 to 9 um. In a scratch copy at tt the transistor word fell to 233 while the model, whose per-clock charge comes from sample_charge's own copy of the switches, stayed at 240, so model_agreement read 7 counts. The trip rose to 146.1 counts and clocks_model to 328 as well.
 
 ## Integrator layout
@@ -319,6 +321,26 @@ The power-down bench with the routed controller as transistors was run at the fo
 Both words move together by up to 9% with the seed. That is dC, the difference between C1+dC (11 units) and C1 (10 units), whose mismatch is that of 21 units set against one. Calibration removes it: the calibrated error is 1.78% at three sigma about the mean (limit 2.5%). The uncalibrated code error is 37 counts at three sigma against the 4 counts of the code rows, so those rows hold for the nominal capacitors only, and the miss is listed in signoff/pending. No remedy was tried.
 
 The first mismatch run, on commit bc30b0f before the Cs trim plate and the new Ct/Ca, gave 1.37 to 1.74% over four seeds. With its seed 5 the calibration word read 171 and ended at 185 us, just as the bench's second START came, so no sensor conversion ran. The sensor conversion of the CAL-first benches now starts at 200 us, which leaves room for a calibration word of up to about 185.
+
+## CI time
+
+The CI rehearsal of commit d0fe63c took 137 minutes after the installs, over CI's 120-minute limit. Its benches took 81 minutes, because sensor_short (37 minutes) is the last long bench in row order and started 44 minutes in, and its three planted faults took 54, because signoff gives each fault a third of the workers and the model's fault then runs its 30-minute bench at tt and ss_cold together and at ff_hot after them.
+
+A slice of conv_1p5 at tt (the first 30 us of the rehearsal's deck, outside the repository, with `rusage all`) spends 62 of its 85 s loading the matrix, that is evaluating about 250 transistors 89,496 times at 21,114 time points, of which 4,806 were rejected. The cost is in the device models, so three solver settings were tried on it and on whole decks, outside the repository:
+
+| Setting | Run time | Effect on the figures | Kept |
+|---|---|---|---|
+| reltol 1e-3 instead of 1e-4 | 42 s on the slice, 651 s for all of conv_1p5 at tt | tt words 156 and 236 instead of 160 and 239; at ff_hot the CAL word read 41 and the sensor conversion ended after 5 clocks | no |
+| KLU | 86 s on the slice; core_charge at tt no faster | qc2_pct 0.44 instead of 0.52% and qsample_fc 0.040 instead of 0.046 fC at tt | no |
+| Gear integration | 151 s on the slice | not read | no |
+
+Ending each conversion bench at the sensor's DONE with a `stop` saved less than the length suggests (conv_1p5 at ff_hot ended at 351 instead of 520 us and took 1663 s against the rehearsal's 1783 s), because the converter sleeps after DONE and its tail is cheap to simulate. Its words were unchanged. With a d_cosim device in the deck ngspice reports such a stop as "Too many iterations without convergence", so it was not kept. A stop a few clocks into CONVERT in the trip bench saved 13% (trip_counts 124.146 instead of 124.156 at tt) and was not kept either.
+
+What CI now does instead:
+
+- The shorted-electrode benches are a configuration of their own, signoff/electrode.toml, which `make check` runs on one core beside signoff/flomant.toml, together with signoff/integrator.toml. Both converter configurations include signoff/circuit.toml for their cells and simulator settings.
+- The trip and per-clock charge rows read the model bench, which simulates the trip, core_charge and sample_charge decks at each corner for its parameters anyway. The standalone runs of those decks left CI. `make crossings` still runs them as benches of benches/crossings.toml.
+- signoff/flomant.toml runs with nine workers, so each of its three faults gets three and the model's fault runs its three corners at once. Ten processes then share the eight cores while the benches run.
 
 ## Not run yet
 
