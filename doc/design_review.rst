@@ -183,10 +183,15 @@ benches and waveform readings. Its findings follow.
      - minor
      - Not fixed. The t-n and sense-plate charges were per-clock pumps into
        VCM and are cancelled with R12, but vcm_return_mv is still 2.45 and
-       3.11 mV at 6 and 8 pF at tt (CI rehearsal of d0fe63c). A waveform of
-       the 8 pF conversion places the cause at the return of the last
-       precharge, 16 ns before s leaves VCM (Design notes, VCM at the return
-       of the last precharge). Listed in ``signoff/pending``.
+       3.11 mV at 6 and 8 pF at tt (CI rehearsal of d0fe63c). Three
+       attempts in scratch clones traced it to the edge that starts the last
+       RESET clock, where the drive plate goes part way to VR while the sense
+       plate is still on VCM. A latch that lets a drive plate go to VR only
+       after a P1 of its own enable, with the precharge returned in the first
+       CONVERT P2, gave 0.16 mV at 8 pF at tt (Design notes, VCM at the
+       return of the last precharge). It moves the return from the first
+       CONVERT P1 of the plan to its P2 and is not built yet. Listed in
+       ``signoff/pending``.
      - ``core_charge`` prints the per-clock charge into VCM. Every
        conversion bench prints ``vcm_return_mv``.
    * - R16

@@ -113,7 +113,17 @@ The drawn core's wiring on n (27 fF) and s (47 fF) takes about 2% of dC·Vr more
 
 vcm_return_mv grows with the sensor (0.67, 2.45 and 3.11 mV at 1.5, 6 and 8 pF in the CI rehearsal of commit d0fe63c) but not with the number of transfers, so the charge that VCM keeps comes once a conversion. A copy of the conv_8p0 deck of that rehearsal at tt, cut at 16 us and writing its switch gates, VCM, s and the plates (run outside the repository), shows where. The unused last precharge is returned at the rising clock edge that starts CONVERT (11.0016 us), when the drive plate's enables change, because the switch drivers close cxa-vss with the enable and not with a phase. The early P2 that ties s to VCM falls only 16 ns later (11.0176 us). The return pushes 2.4 pC into VCM through cxa-vss with a time constant of about 10 ns, so VCM falls from 576.1 mV to about 550 mV by the time s is released and settles at 539.2 mV 50 ns later. C4 has then stored the amplifier's input while VCM was still moving, and in the P1 that follows s sits 5.1 mV below VCM, against 1.0 mV below in the SAMPLE P1 before it. In the next P2 s rejoins VCM and the difference is gone. Each precharge, by contrast, starts at the beginning of a P2 and has the whole phase to settle.
 
-The candidate fix is to return the precharge in the first CONVERT P2 instead, with the drive plate left floating at VR through the first CONVERT P1 and cxa-vss closed with P2, so that the step settles while s is tied to VCM. Cs's plate returns in the same way in a CAL conversion, and would take the same change. It is not built or run yet. It changes the switch drivers, so every conversion bench must run again after it.
+Three attempts were run on commit 0a2f80f in scratch clones outside the repository, each with `signoff sim signoff/flomant.toml conv_8p0 --corner tt` (vcm_return_mv 3.11 mV, m = 157 and a code error of 3 counts as built):
+
+| Attempt | vcm_return_mv | m at 8 pF | Code error |
+|---|---|---|---|
+| the controller holds pre_s and pre_c through the first CONVERT clock, and the drivers return the plate to VSS in that clock's P2 | 3.12 mV | 159 | 1 |
+| the drivers alone return the plate in the early P2 of its own clock, parked in IDLE through c1_idle | 3.13 mV | 159 | 1 |
+| the first, with a latch that lets a drive plate go to VR only after a P1 of its own enable | **0.16 mV** | 159 | 1 |
+
+Returning the precharge in P2 put s 0.5 mV above VCM in the first CONVERT P1 instead of 5.1 mV below and took the word from 157 to 159, so the return at the edge was a real error on C2, but it did not set vcm_return_mv. That came from the edge that starts the last RESET clock. pre_s rises there while the previous P2 still holds the sense plate on VCM, so the drive plate went part way to VR (241 mV) in that P2's last 23 ns, charging VCM and v3 together. v3 was then cut off 13.3 mV above VCM, and the P1 of the auto-zero snapshot returned the charge from VCM alone, about 3.2 mV low. With the latch of the third attempt v3 sat 1.9 mV above VCM at the snapshot. The same attempt on conv_1p5 at tt gave vcm_return_mv -0.29 mV, the words 160 and 239 and a calibrated error of 0.42%, as built. The controller's bench and reset test passed with its RTL (0 failures, 0 unknown outputs). Holding P2 40 ns past every rising edge instead, an extra run, gave 8.2 mV and m = 162.
+
+The third attempt meets the budget at tt on both decks, but it is not built into the design yet. It returns the precharge in the first CONVERT P2, where the plan's sequence names the first CONVERT P1, so it needs the design review's look at that change, and it changes the controller and the switch drivers, so the routed controller, the power-down bench and every conversion bench must run again. conv_0p3, conv_6p0, the shorted-electrode benches, the other corners and the block benches were not run on it.
 
 ### The charge benches' waveforms
 
@@ -251,7 +261,7 @@ The extracted core keeps the OTA loop margin at 77.9 to 83.8 degrees over the th
 
 ### Changing a switch
 
-Every transmission gate is one line of the `switches` table in layout/integrator.tcl, with the instance name, the nets on its two channel terminals, its gate net and the widths of its nfet and pfet, in the order in which the switches stand in the row. A terminal on vss goes straight down to the rail, and any other net rises to its channel track, so a new net needs a track in `tracks`. Switches that share a gate net are joined below the row and labelled once. The row cell holds wn up to 2 um and wp up to 4 um, and the script stops with an error outside that range. A switch with a dummy on its b side is also listed in the `dummies` table with the dummy's nfet and pfet widths, as the t-n switch is (0.84/1 um, dummy 0.42 and 0.5 um on n). The `tgate_dummy` procedure draws such a switch through `tgate` with the inverter moved 0.6 um to the right, so the cell keeps its 4.6 um pitch, and places the dummy nfet and pfet 0.27 um beside the channel devices, each with both columns strapped to b by a 0.3 um met1 bar. The dummy nfet takes enb from the inverter output in met1, and the dummy pfet takes en from the inverter gate in poly. Rebuild with `make layout` and check with `signoff run signoff/integrator.toml --only drc,lvs,pex`. A switch added to the row moves every switch to its right by 4.6 um, which the drops of the blocks above follow through `slot`.
+Every transmission gate is one line of the `switches` table in layout/integrator.tcl, with the instance name, the nets on its two channel terminals, its gate net and the widths of its nfet and pfet, in the order in which the switches stand in the row. A terminal on vss goes straight down to the rail, and any other net rises to its channel track, so a new net needs a track in `tracks`. Switches that share a gate net are joined below the row and labelled once. The row cell holds wn up to 2 um and wp up to 4 um, and the script stops with an error outside that range. A switch with a dummy on its b side is also listed in the `dummies` table with the dummy's nfet and pfet widths, as the t-n switch is (1.3/1 um, dummy 0.42 and 0.5 um on n). The `tgate_dummy` procedure draws such a switch through `tgate` with the inverter moved 0.6 um to the right, so the cell keeps its 4.6 um pitch, and places the dummy nfet and pfet 0.27 um beside the channel devices, each with both columns strapped to b by a 0.3 um met1 bar. The dummy nfet takes enb from the inverter output in met1, and the dummy pfet takes en from the inverter gate in poly. Rebuild with `make layout` and check with `signoff run signoff/integrator.toml --only drc,lvs,pex`. A switch added to the row moves every switch to its right by 4.6 um, which the drops of the blocks above follow through `slot`.
 
 ### Failures and fixes
 
@@ -301,7 +311,18 @@ After the sense plates' switches got their dummies, Cs its trim plate and Ct/Ca 
 | per-clock charge on C2 (core_charge, limit 1%) | +0.23% | **+1.67%** | +0.88% | +0.22% |
 | per-clock charge into VCM (core_charge) | +0.42% | +1.91% | +1.22% | +0.20% |
 
-The per-clock charge on C2 still misses its 1% at ff, 70 C and 1.62 V and stays listed; the others hold. Its split at that crossing (`signoff sim benches/crossings.toml core_charge --corner ff_hot_lv --samples 0`, commit dd320dc) is -1.10% during P1, +2.85% as s-q opens and -0.11% in P2, +1.67% in all. Against tt, where P1 takes about 3.5% and s-q's opening returns about 4.3%, the P1 loss shrinks more than the return at the low supply, so the balance that the t-n dummy sets at the three corners moves up by a percent there. No remedy was tried, because both switches are in the drawn core.
+The per-clock charge on C2 still misses its 1% at ff, 70 C and 1.62 V and stays listed; the others hold. Its split at that crossing (`signoff sim benches/crossings.toml core_charge --corner ff_hot_lv --samples 0`, commit dd320dc) is -1.10% during P1, +2.85% as s-q opens and -0.11% in P2, +1.67% in all. Against tt, where P1 takes about 3.5% and s-q's opening returns about 4.3%, the P1 loss shrinks more than the return at the low supply, so the balance that the t-n dummy sets at the three corners moves up by a percent there.
+
+Three changes to the t-n switch were then tried on commit 0a2f80f in a scratch clone outside the repository, each drawn and clean in DRC and LVS (`signoff run signoff/integrator.toml --only drc,lvs,pex`), and run with core_charge at ff_hot_lv and at the three main corners (`signoff sim benches/crossings.toml core_charge --corner ff_hot_lv --samples 0` and `signoff sim signoff/flomant.toml core_charge --corner CORNER`). None of them was kept.
+
+| t-n switch | ff_hot_lv | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 1.3/1 um, dummy 0.42/0.5 um (as built) | +1.67% | +0.52% | +0.83% | -0.16% |
+| dummy nfet 0.5 um | +0.44% | -0.76% | -0.18% | **-1.87%** |
+| switch nfet 1.2 um | +0.89% | -0.18% | +0.33% | **-1.08%** |
+| switch nfet 1.21 um | **+1.02%** | -0.16% | +0.36% | -0.95% |
+
+Each change moves ff_hot 1.2 to 1.4 times as far as ff_hot_lv, and the two corners lie 1.8% apart as built, so no size of this switch or its dummy holds both within 1%. The best figure at ff_hot_lv with the three main corners held is +1.02%. Read from the bench's node voltages, about 1.1% of the gap between the two fast corners comes through CM, which carries the output's step between the phases (0.95 mV at ff_hot_lv against 0.12 mV at ff_hot) from C2 into VCM each clock. That step probably holds the OTA's offset at the low supply, which no bench has measured. The s-q switch cannot be widened past 2 um without redrawing the switch row, and a dummy on either side of it moves charge between the phases or adds it in the wrong direction.
 
 The power-down bench with the routed controller as transistors was run at the four crossings (`signoff sim benches/crossings.toml pd --corner ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc --samples 0`, commit f12d6a2): 0.199, 0.187, 0.154 and 0.290 uA (limit 1 uA), of which the controller draws 191, 177, 148 and 263 nA. The comparator's new Ct and reference capacitor were crossed with `signoff sim benches/crossings.toml comp_offset preamp_loop --corner ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc --samples 0` (commit e023905): offset without mismatch -0.014 mV at all four, threshold error against 1.0112 Var +0.17, -0.33, +0.17 and +0.17 mV, preamplifier loop margin 87.4, 88.1, 84.2 and 89.1 deg. The Cs trim plate was not crossed, since no conversion bench runs at the crossings.
 
@@ -318,7 +339,18 @@ The power-down bench with the routed controller as transistors was run at the fo
 | 4 | 151 | 224 | -16.0 counts | 1.09% |
 | 5 | 169 | 252 | +11.6 counts | 0.74% |
 
-Both words move together by up to 9% with the seed. That is dC, the difference between C1+dC (11 units) and C1 (10 units), whose mismatch is that of 21 units set against one. Calibration removes it: the calibrated error is 1.78% at three sigma about the mean (limit 2.5%). The uncalibrated code error is 37 counts at three sigma against the 4 counts of the code rows, so those rows hold for the nominal capacitors only, and the miss is listed in signoff/pending. No remedy was tried.
+Both words move together by up to 9% with the seed, so every CONVERT clock removes a different charge in each seed. Calibration removes it: the calibrated error is 1.78% at three sigma about the mean (limit 2.5%). The uncalibrated code error is 37 counts at three sigma against the 4 counts of the code rows, so those rows hold for the nominal circuit only, and the miss is listed in signoff/pending.
+
+The cause was first taken to be dC, the difference between C1+dC (11 units) and C1 (10 units). Runs on commit 0a2f80f in a scratch clone outside the repository ruled that out. Thirty mismatch seeds of core_caps at tt (a scratch configuration with a 30-sample row on core_caps.dc_ff) put three sigma of dC at 1.17%, that is 2.8 counts at m = 240, close to the 3.1 counts that the kit's MIM coefficient (0.47%·um over the square root of the area, in models_global.spice) gives for 21 units. Six seeds of core_charge at tt put the CONVERT step at 99.8% of dC·Vr with a sigma of 4.8%, which is 35 counts at three sigma. In every seed the charge left on C2 each clock followed CM times the step of the output from P2 to P1 within 0.4% of dC·Vr (for example 10.07% against 9.85%), and that step carries the OTA's offset, whose sigma there is about 3.7 mV. The 200 fF of CM then moves the offset's charge between C2 and VCM every clock. Three array changes were drawn, clean in DRC and LVS, and measured with the same 30 seeds of core_caps, each of which only narrows dC's share:
+
+| Array | Core area | Three sigma of dC | Counts at m = 240 |
+|---|---|---|---|
+| as built, C1 and C1+dC of 10 and 11 units | 65,516 um2 | 1.17% | 2.8 |
+| C1 pair of four-times units, C2 of 512 units | 102,637 um2 | 0.62% | 1.5 |
+| dC of two units (10 and 12), C2 of 256 units | 79,302 um2 | 0.58% | 1.4 |
+| dC as one dedicated unit, trimmed to 4.75 um | 65,584 um2 | 0.27% | 0.65 |
+
+None was kept, because the code error under mismatch is set by CM and the OTA's offset, which none of them touches. Reaching 4 counts needs that share about nine times smaller, from CM or from the offset that the output carries between the phases; no such change was tried. The same CM step sets most of the per-clock charge at ff, 70 C and 1.62 V (see Crossings).
 
 The first mismatch run, on commit bc30b0f before the Cs trim plate and the new Ct/Ca, gave 1.37 to 1.74% over four seeds. With its seed 5 the calibration word read 171 and ended at 185 us, just as the bench's second START came, so no sensor conversion ran. The sensor conversion of the CAL-first benches now starts at 200 us, which leaves room for a calibration word of up to about 185.
 
