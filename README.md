@@ -55,7 +55,7 @@ The controller runs inside ngspice through d_cosim with Verilator (rtl/flomant_c
 
 ## Results
 
-The whole-circuit figures below simulate the drawn and extracted integrator core (capacitance only) with every other block as a schematic with estimated wire loads, and the model and controller rows come from their own benches. Each comes from a rehearsal of CI on commit d0fe63c, `bash .ci/run` in a clean clone with an empty HOME, whose `signoff run signoff/flomant.toml` ran every row below and ended SIGNOFF OPEN, with only the rows of signoff/pending failing, and whose `signoff run signoff/integrator.toml` ended SIGNOFF PASS. The commits after it change only documents, the datasheet's plots (drawn from that rehearsal's runs), the wording of two pending rows, and the comparator-falls row, which lost an out_of_reach list that signoff reads as file names. Rows marked unmet are listed in signoff/pending.
+The whole-circuit figures below simulate the drawn and extracted integrator core (capacitance only) with every other block as a schematic with estimated wire loads, and the model and controller rows come from their own benches. Each comes from a rehearsal of CI on commit 85af1e0, `bash .ci/run` in a clean clone with an empty HOME, whose `signoff run signoff/flomant.toml` ended SIGNOFF OPEN, with only the rows of signoff/pending failing, and whose runs of signoff/electrode.toml (the shorted-electrode rows) and signoff/integrator.toml each ended SIGNOFF PASS. Every figure equals the one of the earlier rehearsal of commit d0fe63c, whose runs drew the datasheet's plots, because no circuit or bench deck changed between them. Rows marked unmet are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -73,12 +73,12 @@ The whole-circuit figures below simulate the drawn and extracted integrator core
 | OTA loop margin, 0.25 and 8 pF, extracted | at least 55 deg | 78.7 deg | 79.6 deg | 77.9 deg | ota_loop | met |
 | preamplifier loop margin | at least 55 deg | 87.8 deg | 70.8 deg | 89.9 deg | preamp_loop | met |
 | comparator offset, mean and 3 sigma of 30 samples | within 2 mV | -0.92 to 1.16 mV | -0.90 to 0.94 mV | -1.12 to 1.64 mV | comp_offset | met |
-| calibration word with the sensor shorted | at most 4 counts | 0 | | | cal_short | met |
-| sensor word with the sensor shorted | OVF | OVF | | | sensor_short | met |
-| sample trip (project row) | 120 to 128 counts | 124.2 | 123.2 | 124.6 | trip | met |
-| per-clock charge on C2 (project row) | within 1% of dC·Vr | +0.52% | +0.83% | -0.16% | core_charge | met |
-| charge of a SAMPLE clock, sensor (project row) | within 0.5% of Cx·Vr at 0.3 pF | +0.05% | +0.25% | +0.13% | sample_charge | met |
-| charge of a SAMPLE clock, Cs (project row) | within 0.5% of Cs·Vr | +0.02% | +0.04% | 0.00% | sample_charge | met |
+| calibration word with the sensor shorted | at most 4 counts | 0 | | | cal_short (electrode) | met |
+| sensor word with the sensor shorted | OVF | OVF | | | sensor_short (electrode) | met |
+| sample trip (project row) | 120 to 128 counts | 124.2 | 123.2 | 124.6 | model (trip deck) | met |
+| per-clock charge on C2 (project row) | within 1% of dC·Vr | +0.52% | +0.83% | -0.16% | model (core_charge deck) | met |
+| charge of a SAMPLE clock, sensor (project row) | within 0.5% of Cx·Vr at 0.3 pF | +0.05% | +0.25% | +0.13% | model (sample_charge deck) | met |
+| charge of a SAMPLE clock, Cs (project row) | within 0.5% of Cs·Vr | +0.02% | +0.04% | 0.00% | model (sample_charge deck) | met |
 | comparator falls in a CONVERT (project row) | at most 1 | 1 | 2 | 4 | conv_1p5 | unmet |
 | gate peak on-resistance (project row) | at most 67 kohm | 5.5 kohm | 17.9 kohm | 3.4 kohm | switch_ron | met |
 | smallest phase gap (project row) | at least 10 ns | 14.1 ns | 21.8 ns | 11.0 ns | nonoverlap_check | met |
@@ -142,6 +142,6 @@ To route the controller and write it as transistors for the power-down bench (bu
 
 `make check` runs signoff/flomant.toml, and beside it on one core signoff/electrode.toml, the shorted-electrode case of the design review, whose sensor conversion runs 520 clocks to its OVF stop. It also draws the core and runs `signoff run signoff/integrator.toml`, which checks it with KLayout's and Magic's DRC, matches it to the schematic with Netgen, extracts its capacitance, and simulates the OTA loop bench on the extracted core at tt, ss_cold and ff_hot.
 
-CI is .ci/run, which installs its packages and then calls `make check`. The rehearsal on 8 cores took 137 minutes after the installs. In `signoff run signoff/flomant.toml` the benches took 81 minutes and the three planted faults 54. That is far over the 30 minutes that CI aims at. The model bench takes about 30 minutes at each corner, one simulation after another, and its planted fault runs it again at every corner once the other benches are done. The longest conversion benches (sensor_short, cal_short) come late in the bench list and start about 45 minutes in.
+CI is .ci/run, which installs its packages and then calls `make check`. The rehearsal of commit 85af1e0 on 8 cores took 89 minutes, 5,333 s of it after the installs, within CI's limit of 120 minutes but far over the 30 minutes that CI aims at. In `signoff run signoff/flomant.toml` the benches took 53 minutes and the three planted faults 34, nearly all of it the model's fault, which runs the model bench again at the three corners at once. Beside it, signoff/electrode.toml took 67 minutes on its own core, most of it the 520-clock shorted conversion. The benches of signoff/flomant.toml ran 7.7 hours of simulation between them on the shared cores, which the design notes break down under CI time.
 
 The design notes (in doc/) keep each block's design, its failures and their fixes, and a reading of the conversion waveforms, and the design review keeps the review of the plan.

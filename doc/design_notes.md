@@ -374,6 +374,20 @@ What CI now does instead:
 - The trip and per-clock charge rows read the model bench, which simulates the trip, core_charge and sample_charge decks at each corner for its parameters anyway. The standalone runs of those decks left CI. `make crossings` still runs them as benches of benches/crossings.toml.
 - signoff/flomant.toml runs with nine workers, so each of its three faults gets three and the model's fault runs its three corners at once. Ten processes then share the eight cores while the benches run.
 
+The CI rehearsal of commit 85af1e0 then took 89 minutes, 5,333 s after the installs. signoff/flomant.toml spent 3,157 s on its benches and 2,043 s on its faults, and ended SIGNOFF OPEN with only comparator_falls failing. signoff/electrode.toml took 4,024 s on its core and signoff/integrator.toml a minute, both SIGNOFF PASS. Every figure equals the rehearsal of d0fe63c. The time of the benches, summed over their runs from the times of their run folders, was:
+
+| Bench | Runs | Time |
+|---|---|---|
+| model | 3 | 7,435 s |
+| conv_1p5 | 3 | 7,431 s |
+| comp_offset | 90 | 4,813 s |
+| conv_0p3 and conv_6p0 | 2 | 5,383 s |
+| pd | 1 | 1,099 s |
+| conv_8p0 | 1 | 991 s |
+| all others | | 413 s |
+
+That is 7.7 hours on eight cores shared by ten processes. The specification's rows need every one of these benches at their corners. Reaching the 30 minutes that CI aims at would need them about three times faster, and the one setting found that gives that, reltol 1e-3, moves the words.
+
 ## Not run yet
 
 No 320 us hold transient of the VCM node was run. Beyond the whole 1.5 pF conversion above, the OTA has no mismatch run of its own, so its random offset is not read out separately. Supply ramps other than 10 us were not run. The core is extracted with capacitance only.
