@@ -119,7 +119,7 @@ The drawn integrator core, 575 by 114 um.
 ## Limitations
 
 - The uncalibrated words move by up to 9% under device mismatch, mostly through the OTA's offset, which the integrator's glitch capacitor carries onto C2 every CONVERT clock. Calibration removes this, so use the calibrated reading.
-- VCM comes back to within 2.5 to 3.1 mV of its start at 6 and 8 pF, against one count's 0.4 mV, which moves the end of CONVERT by about one count. The last precharge is returned only 16 ns before the summing node leaves VCM, and VCM is still settling then.
+- VCM comes back to within 2.5 to 3.1 mV of its start at 6 and 8 pF, against one count's 0.4 mV, which moves the end of CONVERT by about one count. At the edge that starts the last RESET clock the drive plate goes part way to VR while the sense plate is still on VCM, which leaves VCM low at the auto-zero snapshot.
 - The per-clock charge of the convert switches is within 1% of ΔC·Vr at the three corners, but reaches 1.67% at ff, 70 C and 1.62 V. It cancels in the calibrated reading and adds up to about 4 counts to the uncalibrated word there.
 - The comparator output can fall for a few nanoseconds at a strobe edge in simulation (up to 4 times in a pair of conversions), an artefact of the solver's time step with the register's inputs idle. The controller samples the output 0.4 us later.
 - The figures come from the extracted integrator core with capacitance only. The other blocks are schematics with estimated wire loads.
