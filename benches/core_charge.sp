@@ -1,5 +1,6 @@
 * Integrator core charge per CONVERT clock
 .include spice/integrator.spice
+.include spice/flomant.spice
 
 * Array unit, CM and one VCM reservoir plate on a 1 V/us ramp, for their values in this deck
 vunit unit 0 pwl(0 0 1u 1 1.01u 0)
@@ -48,25 +49,9 @@ cvr vr 0 10p
 cx cxa cxb 1.5p
 cshunt cxb 0 10p
 
-* sensor switches
-xcxavr  cxa vr      cxa_vr  vdd 0 tgate wn=2 wp=2
-xcxavss cxa 0       cxa_vss vdd 0 tgate wn=2 wp=2
-xcxbs   cxb s       cxb_s   vdd 0 tgate_dummy wn=4 wp=4 dn=4 dp=4
-xcxbvcm vcm cxb cxb_vcm vdd 0 tgate_dummy wn=2 wp=2 dn=0.9 dp=0.9
-xcxbvss cxb 0       low     vdd 0 tgate wn=1 wp=1
-
-* standard capacitor switches
-xcsavr  csa vr      csa_vr  vdd 0 tgate wn=1 wp=1
-xcsavss csa 0       csa_vss vdd 0 tgate wn=1 wp=1
-xcsbs   csb s       csb_s   vdd 0 tgate_dummy wn=2 wp=2 dn=1.2 dp=1.2
-xcsbvcm csb vcm csb_vcm vdd 0 tgate wn=2 wp=2
-xcsbvss csb 0       high    vdd 0 tgate wn=1 wp=1
-
-* estimated wire loads
-cwcxa cxa 0 50f
-cwcxb cxb 0 50f
-cwcsa csa 0 10f
-cwcsb csb 0 10f
+* sensor and standard capacitor switches of the top level
+xplates cxa cxb csa csb s vcm vr cxa_vr cxa_vss cxb_s cxb_vcm low
++ csa_vr csa_vss csb_s csb_vcm high vdd 0 plate_switches
 .ends core_convert
 
 vdd vdd 0 {vdd}

@@ -21,7 +21,18 @@ xint s out out vcm vr ib_ota pd p1e p2e p1e p2e rst_int
 
 xcmp out var ib_cmp az ct_var stb pd cmp vdd vss comparator
 
-* Sensor switches
+* Sensor and standard capacitor switches
+xplates cxa cxb csa csb s vcm vr cxa_vr cxa_vss cxb_s cxb_vcm park_s
++ csa_vr csa_vss csb_s csb_vcm park_c vdd vss plate_switches
+.ends flomant
+
+* Sensor and standard capacitor switches
+* The charge benches use this subcircuit as well, so that they measure the
+* design's own plate switches.
+.subckt plate_switches cxa cxb csa csb s vcm vr cxa_vr cxa_vss cxb_s cxb_vcm park_s
++ csa_vr csa_vss csb_s csb_vcm park_c vdd vss
+
+* Sensor
 * The sense plate and its 10 pF shunt carry into C2, at the next transfer, every
 * charge left on them and any difference between the level at which the plate
 * left VCM and the summing node's level at the end of P1. cxb-s forms its
@@ -37,7 +48,7 @@ xcxbs   cxb s   cxb_s   vdd vss tgate_dummy wn=4 wp=4 dn=4 dp=4
 xcxbvcm vcm cxb cxb_vcm vdd vss tgate_dummy wn=2 wp=2 dn=0.9 dp=0.9
 xcxbvss cxb vss park_s  vdd vss tgate wn=1 wp=1
 
-* Standard capacitor switches
+* Standard capacitor
 xcsavr  csa vr  csa_vr  vdd vss tgate wn=1 wp=1
 xcsavss csa vss csa_vss vdd vss tgate wn=1 wp=1
 * csb-s has a dummy on s like cxb-s, at 1.2 um because a full-size one returned
@@ -53,4 +64,4 @@ cwcxa cxa vss 50f
 cwcxb cxb vss 50f
 cwcsa csa vss 10f
 cwcsb csb vss 10f
-.ends flomant
+.ends plate_switches
