@@ -1,9 +1,4 @@
 * Wake-up from power-down, 8 pF sensor attached
-* The bias is judged by the gate of the OTA's bias diode: 0.5 mV there is
-* about 1% of its current. The preamplifier is judged by its output, which
-* the auto-zero loop holds until the last reset clock. VCM is judged against
-* the level that the divider of a reference bias copy gives, up to the
-* opening of the hold switch, after which the divider no longer sets it.
 
 .include spice/integrator.spice
 .include spice/flomant.spice
@@ -17,11 +12,13 @@ var_src var_s 0 0.3
 rvar var_s var 1k
 cvar var 0 10p
 
+* Release reset at 1.1 us and request a conversion at 1.6 us, so that the
+* controller leaves IDLE at the 3 us clock edge.
 vclk clk_s 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
 rclk clk_s clk 100
-vrst rst_s 0 pwl(0 {vdd} 100n {vdd} 102n 0 2.1u 0 2.102u {vdd})
+vrst rst_s 0 pwl(0 {vdd} 100n {vdd} 102n 0 1.1u 0 1.102u {vdd})
 rrst rst_s rst_n 100
-vstart start_s 0 pwl(0 0 3.1u 0 3.102u {vdd} 4.1u {vdd} 4.102u 0)
+vstart start_s 0 pwl(0 0 1.6u 0 1.602u {vdd} 2.6u {vdd} 2.602u 0)
 rstart start_s start 100
 rcal cal 0 100
 
@@ -29,19 +26,38 @@ cx cxa cxb 8p
 cshunt cxb 0 10p
 
 * Start v3 at 0 V, the level that a long IDLE leaves it at through its open
-* switch to the clamped VCM. P2 is closed at the operating point, so VCM starts
-* there too, and IDLE holds it at 0 V until the release (vcm_idle_v).
+* switch to the clamped VCM. VCM starts near 0 V at the operating point, and
+* from the reset edge IDLE clamps it to 0 V until the release (vcm_idle_v).
 .ic v(xdut.xint.v3)=0
 
-* reference bias copy, divider on throughout, for the held level
+* Reference bias, divider and hold switch on throughout
 vref vdd_ref 0 {vdd}
 rpdref pd_ref 0 100
 rchgref vdd_ref chg_ref 100
+rlowref low_ref 0 100
 xref pd_ref chg_ref ota_ref cmp_ref vcm_ref vdd_ref 0 bias
 cvcmref vcm_ref 0 18p
-vlref lref 0 {vdd}
-xloref ota_ref ota_ref lref lref sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlcref cmp_ref cmp_ref lref lref sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Reference integrator, as the drawn OTA's bias diode
+* Its inputs are both held on VCM through t-n, t-v3 and s-VCM, C2 is shorted
+* and the C1 plates rest on VSS and VCM. The OTA output is then free to rail,
+* which leaves the bias diode's level unchanged.
+vrref vr_ref 0 0.3
+xintref s_ref oref oref vcm_ref vr_ref ota_ref pd_ref low_ref vdd_ref vdd_ref vdd_ref vdd_ref
++ low_ref vdd_ref vdd_ref low_ref low_ref vdd_ref vdd_ref low_ref
++ low_ref vcm_ref vdd_ref 0 integrator
+
+* Reference comparator in auto-zero
+* Its input, threshold, capacitor select and strobe are buffered copies of the
+* circuit's own, because every step of the integrator output moves the
+* preamplifier's common mode through Ca, and that mode decays only through
+* the 440 kohm loads. The copy then differs from the circuit only by the
+* circuit's own wake-up.
+ein_ref in_ref 0 xdut.out 0 1
+evar_ref var_ref 0 var 0 1
+ectsel_ref ctsel_ref 0 ct_var 0 1
+estb_ref stb_ref 0 xdut.stb 0 1
+xcmpref in_ref var_ref cmp_ref vdd_ref ctsel_ref stb_ref pd_ref cref vdd_ref 0 comparator
 
 xdut clk cxa cxb vr var cmp
 + pd vcm_chg rst_int az_en az_last ct_var conv conv_n c1_hold c1_idle
@@ -53,64 +69,84 @@ xctrl clk rst_n start cal cmp
 + exp2 exp1 exp0 mant7 mant6 mant5 mant4 mant3 mant2 mant1 mant0
 + done busy ovf unf controller
 
-.tran 1n 12u 0 10n
+.tran 1n 8u 0 10n
 
 .control
 set num_threads=1
-save v(vdd) v(pd) v(vcm_chg) v(xdut.ib_ota) v(xdut.ib_cmp) v(xdut.xcmp.o1a) v(xdut.vcm)
-+ v(xdut.xint.v3) v(vcm_ref)
+save v(vdd) v(pd) v(vcm_chg) v(xdut.az) v(xdut.ib_ota) v(xdut.ib_cmp)
++ v(xdut.xcmp.o1a) v(xdut.xcmp.o1b) v(xdut.vcm) v(xdut.xint.v3) v(ota_ref)
++ v(cmp_ref) v(xcmpref.o1a) v(xcmpref.o1b) v(vcm_ref)
 run
-echo "measuring levels at the power-down release"
+
+echo "finding the release, the first clock and the auto-zero opening"
 meas tran supply find v(vdd) at=1u
 let half = supply / 2
+let az_edge = supply * 0.9
 meas tran t_release when v(pd)=$&half fall=1
 meas tran t_first when v(vcm_chg)=$&half fall=1
+* Take the opening at 90% of the falling az edge, before the switch's
+* channel charge reaches o1a
+meas tran t_az when v(xdut.az)=$&az_edge fall=1 td=$&t_first
 
-* Idle levels just before the release
+* Check the order of events, since a failed measure keeps an old value
+let times = time
+let points = length(times)
+let t_end = times[points - 1]
+let events_ok = (t_release gt 2u) * (t_first gt t_release) * (t_az gt t_first) * (t_az lt t_end)
+
+* Record the idle levels
 let t_idle = t_release - 20n
 meas tran vcm_idle find v(xdut.vcm) at=$&t_idle
 meas tran v3_idle find v(xdut.xint.v3) at=$&t_idle
 
-* Final levels late in the last reset clock, before auto-zero opens
-echo "measuring settling against the final levels"
-let t_final = t_first + 1.4u
-meas tran ota_final find v(xdut.ib_ota) at=$&t_final
-meas tran cmp_final find v(xdut.ib_cmp) at=$&t_final
-meas tran pre_final find v(xdut.xcmp.o1a) at=$&t_final
+echo "measuring the reference copy"
+meas tran ota_ref_v find v(ota_ref) at=$&t_az
+meas tran cmp_ref_v find v(cmp_ref) at=$&t_az
+meas tran pre_ref_v find v(xcmpref.o1a) at=$&t_az
+meas tran vcm_ref_v find v(vcm_ref) at=$&t_az
 
-* VCM once the hold switch has opened, against the reference divider level
-let t_open = t_first + 50n
-meas tran vcm_held find v(vcm_ref) at=$&t_open
-meas tran vcm_open find v(xdut.vcm) at=$&t_open
-meas tran vcm_final find v(xdut.vcm) at=$&t_final
+* A reference that is not running voids every comparison below
+let ota_ref_vsg = supply - ota_ref_v
+let cmp_ref_vsg = supply - cmp_ref_v
+let ref_ok = (ota_ref_vsg gt 0.3) * (cmp_ref_vsg gt 0.3) * (pre_ref_v gt 0.2) * (vcm_ref_v gt 0.4)
 
-* Find the last time each level was outside its band
-let times = time
-let ota_error = abs(v(xdut.ib_ota) - ota_final)
-let cmp_error = abs(v(xdut.ib_cmp) - cmp_final)
-let pre_error = abs(v(xdut.xcmp.o1a) - pre_final)
-let vcm_error = abs(v(xdut.vcm) - vcm_held)
+echo "measuring the errors at the auto-zero opening"
+let ota_error = v(xdut.ib_ota) - v(ota_ref)
+let cmp_error = v(xdut.ib_cmp) - v(cmp_ref)
+let pre_error = v(xdut.xcmp.o1a) - v(xcmpref.o1a)
+let vcm_error = v(xdut.vcm) - v(vcm_ref)
+meas tran ota_az find ota_error at=$&t_az
+meas tran cmp_az find cmp_error at=$&t_az
+meas tran pre_az find pre_error at=$&t_az
+meas tran vcm_az find vcm_error at=$&t_az
+
+* Split the preamplifier's error into the offset that the auto-zero stores
+* and its common mode, which settles through the loads alone
+let pre_split = v(xdut.xcmp.o1a) - v(xdut.xcmp.o1b) - v(xcmpref.o1a) + v(xcmpref.o1b)
+meas tran pre_split_az find pre_split at=$&t_az
+
+* Bands against the reference copy: 0.5 mV on each bias diode's gate (about
+* 1% of the current), 1 mV on o1a, 30 mV on VCM. Judging ends when the
+* auto-zero opens, because the conversion starts from the levels held then.
+echo "finding the last instant outside each band"
 let t_ota = t_release
 let t_cmp = t_release
 let t_pre = t_release
 let t_vcm = t_release
-let points = length(times)
 let index = 0
 while index lt points
   if times[index] gt t_release
-    if times[index] lt t_final
-      if ota_error[index] gt 0.5m
+    if times[index] lt t_az
+      if abs(ota_error[index]) gt 0.5m
         let t_ota = times[index]
       end
-      if cmp_error[index] gt 0.5m
+      if abs(cmp_error[index]) gt 0.5m
         let t_cmp = times[index]
       end
-      if pre_error[index] gt 1m
+      if abs(pre_error[index]) gt 1m
         let t_pre = times[index]
       end
-    end
-    if times[index] lt t_open
-      if vcm_error[index] gt 30m
+      if abs(vcm_error[index]) gt 30m
         let t_vcm = times[index]
       end
     end
@@ -118,10 +154,7 @@ while index lt points
   let index = index + 1
 end
 
-* A bias that never started looks settled at once, so require current
-let ota_vsg = supply - ota_final
-let cmp_vsg = supply - cmp_final
-let started = (ota_vsg gt 0.3) * (cmp_vsg gt 0.3)
+* Combine into the wake time
 let t_ready = t_first
 if t_ota gt t_ready
   let t_ready = t_ota
@@ -136,34 +169,64 @@ if t_vcm gt t_ready
   let t_ready = t_vcm
 end
 let wake_us = (t_ready - t_release) * 1e6
-if started lt 0.5
-  let wake_us = 1000
-end
-
-* A VCM still outside its band when the hold switch opens never settles
-let vcm_open_error_mv = (vcm_open - vcm_held) * 1000
-let vcm_final_error_mv = (vcm_final - vcm_held) * 1000
-let vcm_settle_us = (t_vcm - t_release) * 1e6
-if abs(vcm_open_error_mv) gt 30
-  let vcm_settle_us = 1000
-  let wake_us = 1000
-end
 let first_clock_us = (t_first - t_release) * 1e6
+let az_open_us = (t_az - t_release) * 1e6
 let bias_settle_us = (t_ota - t_release) * 1e6
 let comparator_bias_settle_us = (t_cmp - t_release) * 1e6
 let preamp_settle_us = (t_pre - t_release) * 1e6
-echo "started = $&started"
+let vcm_settle_us = (t_vcm - t_release) * 1e6
+
+* Fail a level still outside its band when the auto-zero opens. Its later
+* settling comes too late for the stored level.
+let ota_late = abs(ota_az) gt 0.5m
+let cmp_late = abs(cmp_az) gt 0.5m
+let pre_late = abs(pre_az) gt 1m
+let vcm_late = abs(vcm_az) gt 30m
+if ota_late
+  let bias_settle_us = 1000
+  let wake_us = 1000
+end
+if cmp_late
+  let comparator_bias_settle_us = 1000
+  let wake_us = 1000
+end
+if pre_late
+  let preamp_settle_us = 1000
+  let wake_us = 1000
+end
+if vcm_late
+  let vcm_settle_us = 1000
+  let wake_us = 1000
+end
+if events_ok * ref_ok lt 0.5
+  let wake_us = 1000
+end
+
+* Report
+let ota_az_mv = ota_az * 1000
+let cmp_az_mv = cmp_az * 1000
+let pre_az_mv = pre_az * 1000
+let vcm_az_mv = vcm_az * 1000
+let pre_split_az_mv = pre_split_az * 1000
+echo "events_ok = $&events_ok"
+echo "reference_ok = $&ref_ok"
+echo "vcm_idle_v = $&vcm_idle"
+echo "v3_idle_v = $&v3_idle"
+echo "reference_ota_vsg_v = $&ota_ref_vsg"
+echo "reference_cmp_vsg_v = $&cmp_ref_vsg"
+echo "reference_preamp_v = $&pre_ref_v"
+echo "reference_vcm_v = $&vcm_ref_v"
 echo "first_clock_us = $&first_clock_us"
+echo "az_open_us = $&az_open_us"
+echo "ota_bias_error_az_mv = $&ota_az_mv"
+echo "comparator_bias_error_az_mv = $&cmp_az_mv"
+echo "preamp_error_az_mv = $&pre_az_mv"
+echo "preamp_differential_error_az_mv = $&pre_split_az_mv"
+echo "vcm_error_az_mv = $&vcm_az_mv"
 echo "bias_settle_us = $&bias_settle_us"
 echo "comparator_bias_settle_us = $&comparator_bias_settle_us"
 echo "preamp_settle_us = $&preamp_settle_us"
-echo "vcm_idle_v = $&vcm_idle"
-echo "v3_idle_v = $&v3_idle"
-echo "vcm_held_v = $&vcm_held"
-echo "vcm_open_error_mv = $&vcm_open_error_mv"
-echo "vcm_final_error_mv = $&vcm_final_error_mv"
 echo "vcm_settle_us = $&vcm_settle_us"
-echo "ota_vsg_v = $&ota_vsg"
 echo "wake_us = $&wake_us"
 .endc
 .end
