@@ -84,8 +84,9 @@ let half = supply / 2
 let az_edge = supply * 0.9
 meas tran t_release when v(pd)=$&half fall=1
 meas tran t_first when v(vcm_chg)=$&half fall=1
-* Take the opening at 90% of the falling az edge, before the switch's
-* channel charge reaches o1a
+* Take the opening at 90% of the falling az edge. About 2 ns later the same
+* p2e edge kicks the OTA's bias line by a few mV through the integrator's
+* switches, and the az switch's channel charge reaches o1a.
 meas tran t_az when v(xdut.az)=$&az_edge fall=1 td=$&t_first
 
 * Check the order of events, since a failed measure keeps an old value
@@ -120,8 +121,9 @@ meas tran cmp_az find cmp_error at=$&t_az
 meas tran pre_az find pre_error at=$&t_az
 meas tran vcm_az find vcm_error at=$&t_az
 
-* Split the preamplifier's error into the offset that the auto-zero stores
-* and its common mode, which settles through the loads alone
+* Separate the offset that the auto-zero stores from the common mode, which
+* settles through the preamplifier's loads alone. The split is reported and
+* does not enter the wake time.
 let pre_split = v(xdut.xcmp.o1a) - v(xdut.xcmp.o1b) - v(xcmpref.o1a) + v(xcmpref.o1b)
 meas tran pre_split_az find pre_split at=$&t_az
 
@@ -133,6 +135,7 @@ let t_ota = t_release
 let t_cmp = t_release
 let t_pre = t_release
 let t_vcm = t_release
+let t_split = t_release
 let index = 0
 while index lt points
   if times[index] gt t_release
@@ -148,6 +151,9 @@ while index lt points
       end
       if abs(vcm_error[index]) gt 30m
         let t_vcm = times[index]
+      end
+      if abs(pre_split[index]) gt 1m
+        let t_split = times[index]
       end
     end
   end
@@ -175,6 +181,7 @@ let bias_settle_us = (t_ota - t_release) * 1e6
 let comparator_bias_settle_us = (t_cmp - t_release) * 1e6
 let preamp_settle_us = (t_pre - t_release) * 1e6
 let vcm_settle_us = (t_vcm - t_release) * 1e6
+let preamp_differential_settle_us = (t_split - t_release) * 1e6
 
 * Fail a level still outside its band when the auto-zero opens. Its later
 * settling comes too late for the stored level.
@@ -226,6 +233,7 @@ echo "vcm_error_az_mv = $&vcm_az_mv"
 echo "bias_settle_us = $&bias_settle_us"
 echo "comparator_bias_settle_us = $&comparator_bias_settle_us"
 echo "preamp_settle_us = $&preamp_settle_us"
+echo "preamp_differential_settle_us = $&preamp_differential_settle_us"
 echo "vcm_settle_us = $&vcm_settle_us"
 echo "wake_us = $&wake_us"
 .endc
