@@ -58,36 +58,33 @@ xint i_s i_out i_out i_vcm vr i_ib hi lo lo lo lo lo
 * Comparator
 vdd_cmp vdd_cmp 0 {vdd}
 xcmp i_out var c_ib lo hi lo hi c_out vdd_cmp 0 comparator
-* Sensor and standard switches, ten gates, the standard plates on the core's csa and csb
+* Sensor and standard switches, the standard plates on the core's csa and csb
 vdd_sw vdd_sw 0 {vdd}
-xsw1 sw_a vr lo vdd_sw 0 tgate wn=2 wp=2
-xsw2 sw_a 0 hi vdd_sw 0 tgate wn=2 wp=2
-xsw3 sw_b i_s lo vdd_sw 0 tgate wn=4 wp=4
-xsw4 sw_b i_vcm lo vdd_sw 0 tgate wn=4 wp=4
-xsw5 sw_b 0 hi vdd_sw 0 tgate wn=1 wp=1
-xsw6 i_csa vr lo vdd_sw 0 tgate wn=1 wp=1
-xsw7 i_csa 0 hi vdd_sw 0 tgate wn=1 wp=1
-xsw8 i_csb i_s lo vdd_sw 0 tgate wn=2 wp=2
-xsw9 i_csb i_vcm lo vdd_sw 0 tgate wn=2 wp=2
-xsw10 i_csb 0 hi vdd_sw 0 tgate wn=1 wp=1
+xsw sw_a sw_b i_csa i_csb i_s i_vcm vr lo hi lo lo hi
++ lo hi lo lo hi vdd_sw 0 plate_switches
 ci_vcm i_vcm 0 40p
 
-.tran 5n 20u 0 50n
+* Average four idle clocks from 10 us. In a 20 us run at ff_hot the 2 us
+* averages from 10 us on agreed within 0.01%, and the 8 to 10 us one was 1.8%
+* high. KLU factors the controller's transistor matrix in a fraction of the
+* default solver's time, and this deck has no .noise, which KLU would break.
+.options klu
+.tran 5n 14u 0 50n
 
 .control
 set num_threads=1
 save i(vdd) i(vctrl) v(busy) i(vdd_bias) i(vdd_nov) i(vdd_drv) i(vdd_int) i(vdd_cmp) i(vdd_sw) v(pd)
 run
-meas tran pd_level find v(pd) at=19u
-meas tran busy_level find v(busy) at=19u
-meas tran i_total avg i(vdd) from=10u to=20u
-meas tran i_ctrl avg i(vctrl) from=10u to=20u
-meas tran i_bias avg i(vdd_bias) from=10u to=20u
-meas tran i_nov avg i(vdd_nov) from=10u to=20u
-meas tran i_drv avg i(vdd_drv) from=10u to=20u
-meas tran i_int avg i(vdd_int) from=10u to=20u
-meas tran i_cmp avg i(vdd_cmp) from=10u to=20u
-meas tran i_sw avg i(vdd_sw) from=10u to=20u
+meas tran pd_level find v(pd) at=13u
+meas tran busy_level find v(busy) at=13u
+meas tran i_total avg i(vdd) from=10u to=14u
+meas tran i_ctrl avg i(vctrl) from=10u to=14u
+meas tran i_bias avg i(vdd_bias) from=10u to=14u
+meas tran i_nov avg i(vdd_nov) from=10u to=14u
+meas tran i_drv avg i(vdd_drv) from=10u to=14u
+meas tran i_int avg i(vdd_int) from=10u to=14u
+meas tran i_cmp avg i(vdd_cmp) from=10u to=14u
+meas tran i_sw avg i(vdd_sw) from=10u to=14u
 let idd_ua = -i_total * 1e6
 let controller_na = i_ctrl * 1e9
 let bias_na = -i_bias * 1e9

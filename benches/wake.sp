@@ -121,21 +121,23 @@ meas tran cmp_az find cmp_error at=$&t_az
 meas tran pre_az find pre_error at=$&t_az
 meas tran vcm_az find vcm_error at=$&t_az
 
-* Separate the offset that the auto-zero stores from the common mode, which
-* settles through the preamplifier's loads alone. The split is reported and
-* does not enter the wake time.
+* Judge the preamplifier by its differential output, which the auto-zero
+* stores on x and xr as the offset. Its common mode settles through the
+* 440 kohm loads alone and is stored on both inputs alike, so it is reported
+* and does not enter the wake time.
 let pre_split = v(xdut.xcmp.o1a) - v(xdut.xcmp.o1b) - v(xcmpref.o1a) + v(xcmpref.o1b)
 meas tran pre_split_az find pre_split at=$&t_az
 
 * Bands against the reference copy: 0.5 mV on each bias diode's gate (about
-* 1% of the current), 1 mV on o1a, 30 mV on VCM. Judging ends when the
-* auto-zero opens, because the conversion starts from the levels held then.
+* 1% of the current), 0.1 mV on the preamplifier's differential output (a
+* twentieth of the offset row), 30 mV on VCM. Judging ends when the auto-zero
+* opens, because the conversion starts from the levels held then.
 echo "finding the last instant outside each band"
 let t_ota = t_release
 let t_cmp = t_release
 let t_pre = t_release
 let t_vcm = t_release
-let t_split = t_release
+let t_common = t_release
 let index = 0
 while index lt points
   if times[index] gt t_release
@@ -146,14 +148,14 @@ while index lt points
       if abs(cmp_error[index]) gt 0.5m
         let t_cmp = times[index]
       end
-      if abs(pre_error[index]) gt 1m
+      if abs(pre_split[index]) gt 0.1m
         let t_pre = times[index]
       end
       if abs(vcm_error[index]) gt 30m
         let t_vcm = times[index]
       end
-      if abs(pre_split[index]) gt 1m
-        let t_split = times[index]
+      if abs(pre_error[index]) gt 1m
+        let t_common = times[index]
       end
     end
   end
@@ -181,13 +183,13 @@ let bias_settle_us = (t_ota - t_release) * 1e6
 let comparator_bias_settle_us = (t_cmp - t_release) * 1e6
 let preamp_settle_us = (t_pre - t_release) * 1e6
 let vcm_settle_us = (t_vcm - t_release) * 1e6
-let preamp_differential_settle_us = (t_split - t_release) * 1e6
+let preamp_o1a_settle_us = (t_common - t_release) * 1e6
 
 * Fail a level still outside its band when the auto-zero opens. Its later
 * settling comes too late for the stored level.
 let ota_late = abs(ota_az) gt 0.5m
 let cmp_late = abs(cmp_az) gt 0.5m
-let pre_late = abs(pre_az) gt 1m
+let pre_late = abs(pre_split_az) gt 0.1m
 let vcm_late = abs(vcm_az) gt 30m
 if ota_late
   let bias_settle_us = 1000
@@ -227,13 +229,13 @@ echo "first_clock_us = $&first_clock_us"
 echo "az_open_us = $&az_open_us"
 echo "ota_bias_error_az_mv = $&ota_az_mv"
 echo "comparator_bias_error_az_mv = $&cmp_az_mv"
-echo "preamp_error_az_mv = $&pre_az_mv"
-echo "preamp_differential_error_az_mv = $&pre_split_az_mv"
+echo "preamp_error_az_mv = $&pre_split_az_mv"
+echo "preamp_o1a_error_az_mv = $&pre_az_mv"
 echo "vcm_error_az_mv = $&vcm_az_mv"
 echo "bias_settle_us = $&bias_settle_us"
 echo "comparator_bias_settle_us = $&comparator_bias_settle_us"
 echo "preamp_settle_us = $&preamp_settle_us"
-echo "preamp_differential_settle_us = $&preamp_differential_settle_us"
+echo "preamp_o1a_settle_us = $&preamp_o1a_settle_us"
 echo "vcm_settle_us = $&vcm_settle_us"
 echo "wake_us = $&wake_us"
 .endc
