@@ -66,6 +66,9 @@ xdrive clk high low rst_int rst_int high high low low high vdd core_sample cx=0.
 xstill clk high low rst_int rst_int low high low low high vdd core_sample cx=0.3p
 xstd   clk high low rst_int rst_int low low high high low vdd core_sample cx=0.3p
 
+* Reuse a transistor's last evaluation while its voltages stay inside the
+* tolerances, which saves a fifth to a quarter of the load time at tt.
+.option bypass=1
 .tran 1n 15.3u 0 5n
 
 .control
@@ -74,7 +77,16 @@ save v(vdd) i(vunit)
 + v(xstill.out) v(xstill.xint.q) v(xstill.s) v(xstill.vcm) v(xstill.cxb) v(xstill.p1e) v(xstill.p2e)
 + v(xdrive.out) v(xdrive.xint.q) v(xdrive.vcm) v(xdrive.vr) v(xdrive.p1e)
 + v(xstd.out) v(xstd.xint.q)
+
+* Settle at a looser truncation error until 5.3 us, a clock and a half before the
+* first measure, and go on at ngspice's default of 7, so that every figure comes
+* from the part at the default.
+option trtol=20
+stop when time gt 5.3e-6
 run
+delete all
+option trtol=7
+resume
 
 * A failed measure keeps its old value, so each one starts from a marker and is checked
 let unset = 1e30
