@@ -36,6 +36,43 @@ def word_code_error(word: Word, cx: float, quantum: float, label: str):
         return None
 
 
+def report(cx: float, unit_ff: float, standard, sensor, shorted=False) -> int:
+    """Print the code errors and the calibrated error of a standard word, a sensor word or both."""
+    unit = unit_ff * 1e-15
+    cs = STANDARD_UNITS * unit
+
+    if standard is not None:
+        print(f"Standard word n = {standard.exponent}, m = {standard.mantissa}")
+        cal_error = word_code_error(standard, cs, QUANTUM_UNITS * unit, "Standard")
+        if cal_error is None:
+            return 1
+        print(f"cal_code_error_lsb = {abs(cal_error):.3f}")
+        if sensor is None:
+            return 0
+
+    print(f"Sensor word n = {sensor.exponent}, m = {sensor.mantissa} for {cx * 1e12:g} pF")
+
+    # A shorted electrode must give an overflow word and nothing else
+    if shorted:
+        print(f"sensor_ovf = {int(sensor.ovf)}")
+        return 0
+
+    code_error = word_code_error(sensor, cx, QUANTUM_UNITS * unit, "Sensor")
+    if code_error is None:
+        return 1
+    print(f"code_error_signed_lsb = {code_error:.3f}")
+    print(f"code_error_lsb = {abs(code_error):.3f}")
+
+    if standard is not None:
+        try:
+            print(f"cx_measured_pf = {capacitance(sensor, standard, cs) * 1e12:.4f}")
+            print(f"error_pct = {error_pct(sensor, standard, cx, cs):.3f}")
+        except ConversionError as error:
+            print(f"Calibration failed: {error}")
+            return 1
+    return 0
+
+
 def main() -> int:
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     log = (run_dir / "run.log").read_text()
@@ -53,42 +90,13 @@ def main() -> int:
         names += ["n_cal", "m_cal", "ovf_cal", "unf_cal"]
     figures = parse(log, names)
 
-    unit = figures["unit_ff"] * 1e-15
-    cs = STANDARD_UNITS * unit
-
+    standard = sensor = None
     if with_cal:
         standard = Word(int(figures["n_cal"]), int(figures["m_cal"]),
                         bool(figures["ovf_cal"]), bool(figures["unf_cal"]))
-        print(f"Standard word n = {standard.exponent}, m = {standard.mantissa}")
-        cal_error = word_code_error(standard, cs, QUANTUM_UNITS * unit, "Standard")
-        if cal_error is None:
-            return 1
-        print(f"cal_code_error_lsb = {abs(cal_error):.3f}")
-        if not with_sensor:
-            return 0
-
-    sensor = Word(int(figures["n"]), int(figures["m"]), bool(figures["ovf"]), bool(figures["unf"]))
-    print(f"Sensor word n = {sensor.exponent}, m = {sensor.mantissa} for {cx * 1e12:g} pF")
-
-    # A shorted electrode must give an overflow word and nothing else
-    if "rshort" in deck_params(deck):
-        print(f"sensor_ovf = {int(sensor.ovf)}")
-        return 0
-
-    code_error = word_code_error(sensor, cx, QUANTUM_UNITS * unit, "Sensor")
-    if code_error is None:
-        return 1
-    print(f"code_error_signed_lsb = {code_error:.3f}")
-    print(f"code_error_lsb = {abs(code_error):.3f}")
-
-    if with_cal:
-        try:
-            print(f"cx_measured_pf = {capacitance(sensor, standard, cs) * 1e12:.4f}")
-            print(f"error_pct = {error_pct(sensor, standard, cx, cs):.3f}")
-        except ConversionError as error:
-            print(f"Calibration failed: {error}")
-            return 1
-    return 0
+    if with_sensor:
+        sensor = Word(int(figures["n"]), int(figures["m"]), bool(figures["ovf"]), bool(figures["unf"]))
+    return report(cx, figures["unit_ff"], standard, sensor, "rshort" in deck_params(deck))
 
 
 if __name__ == "__main__":

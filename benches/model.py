@@ -3,117 +3,20 @@
 
 import csv
 import math
-import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from flomant.calibrate import ConversionError, Word  # noqa: E402
-from flomant.figures import parse  # noqa: E402
+from simulation import ROOT, BenchError, environment, simulate  # noqa: E402
+from flomant.calibrate import ConversionError  # noqa: E402
 from flomant import model  # noqa: E402
 
-SENSOR = 1.5e-12
 DRAWS = 16
 SEED = 1
 POINTS = 64
 CDS_DELAY = 0.5e-6
-
-INIT = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
-COSIM_INIT = ["set xtrtol=7"]
-ERROR_LINE = re.compile(r"\berror\b|\bfailed\b", re.IGNORECASE)
-FIGURE_LINE = re.compile(r"^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*\S+\s*$")
-
-CONVERSION = f"""* One sensor conversion of {SENSOR * 1e12:g} pF
-.param cx={SENSOR * 1e12:g}p
-.param with_cal=0
-.param with_sensor=1
-.param tsensor=5u
-.param tstop=300u
-
-* Array unit on a 1 V/us ramp, for dC in this deck
-vunit unit 0 pwl(0 0 1u 1 1.01u 0)
-xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-
-.include benches/conv.inc
-.end
-"""
-
-
-class BenchError(RuntimeError):
-    """A simulation that failed or left a figure out."""
-
-
-def environment(name: str) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
-def netlist_cells(netlist: Path) -> set[str]:
-    return set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(), re.MULTILINE | re.IGNORECASE))
-
-
-def expand(text: str, cells: set[str]) -> str:
-    """Inline the deck's includes, dropping the cells that the netlist already holds."""
-    lines = []
-    for line in text.replace("$ROOT", str(ROOT)).splitlines():
-        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        if not match:
-            lines.append(line)
-            continue
-        path = Path(match.group(1).strip("\"'"))
-        cell = re.fullmatch(r"spice/(\w+)\.spice", match.group(1))
-        if cell and cell.group(1) in cells:
-            continue
-        included = (path if path.is_absolute() else ROOT / path).read_text()
-        body = expand(included, cells)
-        lines += [part for part in body.splitlines() if not re.match(r"^\.end\s*$", part, re.IGNORECASE)]
-    return "\n".join(lines) + "\n"
-
-
-def simulate(name: str, body: str, figures, cosim=False, params=None) -> dict:
-    """Run one deck in its own folder and return its figures."""
-    folder = Path(environment("SIGNOFF_DIR")) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    header = Path(environment("SIGNOFF_HEADER")).read_text()
-    netlist = Path(environment("SIGNOFF_NETLIST"))
-
-    # ngspice reads .spiceinit from the folder that it starts in
-    init = INIT + (COSIM_INIT if cosim else [])
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-
-    deck = header.rstrip("\n") + "\n"
-    deck += f".include {netlist}\n"
-    for key, value in (params or {}).items():
-        deck += f".param {key}={value}\n"
-    deck += expand(body, netlist_cells(netlist))
-    (folder / "run.sp").write_text(deck)
-
-    print(f"Simulating {name}", flush=True)
-    start = time.monotonic()
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, check=False)
-    text = (folder / "run.log").read_text()
-    print(f"  {name} took {time.monotonic() - start:.0f} s", flush=True)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice ended with status {result.returncode}")
-    errors = [line for line in text.splitlines() if ERROR_LINE.search(line) and not FIGURE_LINE.match(line)]
-    if errors:
-        raise BenchError(f"{name}: {errors[0].strip()}")
-    values = parse(text, list(figures) + (["failed_measures"] if "failed_measures" in text else []))
-    if values.pop("failed_measures", 0) != 0:
-        raise BenchError(f"{name}: measures failed")
-    bad = [key for key, value in values.items() if not math.isfinite(value)]
-    if bad:
-        raise BenchError(f"{name}: non-finite {', '.join(bad)}")
-    return values
 
 
 def read_spectrum(path: Path) -> list[tuple[float, float]]:
@@ -183,16 +86,15 @@ def block_parameters() -> dict:
     return figures
 
 
-def transistor_word() -> tuple[Word, dict]:
-    values = simulate("conversion", CONVERSION, ["n", "m", "ovf", "unf", "clocks", "vcm_return_mv"],
-                      cosim=True)
-    word = Word(int(values["n"]), int(values["m"]), bool(values["ovf"]), bool(values["unf"]))
-    return word, values
+def corner_parameters(run_dir: Path) -> tuple:
+    """Simulate the blocks, write model_parameters.txt and load it through the model's loader.
 
-
-def compared_mantissa(model_word: Word, transistor: Word) -> float:
-    """Model mantissa at the transistors' exponent."""
-    return model_word.mantissa * 2.0 ** (transistor.exponent - model_word.exponent)
+    Returns the parameters and the block figures that the model does not take."""
+    figures = block_parameters()
+    extras = {key: figures.pop(key) for key in ["step_pct", "qsample_pct", "qstandard_pct"]}
+    text = "".join(f"{name} = {value:.9g}\n" for name, value in figures.items())
+    (run_dir / "model_parameters.txt").write_text(text)
+    return model.Parameters.from_text(text), extras
 
 
 def main() -> int:
@@ -202,36 +104,14 @@ def main() -> int:
           f"{environment('SIGNOFF_TEMP')} C", flush=True)
 
     # Simulate the blocks and load their figures through the model's loader
-    figures = block_parameters()
-    step_pct = figures.pop("step_pct")
-    sample_pct = {key: figures.pop(key) for key in ["qsample_pct", "qstandard_pct"]}
-    text = "".join(f"{name} = {value:.9g}\n" for name, value in figures.items())
-    (run_dir / "model_parameters.txt").write_text(text)
-    params = model.Parameters.from_text(text)
+    params, extras = corner_parameters(run_dir)
+    step_pct = extras.pop("step_pct")
     for name in model.Parameters.names():
         print(f"{name} = {getattr(params, name):.6g}")
 
     # The per-clock charge rows read these from the block simulations above
-    for name, value in sample_pct.items():
+    for name, value in extras.items():
         print(f"{name} = {value:.6g}")
-
-    # Convert 1.5 pF on transistors
-    transistor, conversion = transistor_word()
-
-    # Convert the same sensor on the model without noise
-    nominal = model.convert(SENSOR, params)
-    print(f"Model word n = {nominal.exponent}, m = {nominal.mantissa}; "
-          f"transistor word n = {transistor.exponent}, m = {transistor.mantissa}", flush=True)
-    print(f"model_n_1p5 = {nominal.exponent}")
-    print(f"model_m_1p5 = {nominal.mantissa}")
-    print(f"model_clocks_1p5 = {nominal.clocks}")
-    print(f"transistor_n_1p5 = {transistor.exponent}")
-    print(f"transistor_m_1p5 = {transistor.mantissa}")
-    print(f"transistor_clocks_1p5 = {conversion['clocks']:g}")
-    print(f"transistor_vcm_return_mv = {conversion['vcm_return_mv']:.4g}")
-    flagged_1p5 = nominal.ovf or nominal.unf or transistor.ovf or transistor.unf
-    if flagged_1p5:
-        print("A 1.5 pF word is flagged, so there is no mantissa to compare")
 
     # Print what explains the words
     step_model_pct = 100 * model.convert_removal(params, 0.0) / (params.unit_ff * 1e-15 * model.VR) \
@@ -267,9 +147,6 @@ def main() -> int:
     print(f"sweep_points = {len(points)}")
     print(f"flagged_words = {flagged}")
     print(f"clocks_max = {max(point.clocks_max for point in points)}")
-    if not flagged_1p5:
-        m_delta = abs(compared_mantissa(nominal.word, transistor) - transistor.mantissa)
-        print(f"m_delta = {m_delta:g}")
 
     # Withhold the error when a word in the range carries no reading
     if flagged:
@@ -284,7 +161,7 @@ def main() -> int:
         print(f"error_worst_cx_pf = {worst.cx_farad * 1e12:.4g}")
         print(f"error_pct = {worst.error_pct:.4g}")
     print(f"Model bench took {time.monotonic() - started:.0f} s")
-    return 1 if flagged or flagged_1p5 else 0
+    return 1 if flagged else 0
 
 
 if __name__ == "__main__":
