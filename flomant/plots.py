@@ -43,10 +43,12 @@ def run_folder(root: Path, bench: str, run: str) -> Path:
 
 
 def bench_figures(folder: Path, names) -> dict:
-    """Figures of a run, from the deck's log and then its post-script's, whose values win."""
+    """Figures of a run, from the deck's log and then its post-script's, whose values win, or from a command's log."""
     path = folder / "run.log"
     if not path.is_file():
-        raise PlotError(f"no run.log in {folder}")
+        path = folder / "command.log"
+    if not path.is_file():
+        raise PlotError(f"no run.log or command.log in {folder}")
     text = path.read_text(errors="replace")
     post = folder / "post.log"
     if post.is_file():
@@ -61,9 +63,15 @@ def bench_figures(folder: Path, names) -> dict:
     return figures
 
 
+def sensor_folder(folder: Path) -> Path:
+    """The folder of a run's sensor conversion, which the split conversion benches keep under sensor/."""
+    split = folder / "sensor"
+    return split if split.is_dir() else folder
+
+
 def deck_capacitance_pf(folder: Path) -> float:
     """Sensor capacitance from the .param cx line of the run's deck."""
-    path = folder / "run.sp"
+    path = sensor_folder(folder) / "run.sp"
     if not path.is_file():
         raise PlotError(f"no run.sp in {folder}")
     match = re.search(r"^\.param\s+cx\s*=\s*([0-9.eE+-]+)p\s*$", path.read_text(), re.MULTILINE)
@@ -335,7 +343,7 @@ def plot_error(root: Path, doc: Path, corners) -> Path:
             if corner not in corners:
                 continue
             folder = run_folder(root, bench, corner)
-            progress(f"reading {folder / 'run.log'}")
+            progress(f"reading {folder}")
             error = bench_figures(folder, ["error_pct"])["error_pct"]
             points.append((corner, deck_capacitance_pf(folder), error))
             sources.append(folder)
@@ -387,8 +395,9 @@ def draw_conversion(axes, states, microseconds, volts, labels):
 
 def plot_conversion(root: Path, doc: Path) -> Path:
     folder = run_folder(root, "conv_1p5", "tt")
-    progress(f"reading {folder / 'conv_wave.raw'}")
-    wave = read_raw(folder / "conv_wave.raw")
+    path = sensor_folder(folder) / "conv_wave.raw"
+    progress(f"reading {path}")
+    wave = read_raw(path)
     states = last_conversion(wave)
     cx = deck_capacitance_pf(folder)
     time, out = wave["time"], wave["xdut.out"]

@@ -51,14 +51,18 @@ def conversion_wave():
     return wave
 
 
-def write_log(folder, text, deck=None, post=None):
+def write_log(folder, text):
     folder.mkdir(parents=True)
     (folder / "run.log").write_text(text)
-    if post:
-        (folder / "post.log").write_text(post)
     (folder / "cells.spice").write_text("* The cells of bench\n* integrator, extracted by Magic\n")
-    if deck:
-        (folder / "run.sp").write_text(deck)
+
+
+def write_command_log(folder, text, sensor_deck):
+    """A command bench's run, with its sensor deck in a folder of its own"""
+    (folder / "sensor").mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+    (folder / "cells.spice").write_text("* The cells of bench\n* integrator, extracted by Magic\n")
+    (folder / "sensor" / "run.sp").write_text(sensor_deck)
 
 
 def make_root(tmp_path):
@@ -71,8 +75,8 @@ def make_root(tmp_path):
         (folder / "model_sweep.csv").write_text(HEADER + "0.25,5,160,0,0,200,1.0\n1,3,160,0,0,190,0.5\n8,0,160,0,0,170,0.8\n")
     for bench, cx, corners in (("conv_1p5", "1.5p", CORNERS), ("conv_0p3", "0.3p", ("tt",)), ("conv_6p0", "6p", ("tt",))):
         for corner in corners:
-            write_log(spec / bench / corner, "m = 239\n", f"* deck\n.param cx={cx}\n", "error_pct = 0.42\n")
-    write_raw(spec / "conv_1p5" / "tt" / "conv_wave.raw", WAVE_NAMES, conversion_wave())
+            write_command_log(spec / bench / corner, "m = 239\nerror_pct = 0.42\n", f"* deck\n.param cx={cx}\n")
+    write_raw(spec / "conv_1p5" / "tt" / "sensor" / "conv_wave.raw", WAVE_NAMES, conversion_wave())
     loop = "pm_deg = {pm}\n" + "".join(f"pm_{name}_deg = {{pm}}\nugf_{name}_mhz = 10\n" for name in plots.LOOP_CONFIGURATIONS)
     gain = "".join(f"{10 ** (index / 4):e} {60 - 10 * index / 4} {10 ** (index / 4):e} -90 " * 4 + "\n"
                    for index in range(30))
@@ -242,9 +246,10 @@ def test_all_plots_from_a_run(tmp_path, capsys):
 
 @pytest.mark.parametrize("figure, damage", [
     ("error", lambda spec: (spec / "model" / "ss_cold" / "model_sweep.csv").unlink()),
-    ("error", lambda spec: (spec / "conv_6p0" / "tt" / "post.log").write_text("error_pct = garbled\n")),
-    ("error", lambda spec: (spec / "conv_0p3" / "tt" / "post.log").unlink()),
-    ("conversion", lambda spec: (spec / "conv_1p5" / "tt" / "conv_wave.raw").unlink()),
+    ("error", lambda spec: (spec / "conv_6p0" / "tt" / "command.log").write_text("error_pct = garbled\n")),
+    ("error", lambda spec: (spec / "conv_0p3" / "tt" / "command.log").unlink()),
+    ("error", lambda spec: (spec / "conv_1p5" / "ss_cold" / "sensor" / "run.sp").write_text("* deck\n")),
+    ("conversion", lambda spec: (spec / "conv_1p5" / "tt" / "sensor" / "conv_wave.raw").unlink()),
     ("loop", lambda spec: (spec / "ota_loop" / "tt_cx_8p" / "run.log").write_text("pm_deg = 80\n")),
     ("offset", lambda spec: (spec / "comp_offset" / "ff_hot_sample_17" / "run.log").unlink()),
     ("offset", lambda spec: (spec / "comp_offset" / "tt_sample_3" / "run.log").write_text("offset_mv = \n")),
