@@ -61,12 +61,11 @@ plots:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Convert 1.5 pF at the typical corner and show the words
+# Convert Cs and 1.5 pF at the typical corner, beside the model's blocks, and show the words
 SIMRUN := build/signoff/flomant.sim.conv_1p5/spec/conv_1p5/tt
 sim: cosim
 	@status=0; signoff sim signoff/flomant.toml conv_1p5 --corner tt || status=$$?; \
-	grep -E '^(n_cal|m_cal|n|m|clocks) = ' $(SIMRUN)/run.log || status=1; \
-	SIGNOFF_DIR=$(SIMRUN) $(PYTHON) benches/conv_post.py || status=1; \
+	grep -E '^(n_cal|m_cal|n|m|clocks|code_error_lsb|error_pct|model_n|model_m|m_delta) = ' $(SIMRUN)/command.log || status=1; \
 	exit $$status
 
 # Each block's shortest bench at the crossings of the supply, temperature and
