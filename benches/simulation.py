@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from flomant.figures import parse  # noqa: E402
 
-INIT = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
+# norefvalue keeps the transient's progress out of the log, as in signoff's own runs
+INIT = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue"]
 COSIM_INIT = ["set xtrtol=7"]
 ERROR_LINE = re.compile(r"\berror\b|\bfailed\b", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*\S+\s*$")
