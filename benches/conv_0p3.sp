@@ -1,7 +1,7 @@
 * Conversion of a 0.3p sensor and of Cs, in two decks run at once
 .param cx=0.3p
 .param tstop_cal=185u
-.param tstop_sensor=300u
+.param tstop_sensor=250u
 
 * Array unit on a 1 V/us ramp, for dC and Cs in this deck
 vunit unit 0 pwl(0 0 1u 1 1.01u 0)
