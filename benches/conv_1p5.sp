@@ -1,6 +1,6 @@
 * Conversion of a 1.5p sensor and of Cs, in two decks run at once
 .param cx=1.5p
-.param tstop_cal=185u
+.param tstop_cal=210u
 .param tstop_sensor=270u
 
 * Array unit on a 1 V/us ramp, for dC and Cs in this deck

@@ -24,7 +24,7 @@ SENSOR = {"n": 3, "m": 239, "ovf": 0, "unf": 0, "clocks": 250, "power_uw": 201.0
 
 DECK = """* Test conversion
 .param cx=1.5p
-.param tstop_cal=185u
+.param tstop_cal=210u
 .param tstop_sensor=270u
 .include benches/conv.inc
 .end
@@ -87,7 +87,7 @@ def test_m_delta_refuses_flagged_words():
 
 def test_half_params_from_the_deck():
     halves = conv.half_params(DECK)
-    assert halves["cal"] == {"with_cal": 1, "with_sensor": 0, "tsensor": 1, "tstop": "185u"}
+    assert halves["cal"] == {"with_cal": 1, "with_sensor": 0, "tsensor": 1, "tstop": "210u"}
     assert halves["sensor"] == {"with_cal": 0, "with_sensor": 1, "tsensor": "5u", "tstop": "270u"}
 
 
