@@ -79,22 +79,23 @@ crossings: cosim ctrl layout
 mismatch: cosim layout
 	signoff sim benches/mismatch.toml conv_1p5 --corner tt --samples 5 --out build/mismatch
 
-# The shorted-electrode configuration and the drawn core run on one core beside
-# the main configuration, so that the 520-clock shorted conversion does not
-# start last. Their log is printed when the main run ends. The main run is
-# given nine workers, one more than the cores, because signoff splits them
-# evenly between its three planted faults and three let the model's fault run
-# its three corners at once; ten processes then share eight cores while the
-# benches run.
-check: cosim ctrl test layout
+# The shorted-electrode configuration (two benches, one of them the 520-clock
+# shorted conversion, the longest run of CI) and the drawn core start first, beside
+# the controller's flow and the tests, and run on their own cores beside the main
+# configuration. Five workers for the main configuration leave the cores to the
+# two processes of each split conversion bench. The side logs are printed when
+# the main run ends.
+check: cosim layout
 	mkdir -p build
-	( signoff run signoff/electrode.toml -j 1; electrode=$$?; \
-	  signoff run signoff/integrator.toml -j 1; drawn=$$?; \
-	  test $$electrode -eq 0 && test $$drawn -eq 0 ) > build/check_side.log 2>&1 & side=$$!; \
-	signoff run signoff/flomant.toml -j 9; main=$$?; \
-	wait $$side; side_status=$$?; \
-	cat build/check_side.log; \
-	test $$main -eq 0 && test $$side_status -eq 0
+	signoff run signoff/electrode.toml -j 2 > build/check_electrode.log 2>&1 & electrode=$$!; \
+	signoff run signoff/integrator.toml -j 1 > build/check_integrator.log 2>&1 & drawn=$$!; \
+	status=0; \
+	$(MAKE) ctrl test || status=1; \
+	if [ $$status -eq 0 ]; then signoff run signoff/flomant.toml -j 5 || status=1; fi; \
+	wait $$electrode || status=1; \
+	wait $$drawn || status=1; \
+	cat build/check_electrode.log build/check_integrator.log; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -80,7 +80,8 @@ def print_figures(figures: dict):
 
 def model_conversion(run_dir: Path, cx: float):
     """The model's conversion of the sensor on this corner's block parameters."""
-    params, _ = model_bench.corner_parameters(run_dir)
+    # Run the blocks one after another, since the two conversions take longer
+    params, _ = model_bench.corner_parameters(run_dir, at_once=False)
     return convert(cx, params)
 
 

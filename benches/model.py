@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from simulation import ROOT, BenchError, environment, simulate  # noqa: E402
+from simulation import ROOT, BenchError, Simulation, environment  # noqa: E402
 from flomant.calibrate import ConversionError  # noqa: E402
 from flomant import model  # noqa: E402
 
@@ -40,57 +40,69 @@ def cds_rms(spectrum) -> float:
     return math.sqrt(total)
 
 
-def block_parameters() -> dict:
-    """Simulate the blocks at this corner, one after another."""
+def block_parameters(at_once: bool = True) -> dict:
+    """Simulate the blocks at this corner, at once but the noise deck, or one after another."""
     figures = {"temp_c": float(environment("SIGNOFF_TEMP"))}
 
-    capacitors = simulate("core_caps", (ROOT / "benches/core_caps.sp").read_text(),
-                          ["cs_ff", "c2_ff", "dc_ff", "stray_ff", "c1_ff", "c1dc_ff"])
-    figures.update({key: capacitors[key] for key in ["cs_ff", "c2_ff", "dc_ff", "stray_ff"]})
-    figures["c1_pair_ff"] = capacitors["c1_ff"] + capacitors["c1dc_ff"]
-
+    # Start the decks that need nothing from the others
     # The extracted core holds the OTA flattened, so its gain and noise come from
     # the schematic, spice/ota.spice, which ota_loop and ota_noise include.
-    gains = simulate("ota_loop", (ROOT / "benches/ota_loop.sp").read_text(),
-                     ["ota_gain_0v5_db", "ota_gain_1v2_db"], params={"cx": "0.25p"})
-    figures["gain_0v5_db"] = gains["ota_gain_0v5_db"]
-    figures["gain_1v2_db"] = gains["ota_gain_1v2_db"]
+    runs = {
+        "trip": Simulation("trip", (ROOT / "benches/trip.sp").read_text(), ["trip_counts"], cosim=True),
+        "core_charge": Simulation("core_charge", (ROOT / "benches/core_charge.sp").read_text(),
+                                  ["unit_ff", "cm_ff", "vcm_v", "qc2_pct", "step_mv", "step_pct"]),
+        "sample_charge": Simulation("sample_charge", (ROOT / "benches/sample_charge.sp").read_text(),
+                                    ["qsample_fc", "qstandard_fc", "qsample_pct", "qstandard_pct"]),
+        "comp_offset": Simulation("comp_offset", (ROOT / "benches/comp_offset.sp").read_text(), ["offset_mv"]),
+        "core_caps": Simulation("core_caps", (ROOT / "benches/core_caps.sp").read_text(),
+                                ["cs_ff", "c2_ff", "dc_ff", "stray_ff", "c1_ff", "c1dc_ff"]),
+        "ota_loop": Simulation("ota_loop", (ROOT / "benches/ota_loop.sp").read_text(),
+                               ["ota_gain_0v5_db", "ota_gain_1v2_db"], params={"cx": "0.25p"}),
+    }
+    try:
+        if at_once:
+            for run in runs.values():
+                run.start()
 
-    core = simulate("core_charge", (ROOT / "benches/core_charge.sp").read_text(),
-                    ["unit_ff", "cm_ff", "vcm_v", "qc2_pct", "step_mv", "step_pct"])
-    figures.update({key: core[key] for key in ["unit_ff", "cm_ff", "vcm_v", "qc2_pct", "step_mv"]})
-    figures["step_pct"] = core["step_pct"]
+        capacitors = runs["core_caps"].finish() if at_once else runs["core_caps"].start().finish()
+        figures.update({key: capacitors[key] for key in ["cs_ff", "c2_ff", "dc_ff", "stray_ff"]})
+        figures["c1_pair_ff"] = capacitors["c1_ff"] + capacitors["c1dc_ff"]
 
-    # The noise deck uses this corner's capacitors
-    noise_params = {"c2": f"{figures['c2_ff']:.6g}f", "cm": f"{figures['cm_ff']:.6g}f",
-                    "stray": f"{figures['stray_ff']:.6g}f", "cs": f"{figures['cs_ff']:.6g}f",
-                    "c1pair": f"{figures['c1_pair_ff']:.6g}f"}
-    simulate("ota_noise", (ROOT / "benches/ota_noise.sp").read_text(), [], params=noise_params)
-    folder = Path(environment("SIGNOFF_DIR")) / "ota_noise"
-    c2 = figures["c2_ff"]
-    for key, file in [("ota_sample_low_fc", "noise_sample_low.txt"),
-                      ("ota_sample_high_fc", "noise_sample_high.txt"),
-                      ("ota_standard_fc", "noise_standard.txt"),
-                      ("ota_convert_fc", "noise_convert.txt")]:
-        figures[key] = c2 * cds_rms(read_spectrum(folder / file))
+        gains = runs["ota_loop"].finish() if at_once else runs["ota_loop"].start().finish()
+        figures["gain_0v5_db"] = gains["ota_gain_0v5_db"]
+        figures["gain_1v2_db"] = gains["ota_gain_1v2_db"]
 
-    samples = simulate("sample_charge", (ROOT / "benches/sample_charge.sp").read_text(),
-                       ["qsample_fc", "qstandard_fc", "qsample_pct", "qstandard_pct"])
-    figures.update(samples)
+        # Run the noise deck on this corner's capacitors, which core_charge's CM completes
+        core = runs["core_charge"].finish() if at_once else runs["core_charge"].start().finish()
+        figures.update({key: core[key] for key in ["unit_ff", "cm_ff", "vcm_v", "qc2_pct", "step_mv"]})
+        figures["step_pct"] = core["step_pct"]
+        noise_params = {"c2": f"{figures['c2_ff']:.6g}f", "cm": f"{figures['cm_ff']:.6g}f",
+                        "stray": f"{figures['stray_ff']:.6g}f", "cs": f"{figures['cs_ff']:.6g}f",
+                        "c1pair": f"{figures['c1_pair_ff']:.6g}f"}
+        runs["ota_noise"] = Simulation("ota_noise", (ROOT / "benches/ota_noise.sp").read_text(), [],
+                                       params=noise_params).start()
+        runs["ota_noise"].finish()
+        folder = Path(environment("SIGNOFF_DIR")) / "ota_noise"
+        c2 = figures["c2_ff"]
+        for key, file in [("ota_sample_low_fc", "noise_sample_low.txt"),
+                          ("ota_sample_high_fc", "noise_sample_high.txt"),
+                          ("ota_standard_fc", "noise_standard.txt"),
+                          ("ota_convert_fc", "noise_convert.txt")]:
+            figures[key] = c2 * cds_rms(read_spectrum(folder / file))
 
-    offset = simulate("comp_offset", (ROOT / "benches/comp_offset.sp").read_text(), ["offset_mv"])
-    figures.update(offset)
-
-    trip = simulate("trip", (ROOT / "benches/trip.sp").read_text(), ["trip_counts"], cosim=True)
-    figures.update(trip)
+        for name in ["sample_charge", "comp_offset", "trip"]:
+            figures.update(runs[name].finish() if at_once else runs[name].start().finish())
+    finally:
+        for run in runs.values():
+            run.stop()
     return figures
 
 
-def corner_parameters(run_dir: Path) -> tuple:
+def corner_parameters(run_dir: Path, at_once: bool = True) -> tuple:
     """Simulate the blocks, write model_parameters.txt and load it through the model's loader.
 
     Returns the parameters and the block figures that the model does not take."""
-    figures = block_parameters()
+    figures = block_parameters(at_once)
     extras = {key: figures.pop(key) for key in ["step_pct", "qsample_pct", "qstandard_pct"]}
     text = "".join(f"{name} = {value:.9g}\n" for name, value in figures.items())
     (run_dir / "model_parameters.txt").write_text(text)

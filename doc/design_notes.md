@@ -59,6 +59,8 @@ In the CI rehearsal of commit 228f2e4 every sensor word read 1 to 3 counts low a
 
 With 0.9 um, `signoff sim signoff/flomant.toml sample_charge --corner tt,ss_cold,ff_hot` gives +0.01, +0.23 and +0.10 fC (0.01, 0.26 and 0.12% of the 0.3 pF Cx·Vr). The architecture's error budget gives the per-clock charge 0.2% at 0.25 pF (0.15 fC), which ss_cold exceeds by 0.08 fC. Cs's plate with a full 2 um dummy on csb-s returned +1.2 fC a clock too much (0.20% of Cs·Vr); 1.2 um gives +0.16 fC and 1.5 um +0.56 fC at tt, so it is 1.2 um. Both figures are project rows at every corner (sample_charge_sensor and sample_charge_standard, within 0.5%).
 
+- sample_charge and core_charge carried typed copies of the sensor and Cs switches, so their per-clock charge rows never saw the design's own switches, and a 9 um dummy on cxb-vcm moved the 1.5 pF word from 240 to 233 while those rows stayed met. The switches are now one subcircuit of the top level, plate_switches in spice/flomant.spice, which the top level, both charge decks and the power-down bench's block copy instantiate. With it, sample_charge at tt reads +0.046 fC as before, and the planted fault tests/faults/sense_dummy_width.patch reads -11.2 fC (-12.4% of a 0.3 pF sensor's Cx·Vr) and fails sample_charge_sensor (`signoff sim benches/crossings.toml sample_charge --corner tt` on commit 583acdf, with and without the patch).
+
 ## Integrator and OTA
 
 The integrator core (spice/integrator.spice) is the two-stage Miller OTA (spice/ota.spice), the capacitor array (spice/caparray.spice) and transmission-gate switches. The OTA's non-inverting input sits on VCM. C4 (2 pF) stays in series between the summing node s and the OTA input, and it stores the OTA's input error in every P2. C3 (1 pF) samples the output in P1 against v3, a 20 pF copy of VCM that rejoins VCM in every P2, and closes the P2 loop. CM (200 fF) joins s and the output, so it adds to C2 as integration capacitance (6.6 pF in all).
@@ -189,6 +191,8 @@ The transmission gate pairs an nfet_01v8 (L 0.15 um) with a pfet_01v8_lvt (L 0.3
 - With 2.5 um dead-time inverters the first cut gave a 6.5 ns gap at tt, and the strobe came 41 ns after P2, which would have been under 40 ns at ff_hot. The dead-time inverters are now 4.1 um long, and the strobe resistor went from 132 to 189 um.
 - The first startup bench measured settling against the run's own final values, so a bias that never started looked settled at once. It now compares the ramped copy against a reference copy in the same deck, with the real OTA and comparator as loads, and reports `started = 0` and `ready_us = 1000` when the levels are never reached. The planted fault tests/faults/startup_pullup_polarity.patch shows this (`ready_us = 1000` at tt).
 - VCM idled at 1.73 V, because the hold switch leaked towards the tap, which sat at VDD in IDLE, and WAKE brought it only to 0.626 V. A tap that rests at VSS in IDLE defines the idle level at 0 V at no power. With the first 12 kohm divider WAKE could not charge about 80 pF (CVCM, the sense plate and v3) from 0 V within 30 mV in three clocks at ss_cold, so the divider unit was halved. At 0 V the 8 pF word read 165 against 160 instead of 163, because it no longer ran from the high VCM that hid part of the CONVERT deficit.
+- The wake bench judged the bias and the preamplifier against their own levels 1.4 us after the first clock, and VCM only up to 50 ns after it, so its figure could not pass about 4.4 us and a bias ten times slower still passed. It now judges them against reference copies that are never powered down (a bias block with its divider, a copy of the drawn core as the OTA's load, and a comparator in auto-zero whose inputs follow the circuit's), up to the instant the auto-zero opens, and reports `wake_us = 1000` when a level is still outside its band there. The planted fault tests/faults/bias_gate_decoupling.patch, 20 pF on the bias core's gate net, leaves the OTA bias line 68, 194 and 14 mV off at that instant at tt, ss_cold and ff_hot and fails the row at each.
+- Against the copy, the preamplifier's o1a is still 1.44 mV (tt) and 4.51 mV (ss_cold) off when the auto-zero opens, and would reach 1 mV only 4.8 and 5.9 us after the release. That error is common mode, which settles through the 440 kohm loads with 0.75 and 0.91 us, and which the auto-zero stores on both inputs alike. The differential output, which the auto-zero stores as the offset, is within 0.008 mV of the copy's. The bench therefore judges the preamplifier by its differential output, with a band of 0.1 mV, and prints o1a's error beside it. The old figures (4.37, 4.36 and 4.05 us) were set by the common-mode tail measured against its own level 1.4 us later. The new ones are 4.08, 4.20 and 3.00 us at tt, ss_cold and ff_hot (`signoff sim signoff/flomant.toml wake --corner CORNER` on commit abd9cb6). At tt and ss_cold they are set by the OTA bias line, which each phase edge of the core kicks by 1 to 3 mV for 5 to 35 ns.
 - The leakage onto the held VCM, from an operating point with VCM forced, is 1.0 pA at ff_hot, an 8 uV droop on 40 pF over 320 us. That is 0.34% of a count, against the 0.05% that the plan aimed at. No 320 us hold transient has been run for it.
 
 ## Controller
@@ -387,6 +391,31 @@ The CI rehearsal of commit 85af1e0 then took 89 minutes, 5,333 s after the insta
 | all others | | 413 s |
 
 That is 7.7 hours on eight cores shared by ten processes. The specification's rows need every one of these benches at their corners. Reaching the 30 minutes that CI aims at would need them about three times faster, and the one setting found that gives that, reltol 1e-3, moves the words.
+
+### Split benches and the charge decks
+
+The conversion benches conv_1p5, conv_0p3 and conv_6p0 are now command benches (benches/conv.py) that run their CAL deck and their sensor deck as two ngspice processes at once, so a bench takes the wall time of its longer conversion. The sensor deck starts its conversion 5 us after reset, as conv_8p0 does, so both conversions of a bench are first conversions after power-up. conv_1p5 also runs the model's block simulations one after another beside the two conversions and prints the model's word for 1.5 pF and m_delta, so the one transistor conversion of 1.5 pF is the one that the model is compared with. The model bench lost its own conversion, and now starts its block decks at once (the noise deck after core_charge), so that it and its planted fault take the time of its longest deck. benches/simulation.py runs a deck through the header and netlist for both.
+
+At tt the split conv_1p5 gives the words of the single deck (CAL n = 2, m = 160, sensor n = 3, m = 239, 250 clocks, 0.417%, cmp_falls 1), in 1,029 s of wall time against 1,941 s, with 717 s of CPU for the CAL deck and 1,022 s for the sensor deck (3.8 to 3.9 s a simulated microsecond), runs of `signoff sim signoff/flomant.toml conv_1p5 --corner tt` on commits fd3cd44 and 93cf05d. vcm_return_mv reads 1.28 mV against 0.67 mV. The 0.3 pF word moved from 191 to 192 (0.52% to 0.00%), because VCM's held level depends on the converter's history. At the operating point the floating integrator output sits at 1.72 V, and from there WAKE overshoots VCM to 0.64 V and holds it at 0.510 V. After a conversion and an IDLE the output idles at 0.14 V, and VCM is held at 0.495 V. The single deck's sensor conversion was a second conversion (VCM at the snapshot 0.4958 V at 0.3 pF), the split one is a first conversion (0.5116 V), like every CAL conversion. The test sensors sit exactly on a count edge (ideal 240, 192 and 160), and at 0.3 pF the 16 mV moves the word across it. In use every conversion follows an IDLE, so the split benches now show the less usual case. Both levels lie within the wake bench's 30 mV band.
+
+Removing the 5 ns step limit from conv.inc's .tran kept the words and cmp_falls at tt, but cost 27% more CPU (CAL 901 s, sensor 1,310 s), because ngspice then caps the step at the 2 ns print step. The limit stays.
+
+core_charge and sample_charge were taken to cost eight times a conversion for each simulated microsecond. They step exactly as a conversion does (about 3,000 iterations, 700 to 725 time points and 23% rejected points a microsecond), but hold more transistors: 962 and 1,095 against 441 in a conversion deck, because each core copy carries its own bias, non-overlap generator, drivers and extracted integrator. Their load time an iteration is 2.6 to 3.4 ms against 0.94 ms. Measured by hand at tt with `rusage all`, beside each other:
+
+| Setting | core_charge | sample_charge | Effect on the figures | Kept |
+|---|---|---|---|---|
+| as committed before | 217.5 s (11.4 s/us) | 244.6 s (16.0 s/us) | | |
+| `.option bypass=1` | 182.9 s | | qc2 -0.023, -0.008, -0.027 fC at tt, ss_cold, ff_hot | yes |
+| bypass, trtol 20 until 5.3 us, then the default | | 193.6 s | qsample -0.0003, +0.019, -0.042 fC | yes |
+| 20 ns step limit | 11% fewer iterations | | qc2 -0.047 fC, step +0.052 fC | no |
+| trtol 20 throughout | 33% fewer iterations | | qc2 +0.114 fC, step -0.120 fC | no |
+| bypass, trtol 20 and 20 ns | 5.4 s/us | | qc2 +0.16 fC | no |
+| one driver a core, still pair held from the static enables | 730 transistors | | vcm_v +12 uV (0.068 fC) at ff_hot | no |
+| sample_charge with bypass, trtol 20 and 20 ns | | 44% fewer iterations | qsample 0.51 fC | no |
+
+The figures move at the 0.03 to 0.1 fC level whenever the step sequence changes (qc2 of single clocks scatters by about 0.026 fC in the unchanged deck), so the charge rows are close to their own numerical resolution. On a 30 us slice of conv_8p0 bypass cut the CPU by 24%, but the whole 8 pF conversion at tt then read 166 against 157 (code error 6 counts against 3), so the conversion decks keep full device evaluation.
+
+The power-down bench now averages four idle clocks from 10 us (a 20 us run at ff_hot gave 2 us averages that agreed within 0.01% from 10 us on) and uses KLU for the controller's transistor matrix, whose factor and solve took 370 of the 809 s of analysis. idd_ua reads 0.2900 against 0.2900 uA in 334 s of wall time against 828 s (`signoff sim signoff/flomant.toml pd --corner ff_hot`, commit 583acdf and a scratch copy of it). comp_offset was tried with a 200 ns and a 1 us step limit in place of 50 ns. Its offset and hold figures were unchanged, but its time points come from the strobe edges and the CPU did not fall, so it is unchanged at about 40 s a sample. Bypass saved 19% there but moved hold_drift_mv from 0.0004 to -0.06 mV, so it was not used in the bench whose hold it measures.
 
 ## Not run yet
 
