@@ -219,3 +219,138 @@ benches and waveform readings. Its findings follow.
        CAL conversion at tt shows only the trip.
      - Every conversion bench prints ``cmp_falls``, a project row of at
        most one on ``conv_1p5``.
+
+The finished design was reviewed again from its netlists, benches, design
+notes, fault patches and a clean-clone rerun of its CI, and the plan's
+differential mode was reviewed before any of it was built. Their findings
+follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - C3 holds the P2 output one OTA offset above the P1 output, so CM
+       (200 fF) moves CM·Vos between C2 and VCM every clock, SAMPLE
+       included. Solving the calibration words of the mismatch run for that
+       charge gives a sigma near 0.9 fC, which adds 2.5 to 3.1% to the
+       calibrated error at 0.25 pF at three sigma and takes the 1.5 pF
+       conversion past 270 clocks beyond about 1.3 sigma (hand arithmetic
+       on recorded runs).
+     - serious
+     - Not fixed yet. The offset step that CM sees is to be removed or the
+       OTA offset cancelled, and the model is to carry Vos. Listed in
+       ``signoff/pending``.
+     - To come: a short per-clock charge bench under 30 mismatch samples
+       at every corner, the model at plus and minus three sigma, and a
+       0.3 pF conversion under five seeds at tt and ss_cold.
+   * - R20
+     - ``wake`` judged the bias and preamplifier against their own levels
+       1.4 us after the first clock, and VCM only 50 ns past it, so its
+       figure was capped near 4.4 us and a bias ten times slower passed.
+     - serious
+     - ``wake`` judges the bias lines, the preamplifier's stored
+       differential level and VCM against reference copies that are never
+       powered down, up to the instant the auto-zero opens, and reports
+       1000 us when a level is still outside its band there.
+     - ``wake`` at every corner, and the planted fault
+       ``bias_gate_decoupling``, 20 pF on the bias core's gate net, which
+       fails ``wake`` at tt, ss_cold and ff_hot.
+   * - R21
+     - ``sample_charge`` and ``core_charge`` simulated a typed copy of the
+       sensor and Cs switches, so the per-clock charge rows never saw the
+       design's own, and the model's planted fault moved only a conversion
+       word.
+     - serious
+     - The switches are one subcircuit of the top level,
+       ``plate_switches``, which the top level, both charge benches and the
+       power-down bench's block copy instantiate.
+     - The planted fault ``sense_dummy_width`` fails
+       ``sample_charge_sensor`` (-12.4% of Cx·Vr at tt against a limit of
+       0.5%, scratch run of commit 583acdf).
+   * - R22
+     - CI took 85 to 89 minutes of its 120, about 11 CPU-hours, and the
+       plan's estimate of a two-conversion bench was three to five times
+       low.
+     - serious
+     - Partly fixed. The conversion benches run their CAL and sensor
+       decks as two processes at once, the model bench lost its own
+       conversion and runs its block decks at once, conv_1p5 prints the
+       model agreement, the charge decks bypass idle devices, the
+       power-down bench averages four clocks with KLU, and the side
+       configurations start first. The CI rehearsal of commit 75edc4f took
+       4,619 s and 30,272 s of CPU, still over the aim of 30 minutes and
+       4 CPU-hours. The charge decks were found to hold more transistors
+       than a conversion rather than to step worse, and the shorted
+       conversion (3,890 s) sets the wall time. Listed in
+       ``signoff/pending``.
+     - The wall time and CPU time that ``.ci/run`` prints at its end.
+   * - R23
+     - The model carries no random part of ΔC and no OTA offset, although
+       the specification's model carries ΔC mismatch and R19 shows the
+       offset to be the largest mismatch term at the bottom of the range.
+     - serious
+     - Not fixed yet. Listed in ``signoff/pending``.
+     - To come: the model's error over the range at plus and minus three
+       sigma of both terms, with unit tests of their signs.
+   * - R24
+     - Minor points: the trip measured only in 0.25 pF steps; no junction
+       areas on the routed controller's transistors; 1 fF estimated on the
+       driver-to-core gate nets; ideal bias sinks in ``ota_loop``,
+       ``comp_offset`` and ``preamp_loop``; 16 noise draws a point in the
+       model, about 1.8 sigma; the az gate's hazard not run on the routed
+       controller; the SDC comment on when the enables change; the off
+       plate switches' leakage left out of the hold figure; a failed measure
+       in ``conv.inc``'s falls loop keeping an old value; older tables in
+       the design notes.
+     - minor
+     - Not mended yet, apart from the power-down bench's block copy of the
+       plate switches, which is now the design's own subcircuit. Listed in
+       ``signoff/pending``.
+     - To come, each with its bench.
+   * - D1
+     - The reference capacitor matched Ca and Ct together, so a movement
+       common to OUT and OUTN reached the preamplifier at equal size and
+       opposite sign, and matched interference still moved a 0.25 pF word
+       by 6 to 10%.
+     - serious
+     - The plan now takes OUTN through units equal to Ca. The mode is not
+       built yet.
+     - To come: a comparator common-mode bench, at least 40 dB at every
+       corner, and the interference bench read at the threshold.
+   * - D2
+     - CXA falls by Vr in every SAMPLE P1 while CXBN is on the reference
+       summing node, so coupling between them is subtracted from the word,
+       0.4% a femtofarad at 0.25 pF.
+     - serious
+     - A budget line of 0.25 fF, the two nets kept apart and shielded, and
+       an electrode limit in the datasheet. Not built yet.
+     - To come: ``conv_diff`` at 0.25 pF with 1 fF from CXA to CXBN.
+   * - D3
+     - The reference core adds about 31 pF to VCM in WAKE, which leaves it
+       32 mV off at ss_cold when the hold switch opens.
+     - serious
+     - A WAKE divider near 5 kohm. Not built yet.
+     - To come: the DIFF wake run at every corner and at the crossings.
+   * - D4
+     - The plan's noise line was a third of the model's estimate, which is
+       mostly OTA flicker noise: two cores give about 1.5% at three sigma
+       at 0.25 pF.
+     - serious
+     - A budget from the model's estimate, and an OTA with about half the
+       flicker noise. Not built yet.
+     - To come: ``ota_noise`` for the reference configuration, feeding the
+       model's DIFF row.
+   * - D5
+     - The reference core and the mode's benches would take CI from 85 to
+       89 minutes to 120 to 130.
+     - serious
+     - CI brought well under its limit first (R22), the reference core held
+       still with DIFF low, and one interference run read for both modes.
+       The mode is not built yet.
+     - A timed CI rehearsal in a clean clone once the mode is built.

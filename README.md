@@ -34,7 +34,7 @@ The technique is the autoranging dual-slope switched-capacitor interface. In SAM
 | capacitors | spice/caparray.spice | cap_mim_m3_1 units of 50 fF: C2, C1, C1+ΔC, Cs, C3, C4, CM |
 | integrator | spice/integrator.spice | the core: OTA, its switches and the capacitor array |
 | integrator layout | layout/integrator.tcl | the drawn core, a Magic script |
-| top | spice/flomant.spice | all analog blocks with the sensor and Cs switches |
+| top | spice/flomant.spice | all analog blocks, and plate_switches, the sensor and Cs switches that the charge benches use too |
 | controller | rtl/flomant_ctrl.sv | IDLE, WAKE, RESET, SAMPLE, CONVERT, DONE, normalisation, OVF and UNF |
 
 The controller runs inside ngspice through d_cosim with Verilator (rtl/flomant_cosim.sv, benches/controller.inc). It is checked in Icarus by its own bench and reset test, routed by the stock OpenROAD flow on sky130hd (flow/), and simulated as kit-cell transistors in the power-down bench. The calibration arithmetic is Python product code in flomant/calibrate.py, and flomant/model.py is the behavioural model of a conversion. The user guide with the main curves is the datasheet in doc/.
@@ -55,19 +55,19 @@ The controller runs inside ngspice through d_cosim with Verilator (rtl/flomant_c
 
 ## Results
 
-The whole-circuit figures below simulate the drawn and extracted integrator core (capacitance only) with every other block as a schematic with estimated wire loads, and the model and controller rows come from their own benches. Each comes from a rehearsal of CI on commit 85af1e0, `bash .ci/run` in a clean clone with an empty HOME, whose `signoff run signoff/flomant.toml` ended SIGNOFF OPEN, with only the rows of signoff/pending failing, and whose runs of signoff/electrode.toml (the shorted-electrode rows) and signoff/integrator.toml each ended SIGNOFF PASS. Every figure equals the one of the earlier rehearsal of commit d0fe63c, whose runs drew the datasheet's plots, because no circuit or bench deck changed between them. Rows marked unmet are listed in signoff/pending.
+The whole-circuit figures below simulate the drawn and extracted integrator core (capacitance only) with every other block as a schematic with estimated wire loads, and the model and controller rows come from their own benches. Each comes from a rehearsal of CI on commit 75edc4f, `bash .ci/run` in a clean clone with an empty HOME, whose `signoff run signoff/flomant.toml` ended SIGNOFF OPEN, with only the rows of signoff/pending failing, and whose runs of signoff/electrode.toml (the shorted-electrode rows) and signoff/integrator.toml each ended SIGNOFF PASS. The same runs drew the datasheet's plots. Against the rehearsal of commit 85af1e0 the 0.3 pF word moved from 191 to 192, because the split bench's sensor conversion is now a first conversion after power-up, the wake figures fell because the bench now judges against reference copies, and the charge rows moved by up to 0.04 fC with the charge decks' device bypass (Design notes, Split benches and the charge decks). Rows marked unmet are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
 | calibrated error, 1.5 pF | at most 2.5% | 0.42% | 0.76% | 0.88% | conv_1p5 | met |
-| calibrated error, 0.3 pF | at most 2.5% | 0.52% | | | conv_0p3 | met |
+| calibrated error, 0.3 pF | at most 2.5% | 0.00% | | | conv_0p3 | met |
 | calibrated error, 6 pF | at most 2.5% | 1.25% | | | conv_6p0 | met |
 | code error, 8 pF | at most 4 counts | 3 | | | conv_8p0 | met |
 | code error, 1.5 pF | at most 4 counts | 1 | 0.3 | 2.1 | conv_1p5 | met |
 | clocks, 1.5 pF | at most 270 | 250 | 218 | 145 | conv_1p5 | met |
-| active power | at most 400 uW | 201 uW | | | conv_1p5 | met |
-| wake-up | at most 5 us | 4.37 us | 4.36 us | 4.05 us | wake | met |
-| wake-up, stretch | at most 2 us | 4.37 us | 4.36 us | 4.05 us | wake | unmet (stretch) |
+| active power | at most 400 uW | 200.5 uW | | | conv_1p5 | met |
+| wake-up | at most 5 us | 4.08 us | 4.20 us | 3.00 us | wake | met |
+| wake-up, stretch | at most 2 us | 4.08 us | 4.20 us | 3.00 us | wake | unmet (stretch) |
 | start-up on a 10 us ramp | at most 5 us | 1.42 us | 3.90 us | 0 us | startup | met |
 | power-down current, routed controller as transistors | at most 1 uA | | | 0.29 uA | pd | met |
 | OTA loop margin, 0.25 and 8 pF, extracted | at least 55 deg | 78.7 deg | 79.6 deg | 77.9 deg | ota_loop | met |
@@ -76,10 +76,10 @@ The whole-circuit figures below simulate the drawn and extracted integrator core
 | calibration word with the sensor shorted | at most 4 counts | 0 | | | cal_short (electrode) | met |
 | sensor word with the sensor shorted | OVF | OVF | | | sensor_short (electrode) | met |
 | sample trip (project row) | 120 to 128 counts | 124.2 | 123.2 | 124.6 | model (trip deck) | met |
-| per-clock charge on C2 (project row) | within 1% of dC·Vr | +0.52% | +0.83% | -0.16% | model (core_charge deck) | met |
-| charge of a SAMPLE clock, sensor (project row) | within 0.5% of Cx·Vr at 0.3 pF | +0.05% | +0.25% | +0.13% | model (sample_charge deck) | met |
+| per-clock charge on C2 (project row) | within 1% of dC·Vr | +0.36% | +0.79% | -0.37% | model (core_charge deck) | met |
+| charge of a SAMPLE clock, sensor (project row) | within 0.5% of Cx·Vr at 0.3 pF | +0.05% | +0.27% | +0.09% | model (sample_charge deck) | met |
 | charge of a SAMPLE clock, Cs (project row) | within 0.5% of Cs·Vr | +0.02% | +0.04% | 0.00% | model (sample_charge deck) | met |
-| comparator falls in a CONVERT (project row) | at most 1 | 1 | 2 | 4 | conv_1p5 | unmet |
+| comparator falls in a CONVERT (project row) | at most 1 | 1 | 2 | 2 | conv_1p5 | unmet |
 | gate peak on-resistance (project row) | at most 67 kohm | 5.5 kohm | 17.9 kohm | 3.4 kohm | switch_ron | met |
 | smallest phase gap (project row) | at least 10 ns | 14.1 ns | 21.8 ns | 11.0 ns | nonoverlap_check | met |
 | P2 to strobe (project row) | at least 30 ns | 54.2 ns | 75.1 ns | 42.4 ns | nonoverlap_check | met |
@@ -88,17 +88,17 @@ The model and controller rows of the same rehearsal:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| worst calibrated error over 0.25 to 8 pF, model with noise | at most 2.5% | 1.14% | 1.42% | 1.32% | model | met |
-| the same, stretch | at most 1.5% | 1.14% | 1.42% | 1.32% | model | met (stretch) |
-| model mantissa against the transistors at 1.5 pF | at most 2 counts | 1 | 1 | 1 | model | met |
-| longest conversion over the range, model | at most 320 clocks | 284 | 283 | 283 | model | met |
+| worst calibrated error over 0.25 to 8 pF, model with noise | at most 2.5% | 1.20% | 1.41% | 1.24% | model | met |
+| the same, stretch | at most 1.5% | 1.20% | 1.41% | 1.24% | model | met (stretch) |
+| model mantissa against the transistors at 1.5 pF | at most 2 counts | 0 | 1 | 1 | conv_1p5 | met |
+| longest conversion over the range, model | at most 320 clocks | 283 | 283 | 282 | model | met |
 | controller bench failures, 73 cases | 0 | 0 | | | logic_bench | met |
 | controller outputs unknown after reset | 0 | 0 | | | logic_reset | met |
 | route violations | 0 | 0 | | | logic_flow | met |
 | worst slack, slow Liberty with a 5% derate | at least 0 ns | 1.05 ns | | | logic_flow | met |
 | worst slack, fast Liberty with a 5% derate | at least 0 ns | 0.34 ns | | | logic_flow | met |
 
-The 1.5 pF conversion at tt gives n = 3 and m = 239 against the ideal 240, and the calibration conversion n = 2 and m = 160 against 160. At ff_hot the 1.5 pF sensor trips at n = 2 (m = 138) and converts in 145 clocks. The 0.3 pF sensor reads 191 against 192. The comparator-falls count comes from the output register flipping in one solver step at a strobe edge with its inputs idle (Design notes, Comparator), and its row records the attempts that did not remove it. The model's noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The 1.5 pF conversion at tt gives n = 3 and m = 239 against the ideal 240, and the calibration conversion n = 2 and m = 160 against 160. At ff_hot the 1.5 pF sensor trips at n = 2 (m = 138) and converts in 145 clocks. The 0.3 pF sensor reads 192 against 192. The comparator-falls count comes from the output register flipping in one solver step at a strobe edge with its inputs idle (Design notes, Comparator), and its row records the attempts that did not remove it. The model's noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Integrator layout
 
@@ -140,8 +140,8 @@ To route the controller and write it as transistors for the power-down bench (bu
     make ctrl
     make plots
 
-`make check` runs signoff/flomant.toml, and beside it on one core signoff/electrode.toml, the shorted-electrode case of the design review, whose sensor conversion runs 520 clocks to its OVF stop. It also draws the core and runs `signoff run signoff/integrator.toml`, which checks it with KLayout's and Magic's DRC, matches it to the schematic with Netgen, extracts its capacitance, and simulates the OTA loop bench on the extracted core at tt, ss_cold and ff_hot.
+`make check` draws the core and starts two configurations at once: signoff/electrode.toml, the shorted-electrode case of the design review, whose sensor conversion runs 520 clocks to its OVF stop, and signoff/integrator.toml, which checks the core with KLayout's and Magic's DRC, matches it to the schematic with Netgen, extracts its capacitance, and simulates the OTA loop bench on the extracted core at tt, ss_cold and ff_hot. Beside them it routes the controller, runs the pytest tests and then signoff/flomant.toml. The conversion benches conv_1p5, conv_0p3 and conv_6p0 run their CAL and sensor conversions as two ngspice processes at once, and conv_1p5 runs the model's block simulations beside them for its model agreement row.
 
-CI is .ci/run, which installs its packages and then calls `make check`. The rehearsal of commit 85af1e0 on 8 cores took 89 minutes, 5,333 s of it after the installs, within CI's limit of 120 minutes but far over the 30 minutes that CI aims at. In `signoff run signoff/flomant.toml` the benches took 53 minutes and the three planted faults 34, nearly all of it the model's fault, which runs the model bench again at the three corners at once. Beside it, signoff/electrode.toml took 67 minutes on its own core, most of it the 520-clock shorted conversion. The benches of signoff/flomant.toml ran 7.7 hours of simulation between them on the shared cores, which the design notes break down under CI time.
+CI is .ci/run, which installs its packages, calls `make check`, and prints its wall time and the CPU time of every process that make check ran. The rehearsal of commit 75edc4f on 8 cores took 4,619 s (77 minutes) after the installs and 30,272 s (8.4 hours) of CPU, within CI's limit of 120 minutes but far over the 30 minutes and 4 CPU-hours that CI aims at. signoff/electrode.toml was the longest part, 3,890 s, nearly all of it the 520-clock shorted conversion. In signoff/flomant.toml the benches took 3,761 s and the four planted faults 688 s. Up to 15 simulations shared the 8 cores while the five conversion benches ran, and each conversion then needed 1.7 times the CPU that it needs alone (the 1.5 pF CAL deck at tt 1,231 s against 717 s), which the design notes record under CI time.
 
 The design notes (in doc/) keep each block's design, its failures and their fixes, and a reading of the conversion waveforms, and the design review keeps the review of the plan.

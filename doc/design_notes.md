@@ -392,6 +392,8 @@ The CI rehearsal of commit 85af1e0 then took 89 minutes, 5,333 s after the insta
 
 That is 7.7 hours on eight cores shared by ten processes. The specification's rows need every one of these benches at their corners. Reaching the 30 minutes that CI aims at would need them about three times faster, and the one setting found that gives that, reltol 1e-3, moves the words.
 
+The CI rehearsal of commit 75edc4f, with the split benches below, took 4,619 s (77 minutes) after the installs and 30,272 s of CPU, the CPU time of every process that `make check` ran, which .ci/run now prints. signoff/flomant.toml ended SIGNOFF OPEN with only comparator_falls failing (1, 2 and 2 falls), its benches took 3,761 s and its four faults 688 s. signoff/electrode.toml took 3,890 s, and signoff/integrator.toml ended SIGNOFF PASS within minutes. The wall time is set by the 520-clock shorted conversion, which cannot be shortened without changing the controller's 511 stop. While the five conversion benches ran, up to 15 simulations shared the 8 cores, and each conversion needed about 1.7 times the CPU that it needs alone (the 1.5 pF CAL deck at tt 1,231 s against 717 s, its sensor deck 1,460 s against 1,022 s), so fewer workers may cost less CPU in all. That was not tried.
+
 ### Split benches and the charge decks
 
 The conversion benches conv_1p5, conv_0p3 and conv_6p0 are now command benches (benches/conv.py) that run their CAL deck and their sensor deck as two ngspice processes at once, so a bench takes the wall time of its longer conversion. The sensor deck starts its conversion 5 us after reset, as conv_8p0 does, so both conversions of a bench are first conversions after power-up. conv_1p5 also runs the model's block simulations one after another beside the two conversions and prints the model's word for 1.5 pF and m_delta, so the one transistor conversion of 1.5 pF is the one that the model is compared with. The model bench lost its own conversion, and now starts its block decks at once (the noise deck after core_charge), so that it and its planted fault take the time of its longest deck. benches/simulation.py runs a deck through the header and netlist for both.
