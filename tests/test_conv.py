@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from printed import printed
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -145,15 +147,6 @@ def bench(tmp_path, monkeypatch):
         return str(tmp_path / "deck.sp")
 
     return use
-
-
-def printed(output: str) -> dict:
-    values = {}
-    for line in output.splitlines():
-        name, _, value = line.partition(" = ")
-        if value and " " not in name:
-            values[name] = float(value)
-    return values
 
 
 def test_bench_known_answer(bench, capsys):

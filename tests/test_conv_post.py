@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from printed import printed
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "conv_post"
 
@@ -17,20 +19,11 @@ def run_post(case: str) -> subprocess.CompletedProcess:
                           env=environment, capture_output=True, text=True, check=False)
 
 
-def figures(output: str) -> dict:
-    values = {}
-    for line in output.splitlines():
-        name, _, value = line.partition(" = ")
-        if value and " " not in name:
-            values[name] = float(value)
-    return values
-
-
 def test_sensor_known_answer():
     # 1.5 pF is 240 counts of 50 fF at n = 3, and Cs is 160 counts at n = 2
     result = run_post("sensor")
     assert result.returncode == 0, result.stdout + result.stderr
-    values = figures(result.stdout)
+    values = printed(result.stdout)
     assert values["code_error_signed_lsb"] == pytest.approx(3.0)
     assert values["cal_code_error_lsb"] == pytest.approx(0.0)
     assert values["error_pct"] == pytest.approx(1.25)
@@ -40,7 +33,7 @@ def test_sensor_known_answer():
 def test_shorted_sensor_reports_overflow_only():
     result = run_post("short")
     assert result.returncode == 0, result.stdout + result.stderr
-    values = figures(result.stdout)
+    values = printed(result.stdout)
     assert values["sensor_ovf"] == 1
     assert values["cal_code_error_lsb"] == pytest.approx(2.0)
     assert "error_pct" not in values
@@ -55,6 +48,6 @@ def test_calibration_alone():
     # Cs of 40 units is 160 counts at n = 2, so m = 161 is one count off
     result = run_post("cal_only")
     assert result.returncode == 0, result.stdout + result.stderr
-    values = figures(result.stdout)
+    values = printed(result.stdout)
     assert values["cal_code_error_lsb"] == pytest.approx(1.0)
     assert "code_error_lsb" not in values
