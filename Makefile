@@ -82,16 +82,17 @@ mismatch: cosim layout
 # The shorted-electrode configuration (two benches, one of them the 520-clock
 # shorted conversion, the longest run of CI) and the drawn core start first, beside
 # the controller's flow and the tests, and run on their own cores beside the main
-# configuration. Five workers for the main configuration leave the cores to the
-# two processes of each split conversion bench. The side logs are printed when
-# the main run ends.
+# configuration. The command benches' ngspice runs share the cores but two, which
+# the shorted-electrode benches keep (FLOMANT_SIM_SLOTS in benches/simulation.py),
+# and six workers let the deck benches fill the slots' gaps. The side logs are
+# printed when the main run ends.
 check: cosim layout
 	mkdir -p build
 	signoff run signoff/electrode.toml -j 2 > build/check_electrode.log 2>&1 & electrode=$$!; \
 	signoff run signoff/integrator.toml -j 1 > build/check_integrator.log 2>&1 & drawn=$$!; \
 	status=0; \
 	$(MAKE) ctrl test || status=1; \
-	if [ $$status -eq 0 ]; then signoff run signoff/flomant.toml -j 5 || status=1; fi; \
+	if [ $$status -eq 0 ]; then signoff run signoff/flomant.toml -j 6 || status=1; fi; \
 	wait $$electrode || status=1; \
 	wait $$drawn || status=1; \
 	cat build/check_electrode.log build/check_integrator.log; \

@@ -48,6 +48,9 @@ xctrl clk rst_n start cal cmp
 * A 5 ns step limit: at 20 ns the output register's idle state flipped in
 * single steps near the clock edges (16 to 21 falls a conversion at tt). At 5 ns
 * only the trip remains at tt, and one or two flips remain at ss_cold and ff_hot.
+* KLU takes 17% less CPU than the default solver, with the same CAL word and
+* VCM's held level within 10 uV at tt (design notes, "CI time").
+.options klu
 .tran 2n {tstop} 0 5n
 
 .control

@@ -23,6 +23,10 @@ WORD_FIGURES = ["n_cal", "m_cal", "ovf_cal", "unf_cal", "n", "m", "ovf", "unf", 
 # A sensor conversion alone starts from reset, as in the 8 pF deck
 SENSOR_START = "5u"
 
+# The CAL conversion, with the same electrode in every bench, so that the benches
+# of a corner share its run
+CAL_DECK = ROOT / "benches" / "conv_cal.sp"
+
 
 def deck_text(deck: str, name: str) -> str:
     match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", deck, re.MULTILINE)
@@ -31,11 +35,11 @@ def deck_text(deck: str, name: str) -> str:
     return match.group(1)
 
 
-def half_params(deck: str) -> dict:
+def half_params(cal_deck: str, deck: str) -> dict:
     """Parameters of the calibration deck and of the sensor deck."""
     return {
         # A tsensor of 1 s keeps the second START and the fall of CAL out of the run
-        "cal": {"with_cal": 1, "with_sensor": 0, "tsensor": 1, "tstop": deck_text(deck, "tstop_cal")},
+        "cal": {"with_cal": 1, "with_sensor": 0, "tsensor": 1, "tstop": deck_text(cal_deck, "tstop_cal")},
         "sensor": {"with_cal": 0, "with_sensor": 1, "tsensor": SENSOR_START,
                    "tstop": deck_text(deck, "tstop_sensor")},
     }
@@ -80,15 +84,16 @@ def print_figures(figures: dict):
 
 def model_conversion(run_dir: Path, cx: float):
     """The model's conversion of the sensor on this corner's block parameters."""
-    # Run the blocks one after another, since the two conversions take longer
+    # The model bench of this corner runs the same block decks, so they are
+    # taken from its runs, or simulated one after another if it has not run them
     params, _ = model_bench.corner_parameters(run_dir, at_once=False)
     return convert(cx, params)
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("deck", help="conversion deck with cx, tstop_cal and tstop_sensor")
-    parser.add_argument("--model", action="store_true", help="compare the model's word, from block runs beside")
+    parser.add_argument("deck", help="sensor conversion deck with cx and tstop_sensor")
+    parser.add_argument("--model", action="store_true", help="compare the model's word, from the block runs")
     args = parser.parse_args(argv)
 
     started = time.monotonic()
@@ -98,19 +103,15 @@ def main(argv=None) -> int:
     print(f"Conversions of {cx * 1e12:g} pF at {environment('SIGNOFF_CORNER')}, {environment('SIGNOFF_VDD')} V, "
           f"{environment('SIGNOFF_TEMP')} C", flush=True)
 
-    # Start both conversions, then run the model's blocks beside them
-    runs = {half: Simulation(half, deck, CAL_FIGURES if half == "cal" else SENSOR_FIGURES, cosim=True,
-                             params=params)
-            for half, params in half_params(deck).items()}
+    # Start both conversions, the CAL one unless another bench of this corner runs it
+    cal_deck = CAL_DECK.read_text()
+    halves = half_params(cal_deck, deck)
+    runs = {"cal": Simulation("cal", cal_deck, CAL_FIGURES, cosim=True, params=halves["cal"]),
+            "sensor": Simulation("sensor", deck, SENSOR_FIGURES, cosim=True, params=halves["sensor"])}
     failures, results, nominal = [], {}, None
     try:
         for run in runs.values():
             run.start()
-        if args.model:
-            try:
-                nominal = model_conversion(run_dir, cx)
-            except (BenchError, ConversionError, ValueError, OSError) as error:
-                failures.append(f"model: {error}")
         for half, run in runs.items():
             try:
                 results[half] = run.finish()
@@ -119,6 +120,13 @@ def main(argv=None) -> int:
     finally:
         for run in runs.values():
             run.stop()
+
+    # The model's word, from the block runs that the model bench makes meanwhile
+    if args.model:
+        try:
+            nominal = model_conversion(run_dir, cx)
+        except (BenchError, ConversionError, ValueError, OSError) as error:
+            failures.append(f"model: {error}")
 
     # Print the words and what explains them
     status = 0

@@ -1,6 +1,5 @@
-* Conversion of a 0.3p sensor and of Cs, in two decks run at once
+* Conversion of a 0.3p sensor, run beside the CAL conversion of benches/conv_cal.sp
 .param cx=0.3p
-.param tstop_cal=210u
 .param tstop_sensor=250u
 
 * Array unit on a 1 V/us ramp, for dC and Cs in this deck

@@ -76,8 +76,11 @@ xstill clk high low rst_int rst_int s_l1vr s_l1vss s_l2vr s_l2vss
 + sd_l1vr sd_l1vss sd_l2vr sd_l2vss s_l1vr s_l1vss s_l2vr s_l2vss vdd core_convert
 
 * Reuse a transistor's last evaluation while its voltages stay inside the
-* tolerances, which saves a fifth to a quarter of the load time at tt.
+* tolerances, which saves a fifth to a quarter of the load time at tt. KLU
+* solves the matrix in 120 s of CPU against 184 s at tt, with qc2 within
+* 0.01 fC of the default solver's (design notes, "CI time").
 .option bypass=1
+.options klu
 .tran 1n 19u 0 5n
 
 .control

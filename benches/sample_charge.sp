@@ -67,8 +67,11 @@ xstill clk high low rst_int rst_int low high low low high vdd core_sample cx=0.3
 xstd   clk high low rst_int rst_int low low high high low vdd core_sample cx=0.3p
 
 * Reuse a transistor's last evaluation while its voltages stay inside the
-* tolerances, which saves a fifth to a quarter of the load time at tt.
+* tolerances, which saves a fifth to a quarter of the load time at tt. KLU
+* solves the matrix in 114 s of CPU against 181 s at tt, with qsample within
+* 0.012 fC of the default solver's (design notes, "CI time").
 .option bypass=1
+.options klu
 .tran 1n 15.3u 0 5n
 
 .control

@@ -45,6 +45,8 @@ xctrl clk rst_n start cal cmp
 + exp2 exp1 exp0 mant7 mant6 mant5 mant4 mant3 mant2 mant1 mant0
 + done busy ovf unf controller
 
+* KLU: 150 s of CPU against 203 s at tt, the trip within 0.003 counts
+.options klu
 .tran 2n 52u 0 20n
 
 .control

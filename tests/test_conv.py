@@ -26,8 +26,13 @@ SENSOR = {"n": 3, "m": 239, "ovf": 0, "unf": 0, "clocks": 250, "power_uw": 201.0
 
 DECK = """* Test conversion
 .param cx=1.5p
-.param tstop_cal=210u
 .param tstop_sensor=270u
+.include benches/conv.inc
+.end
+"""
+CAL_DECK = """* Test CAL conversion
+.param cx=1.5p
+.param tstop_cal=210u
 .include benches/conv.inc
 .end
 """
@@ -87,15 +92,26 @@ def test_m_delta_refuses_flagged_words():
 
 # Decks and logs
 
-def test_half_params_from_the_deck():
-    halves = conv.half_params(DECK)
+def test_half_params_from_the_decks():
+    halves = conv.half_params(CAL_DECK, DECK)
     assert halves["cal"] == {"with_cal": 1, "with_sensor": 0, "tsensor": 1, "tstop": "210u"}
     assert halves["sensor"] == {"with_cal": 0, "with_sensor": 1, "tsensor": "5u", "tstop": "270u"}
 
 
 def test_half_params_needs_both_stops():
     with pytest.raises(ValueError, match="tstop_sensor"):
-        conv.half_params(DECK.replace(".param tstop_sensor=270u\n", ""))
+        conv.half_params(CAL_DECK, DECK.replace(".param tstop_sensor=270u\n", ""))
+    with pytest.raises(ValueError, match="tstop_cal"):
+        conv.half_params(DECK, DECK)
+
+
+def test_every_bench_shares_the_cal_deck():
+    cal = conv.deck_text(conv.CAL_DECK.read_text(), "cx")
+    for name in ("conv_1p5", "conv_0p3", "conv_6p0"):
+        deck = (ROOT / "benches" / f"{name}.sp").read_text()
+        assert "tstop_cal" not in deck
+        assert conv.deck_text(deck, "tstop_sensor")
+    assert cal == "1.5p"
 
 
 def test_check_log_known_answer_and_failures():
@@ -131,6 +147,7 @@ print({log_text(cal)!r})
 def bench(tmp_path, monkeypatch):
     run = tmp_path / "run"
     run.mkdir()
+    monkeypatch.setattr(simulation, "RUNS", tmp_path / "runs")
     (tmp_path / "header.spice").write_text(".temp 27\n")
     (tmp_path / "cells.spice").write_text(".subckt integrator a b\n.ends\n")
     (tmp_path / "deck.sp").write_text(DECK)

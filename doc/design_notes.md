@@ -419,6 +419,27 @@ The figures move at the 0.03 to 0.1 fC level whenever the step sequence changes 
 
 The power-down bench now averages four idle clocks from 10 us (a 20 us run at ff_hot gave 2 us averages that agreed within 0.01% from 10 us on) and uses KLU for the controller's transistor matrix, whose factor and solve took 370 of the 809 s of analysis. idd_ua reads 0.2900 against 0.2900 uA in 334 s of wall time against 828 s (`signoff sim signoff/flomant.toml pd --corner ff_hot`, commit 583acdf and a scratch copy of it). comp_offset was tried with a 200 ns and a 1 us step limit in place of 50 ns. Its offset and hold figures were unchanged, but its time points come from the strobe edges and the CPU did not fall, so it is unchanged at about 40 s a sample. Bypass saved 19% there but moved hold_drift_mv from 0.0004 to -0.06 mV, so it was not used in the bench whose hold it measures.
 
+### Shared runs, simulation slots and KLU
+
+Three changes after the rehearsal of 75edc4f, which missed the issue's budget of 40 minutes and 5 CPU-hours:
+
+- Each deck is simulated once in a sign-off run. benches/simulation.py keys a finished run by the content of its deck: the text, the netlist without its comment lines, the contents of the project files that the deck names (such as the cosimulated controller), the ngspice init lines and ngspice's version. A bench that needs a deck which another bench has run takes that run's log and outputs, and one that finds the deck running waits for it. A failed or stopped run is not kept, so the next bench simulates the deck itself. The runs are kept in build/runs, which a clean clone does not have. ngspice gives the same output for the same input, so a reused run is the run. conv_1p5 now takes the model's block runs from the model bench of its corner, which it before simulated again, and reads them after its two conversions.
+- The CAL conversion is one deck, benches/conv_cal.sp, with the 1.5 pF electrode in every bench, so conv_1p5, conv_0p3 and conv_6p0 at tt share one CAL run. The sensor's plates are parked through CAL. In the rehearsal of 75edc4f, Cs read n = 2, m = 160 with 0.3, 1.5 and 6 pF attached, VCM's snapshot was 0.509511, 0.509516 and 0.509517 V, and the trip came at 14.0016 us in all three. The calibrations of 0.3 and 6 pF with their own electrode attached are therefore no longer simulated. cal_short still checks the one electrode that changes the calibration, a short.
+- The command benches' ngspice runs share a fixed count of slots. The default is the cores less two, which the shorted-electrode configuration keeps, and FLOMANT_SIM_SLOTS sets it. A run takes a slot's lock and hands it to ngspice, so the slot frees when ngspice ends. signoff/flomant.toml runs with six workers, so deck benches fill the cores that the slots leave. Without the slots, the rehearsal of 75edc4f had up to 15 simulations on 8 cores. Sixteen copies of a 40 us slice of the CAL deck took 169 s of CPU each on average, against 135 s alone and 142 s for eight at once.
+
+KLU was tried again on whole decks at tt. Each deck was run by hand in a scratch copy of the rehearsal's run folder with `.options klu` added, mostly with three others beside it. The results below are what got kept:
+
+| Deck | Default solver | KLU | Figures |
+|---|---|---|---|
+| CAL conversion of 1.5 pF | 849 s | 701 s | n = 2, m = 160 in both; VCM's snapshot 8 uV apart |
+| sensor conversion of 1.5 pF | 1,526 s in CI, 1,022 s alone before | 915 s | n = 3, m = 239, 250 clocks, cmp_falls 1 in both; vcm_return_mv 1.33 against 1.28 |
+| core_charge | 184 s | 120 s | qc2_pct 0.321 against 0.364% (0.006 fC), step_mv 2.2423 against 2.2409 |
+| sample_charge | 181 s | 114 s | qsample_fc 0.0571 against 0.0456, qstandard_fc 0.1343 against 0.1290 |
+| trip | 203 s | 150 s | trip_counts 124.153 against 124.156 |
+| comp_offset, one sample | 51 s | 45 s | offset, threshold, decision and hold figures the same |
+
+Every change is within the 0.05 fC that the issue allows the charge decks. The earlier trial in the table above saw no gain on a 30 us conversion slice, and that trial was not run again. The noise and AC decks keep the default solver, because KLU breaks .noise. The model bench at tt with these decks read error_pct 1.195%, as in the rehearsal of 75edc4f (`signoff sim signoff/flomant.toml conv_1p5 model conv_0p3 --corner tt -j 3`, working tree on 51f6226).
+
 ## Not run yet
 
 No 320 us hold transient of the VCM node was run. Beyond the whole 1.5 pF conversion above, the OTA has no mismatch run of its own, so its random offset is not read out separately. Supply ramps other than 10 us were not run. The core is extracted with capacitance only.
