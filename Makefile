@@ -81,14 +81,19 @@ mismatch: cosim layout
 
 # The shorted-electrode configuration (two benches, one of them the 520-clock
 # shorted conversion, the longest run of CI) and the drawn core start first, beside
-# the controller's flow and the tests, and run on their own cores beside the main
-# configuration. The command benches' ngspice runs share the cores but two, which
-# the shorted-electrode benches keep (FLOMANT_SIM_SLOTS in benches/simulation.py),
-# and six workers let the deck benches fill the slots' gaps. The side logs are
-# printed when the main run ends.
+# the controller's flow and the tests, and run beside the main configuration.
+# The command benches' ngspice runs take slots, one a core (benches/simulation.py),
+# from one folder, which the planted faults' copies share too. The shorted-electrode
+# run holds two slots while it runs, for its two deck benches, so the slots free
+# for the main configuration's faults when it ends. Six workers let the deck
+# benches fill the slots' gaps. The side logs are printed when the main run ends.
+SLOT_DIR := $(CURDIR)/build/slots
+CORES := $(shell nproc)
+ELECTRODE_SLOTS := $(if $(filter 1 2,$(CORES)),,$(SLOT_DIR)/$(shell expr $(CORES) - 1).lock $(SLOT_DIR)/$(shell expr $(CORES) - 2).lock)
+check: export FLOMANT_SIM_SLOT_DIR := $(SLOT_DIR)
 check: cosim layout
-	mkdir -p build
-	signoff run signoff/electrode.toml -j 2 > build/check_electrode.log 2>&1 & electrode=$$!; \
+	mkdir -p build $(SLOT_DIR)
+	$(foreach slot,$(ELECTRODE_SLOTS),flock $(slot)) signoff run signoff/electrode.toml -j 2 > build/check_electrode.log 2>&1 & electrode=$$!; \
 	signoff run signoff/integrator.toml -j 1 > build/check_integrator.log 2>&1 & drawn=$$!; \
 	status=0; \
 	$(MAKE) ctrl test || status=1; \

@@ -28,10 +28,13 @@ FIGURE_LINE = re.compile(r"^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*\S+\s*$")
 RUNS = ROOT / "build" / "runs"
 ABSOLUTE_PATH = re.compile(r"(/[^\s\"'()=]+)")
 
-# The command benches' ngspice processes share this many slots, so that the
-# benches' own parallel decks do not crowd the cores. The default leaves two
-# cores to the shorted-electrode configuration, whose benches run beside.
+# The command benches' ngspice processes share one slot a core, so that the
+# benches' own parallel decks do not crowd the cores. FLOMANT_SIM_SLOTS sets the
+# count, and FLOMANT_SIM_SLOT_DIR a folder of slots that other runs share: make
+# check gives every configuration and planted fault the same folder and holds
+# two slots for the shorted-electrode benches while they run.
 SLOTS_VARIABLE = "FLOMANT_SIM_SLOTS"
+SLOT_DIR_VARIABLE = "FLOMANT_SIM_SLOT_DIR"
 
 
 class BenchError(RuntimeError):
@@ -203,12 +206,12 @@ def slot_count() -> int:
         if not value.isdigit() or int(value) < 1:
             raise BenchError(f"{SLOTS_VARIABLE} must be a whole number of at least 1, not {value!r}")
         return int(value)
-    return max(1, len(os.sched_getaffinity(0)) - 2)
+    return len(os.sched_getaffinity(0))
 
 
 def take_slot():
     """Wait for a free simulation slot and return its file, locked."""
-    folder = RUNS / "slots"
+    folder = Path(os.environ.get(SLOT_DIR_VARIABLE) or RUNS / "slots")
     folder.mkdir(parents=True, exist_ok=True)
     while True:
         for index in range(slot_count()):

@@ -119,6 +119,18 @@ def test_slot_count_from_the_environment(monkeypatch):
             simulation.slot_count()
 
 
+def test_slots_in_a_shared_folder(runner, tmp_path, monkeypatch):
+    shared = tmp_path / "shared"
+    monkeypatch.setenv(simulation.SLOT_DIR_VARIABLE, str(shared))
+    # Another run holds slot 0, so this one takes slot 1
+    shared.mkdir()
+    with open(shared / "0.lock", "w") as other:
+        fcntl.flock(other, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        slot = simulation.take_slot()
+        assert Path(slot.name).name == "1.lock"
+        slot.close()
+
+
 def test_slots_are_held_until_released(runner):
     held = [simulation.take_slot(), simulation.take_slot()]
     # Both of the two slots are taken, so a third may not be had at once

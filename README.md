@@ -140,7 +140,7 @@ To route the controller and write it as transistors for the power-down bench (bu
     make ctrl
     make plots
 
-`make check` draws the core and starts two configurations at once: signoff/electrode.toml, the shorted-electrode case of the design review, whose sensor conversion runs 520 clocks to its OVF stop, and signoff/integrator.toml, which checks the core with KLayout's and Magic's DRC, matches it to the schematic with Netgen, extracts its capacitance, and simulates the OTA loop bench on the extracted core at tt, ss_cold and ff_hot. Beside them it routes the controller, runs the pytest tests and then signoff/flomant.toml. The conversion benches conv_1p5, conv_0p3 and conv_6p0 run their CAL and sensor conversions as two ngspice processes at once. A deck that two benches share is simulated once a run (benches/simulation.py keeps finished runs by their deck's content in build/runs): the three benches at tt share one CAL conversion, and conv_1p5 takes the model bench's block runs for its model agreement row. The command benches' simulations share the cores but two (FLOMANT_SIM_SLOTS sets the count).
+`make check` draws the core and starts two configurations at once: signoff/electrode.toml, the shorted-electrode case of the design review, whose sensor conversion runs 520 clocks to its OVF stop, and signoff/integrator.toml, which checks the core with KLayout's and Magic's DRC, matches it to the schematic with Netgen, extracts its capacitance, and simulates the OTA loop bench on the extracted core at tt, ss_cold and ff_hot. Beside them it routes the controller, runs the pytest tests and then signoff/flomant.toml. The conversion benches conv_1p5, conv_0p3 and conv_6p0 run their CAL and sensor conversions as two ngspice processes at once. A deck that two benches share is simulated once a run (benches/simulation.py keeps finished runs by their deck's content in build/runs): the three benches at tt share one CAL conversion, and conv_1p5 takes the model bench's block runs for its model agreement row. The command benches' simulations take one slot a core, two of which the shorted-electrode configuration holds while it runs (benches/simulation.py).
 
 CI is .ci/run, which installs its packages, calls `make check`, and prints its wall time and the CPU time of every process that make check ran. The rehearsal of commit 75edc4f on 8 cores took 4,619 s (77 minutes) after the installs and 30,272 s (8.4 hours) of CPU, within CI's limit of 120 minutes but far over the 30 minutes and 4 CPU-hours that CI aims at. signoff/electrode.toml was the longest part, 3,890 s, nearly all of it the 520-clock shorted conversion. In signoff/flomant.toml the benches took 3,761 s and the four planted faults 688 s. Up to 15 simulations shared the 8 cores while the five conversion benches ran, and each conversion then needed 1.7 times the CPU that it needs alone (the 1.5 pF CAL deck at tt 1,231 s against 717 s), which the design notes record under CI time.
 

@@ -425,7 +425,7 @@ Three changes after the rehearsal of 75edc4f, which missed the issue's budget of
 
 - Each deck is simulated once in a sign-off run. benches/simulation.py keys a finished run by the content of its deck: the text, the netlist without its comment lines, the contents of the project files that the deck names (such as the cosimulated controller), the ngspice init lines and ngspice's version. A bench that needs a deck which another bench has run takes that run's log and outputs, and one that finds the deck running waits for it. A failed or stopped run is not kept, so the next bench simulates the deck itself. The runs are kept in build/runs, which a clean clone does not have. ngspice gives the same output for the same input, so a reused run is the run. conv_1p5 now takes the model's block runs from the model bench of its corner, which it before simulated again, and reads them after its two conversions.
 - The CAL conversion is one deck, benches/conv_cal.sp, with the 1.5 pF electrode in every bench, so conv_1p5, conv_0p3 and conv_6p0 at tt share one CAL run. The sensor's plates are parked through CAL. In the rehearsal of 75edc4f, Cs read n = 2, m = 160 with 0.3, 1.5 and 6 pF attached, VCM's snapshot was 0.509511, 0.509516 and 0.509517 V, and the trip came at 14.0016 us in all three. The calibrations of 0.3 and 6 pF with their own electrode attached are therefore no longer simulated. cal_short still checks the one electrode that changes the calibration, a short.
-- The command benches' ngspice runs share a fixed count of slots. The default is the cores less two, which the shorted-electrode configuration keeps, and FLOMANT_SIM_SLOTS sets it. A run takes a slot's lock and hands it to ngspice, so the slot frees when ngspice ends. signoff/flomant.toml runs with six workers, so deck benches fill the cores that the slots leave. Without the slots, the rehearsal of 75edc4f had up to 15 simulations on 8 cores. Sixteen copies of a 40 us slice of the CAL deck took 169 s of CPU each on average, against 135 s alone and 142 s for eight at once.
+- The command benches' ngspice runs share one slot a core (FLOMANT_SIM_SLOTS sets another count). A run takes a slot's lock and hands it to ngspice, so the slot frees when ngspice ends. `make check` puts the slots in one folder for every configuration and for the planted faults' copies, and holds two of them for the shorted-electrode configuration while it runs. signoff/flomant.toml runs with six workers, so deck benches fill the cores that the slots leave. Without the slots, the rehearsal of 75edc4f had up to 15 simulations on 8 cores. Sixteen copies of a 40 us slice of the CAL deck took 169 s of CPU each on average, against 135 s alone and 142 s for eight at once.
 
 KLU was tried again on whole decks at tt. Each deck was run by hand in a scratch copy of the rehearsal's run folder with `.options klu` added, mostly with three others beside it. The results below are what got kept:
 
