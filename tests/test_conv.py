@@ -148,6 +148,7 @@ def bench(tmp_path, monkeypatch):
     run = tmp_path / "run"
     run.mkdir()
     monkeypatch.setattr(simulation, "RUNS", tmp_path / "runs")
+    monkeypatch.delenv(simulation.SLOT_DIR_VARIABLE, raising=False)
     (tmp_path / "header.spice").write_text(".temp 27\n")
     (tmp_path / "cells.spice").write_text(".subckt integrator a b\n.ends\n")
     (tmp_path / "deck.sp").write_text(DECK)

@@ -45,6 +45,8 @@ sys.exit(1 if "fail" in deck else 0)
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{bin_folder}:{Path(sys.executable).parent}:/usr/bin:/bin")
     monkeypatch.setenv(simulation.SLOTS_VARIABLE, "2")
+    # make check shares a slot folder with its simulations, which the tests must not take
+    monkeypatch.delenv(simulation.SLOT_DIR_VARIABLE, raising=False)
 
     def count() -> int:
         return len(calls.read_text().splitlines()) if calls.exists() else 0
