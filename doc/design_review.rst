@@ -278,17 +278,20 @@ follow.
        plan's estimate of a two-conversion bench was three to five times
        low.
      - serious
-     - Partly fixed. The conversion benches run their CAL and sensor
-       decks as two processes at once, the model bench lost its own
-       conversion and runs its block decks at once, conv_1p5 prints the
-       model agreement, the charge decks bypass idle devices, the
-       power-down bench averages four clocks with KLU, and the side
-       configurations start first. The CI rehearsal of commit 75edc4f took
-       4,619 s and 30,272 s of CPU, still over the aim of 30 minutes and
-       4 CPU-hours. The charge decks were found to hold more transistors
-       than a conversion rather than to step worse, and the shorted
-       conversion (3,890 s) sets the wall time. Listed in
-       ``signoff/pending``.
+     - Fixed within the project's budget for CI of 40 minutes and 5 CPU-hours.
+       The conversion benches run their CAL and sensor decks as two
+       processes at once, the model bench lost its own conversion and runs
+       its block decks at once, conv_1p5 prints the model agreement, the
+       charge decks bypass idle devices, the power-down bench averages four
+       clocks, and the conversion, charge, trip, offset and power-down decks
+       use KLU. Each deck is simulated once a run and the three benches at
+       tt share one CAL conversion, and the command benches' simulations
+       take one slot a core, two of which the shorted-electrode run holds.
+       The CI rehearsal of commit ce59292 took 2,103 s and 12,717 s of CPU
+       on 8 cores, against 4,619 s and 30,272 s for commit 75edc4f. The aim
+       of 30 minutes is not reached: the comparator-offset samples, the
+       controller's flow and the planted faults still wait for the
+       conversions (design notes, Shared runs, simulation slots and KLU).
      - The wall time and CPU time that ``.ci/run`` prints at its end.
    * - R23
      - The model carries no random part of ΔC and no OTA offset, although

@@ -55,7 +55,7 @@ The controller runs inside ngspice through d_cosim with Verilator (rtl/flomant_c
 
 ## Results
 
-The whole-circuit figures below simulate the drawn and extracted integrator core (capacitance only) with every other block as a schematic with estimated wire loads, and the model and controller rows come from their own benches. Each comes from a rehearsal of CI on commit 75edc4f, `bash .ci/run` in a clean clone with an empty HOME, whose `signoff run signoff/flomant.toml` ended SIGNOFF OPEN, with only the rows of signoff/pending failing, and whose runs of signoff/electrode.toml (the shorted-electrode rows) and signoff/integrator.toml each ended SIGNOFF PASS. The same runs drew the datasheet's plots. Against the rehearsal of commit 85af1e0 the 0.3 pF word moved from 191 to 192, because the split bench's sensor conversion is now a first conversion after power-up, the wake figures fell because the bench now judges against reference copies, and the charge rows moved by up to 0.04 fC with the charge decks' device bypass (Design notes, Split benches and the charge decks). Rows marked unmet are listed in signoff/pending.
+The whole-circuit figures below simulate the drawn and extracted integrator core (capacitance only) with every other block as a schematic with estimated wire loads, and the model and controller rows come from their own benches. Each comes from a rehearsal of CI on commit ce59292, `bash .ci/run` in a clean clone with an empty HOME, whose `signoff run signoff/flomant.toml` ended SIGNOFF OPEN, with only the rows of signoff/pending failing, and whose runs of signoff/electrode.toml (the shorted-electrode rows) and signoff/integrator.toml each ended SIGNOFF PASS. The same runs drew the datasheet's plots. Against the rehearsal of commit 85af1e0 the 0.3 pF word moved from 191 to 192, because the split bench's sensor conversion is now a first conversion after power-up, the wake figures fell because the bench now judges against reference copies, and the charge rows moved by up to 0.04 fC with the charge decks' device bypass (Design notes, Split benches and the charge decks). Against the rehearsal of commit 75edc4f the sample trip at ff_hot moved from 124.6 to 125.0 counts and the charge rows by up to 0.04%, with KLU in their decks, and the model's longest conversion at ff_hot from 282 to 283 clocks (Design notes, Shared runs, simulation slots and KLU). Rows marked unmet are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -75,9 +75,9 @@ The whole-circuit figures below simulate the drawn and extracted integrator core
 | comparator offset, mean and 3 sigma of 30 samples | within 2 mV | -0.92 to 1.16 mV | -0.90 to 0.94 mV | -1.12 to 1.64 mV | comp_offset | met |
 | calibration word with the sensor shorted | at most 4 counts | 0 | | | cal_short (electrode) | met |
 | sensor word with the sensor shorted | OVF | OVF | | | sensor_short (electrode) | met |
-| sample trip (project row) | 120 to 128 counts | 124.2 | 123.2 | 124.6 | model (trip deck) | met |
-| per-clock charge on C2 (project row) | within 1% of dC·Vr | +0.36% | +0.79% | -0.37% | model (core_charge deck) | met |
-| charge of a SAMPLE clock, sensor (project row) | within 0.5% of Cx·Vr at 0.3 pF | +0.05% | +0.27% | +0.09% | model (sample_charge deck) | met |
+| sample trip (project row) | 120 to 128 counts | 124.2 | 123.2 | 125.0 | model (trip deck) | met |
+| per-clock charge on C2 (project row) | within 1% of dC·Vr | +0.32% | +0.76% | -0.40% | model (core_charge deck) | met |
+| charge of a SAMPLE clock, sensor (project row) | within 0.5% of Cx·Vr at 0.3 pF | +0.06% | +0.25% | +0.11% | model (sample_charge deck) | met |
 | charge of a SAMPLE clock, Cs (project row) | within 0.5% of Cs·Vr | +0.02% | +0.04% | 0.00% | model (sample_charge deck) | met |
 | comparator falls in a CONVERT (project row) | at most 1 | 1 | 2 | 2 | conv_1p5 | unmet |
 | gate peak on-resistance (project row) | at most 67 kohm | 5.5 kohm | 17.9 kohm | 3.4 kohm | switch_ron | met |
@@ -91,7 +91,7 @@ The model and controller rows of the same rehearsal:
 | worst calibrated error over 0.25 to 8 pF, model with noise | at most 2.5% | 1.20% | 1.41% | 1.24% | model | met |
 | the same, stretch | at most 1.5% | 1.20% | 1.41% | 1.24% | model | met (stretch) |
 | model mantissa against the transistors at 1.5 pF | at most 2 counts | 0 | 1 | 1 | conv_1p5 | met |
-| longest conversion over the range, model | at most 320 clocks | 283 | 283 | 282 | model | met |
+| longest conversion over the range, model | at most 320 clocks | 283 | 283 | 283 | model | met |
 | controller bench failures, 73 cases | 0 | 0 | | | logic_bench | met |
 | controller outputs unknown after reset | 0 | 0 | | | logic_reset | met |
 | route violations | 0 | 0 | | | logic_flow | met |
@@ -142,6 +142,6 @@ To route the controller and write it as transistors for the power-down bench (bu
 
 `make check` draws the core and starts two configurations at once: signoff/electrode.toml, the shorted-electrode case of the design review, whose sensor conversion runs 520 clocks to its OVF stop, and signoff/integrator.toml, which checks the core with KLayout's and Magic's DRC, matches it to the schematic with Netgen, extracts its capacitance, and simulates the OTA loop bench on the extracted core at tt, ss_cold and ff_hot. Beside them it routes the controller, runs the pytest tests and then signoff/flomant.toml. The conversion benches conv_1p5, conv_0p3 and conv_6p0 run their CAL and sensor conversions as two ngspice processes at once. A deck that two benches share is simulated once a run (benches/simulation.py keeps finished runs by their deck's content in build/runs): the three benches at tt share one CAL conversion, and conv_1p5 takes the model bench's block runs for its model agreement row. The command benches' simulations take one slot a core, two of which the shorted-electrode configuration holds while it runs (benches/simulation.py).
 
-CI is .ci/run, which installs its packages, calls `make check`, and prints its wall time and the CPU time of every process that make check ran. The rehearsal of commit 75edc4f on 8 cores took 4,619 s (77 minutes) after the installs and 30,272 s (8.4 hours) of CPU, within CI's limit of 120 minutes but far over the 30 minutes and 4 CPU-hours that CI aims at. signoff/electrode.toml was the longest part, 3,890 s, nearly all of it the 520-clock shorted conversion. In signoff/flomant.toml the benches took 3,761 s and the four planted faults 688 s. Up to 15 simulations shared the 8 cores while the five conversion benches ran, and each conversion then needed 1.7 times the CPU that it needs alone (the 1.5 pF CAL deck at tt 1,231 s against 717 s), which the design notes record under CI time.
+CI is .ci/run, which installs its packages, calls `make check`, and prints its wall time and the CPU time of every process that make check ran. The rehearsal of commit ce59292 on 8 cores took 2,103 s (35 minutes) after the installs and 12,717 s (3.5 hours) of CPU, within the project's budget for CI of 40 minutes and 5 CPU-hours and within CI's limit of 120 minutes, but over the 30 minutes that CI aims at. In it signoff/flomant.toml took 1,639 s for its benches and 372 s for its four planted faults, and signoff/electrode.toml, whose 520-clock shorted conversion runs beside them, 1,413 s. The rehearsal of commit 75edc4f, before the shared runs and slots, took 4,619 s and 30,272 s of CPU. The design notes record both under CI time and Shared runs, simulation slots and KLU.
 
 The design notes (in doc/) keep each block's design, its failures and their fixes, and a reading of the conversion waveforms, and the design review keeps the review of the plan.

@@ -75,7 +75,7 @@ Each figure names its source. Transistor figures simulate the whole circuit in n
 | code error, uncalibrated | 8 pF | 3 counts | | | 4 counts | extracted |
 | model mantissa against transistors | 1.5 pF | 0 | 1 | 1 count | 2 counts | model and extracted |
 | conversion time | 1.5 pF, first RESET clock to DONE | 250 | 218 | 145 clocks | 270 clocks | extracted |
-| conversion time | 0.25 to 8 pF, longest | 283 | 283 | 282 clocks | 320 clocks | model |
+| conversion time | 0.25 to 8 pF, longest | 283 | 283 | 283 clocks | 320 clocks | model |
 | wake-up | power-down release to the first valid conversion clock | 4.08 us | 4.20 us | 3.00 us | 5 us | extracted |
 | start-up | after a 10 us supply ramp | 1.42 us | 3.90 us | 0 us | 5 us | extracted |
 | active power | analog blocks, 1.5 pF conversion | 200.5 uW | | | 400 uW | extracted |
@@ -88,13 +88,13 @@ Each figure names its source. Transistor figures simulate the whole circuit in n
 | controller | outputs unknown after reset | 0 | | | 0 | RTL |
 | controller | route violations, slack at the slow and fast Liberty corners with a 5% derate | 0, 1.05 ns, 0.34 ns | | | 0, 0 ns, 0 ns | routed |
 
-Extracted means that the integrator core is the drawn layout, extracted with capacitance only, and that the rest of the circuit is as above. Every figure comes from one rehearsal of CI on commit 75edc4f, `bash .ci/run` in a clean clone.
+Extracted means that the integrator core is the drawn layout, extracted with capacitance only, and that the rest of the circuit is as above. Every figure comes from one rehearsal of CI on commit ce59292, `bash .ci/run` in a clean clone.
 
 The noise in the model is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Without noise the model's worst error is 0.52%, 0.82% and 0.78% at the three corners.
 
 ## Curves
 
-The plots are drawn by `make plots` (flomant/plots.py) from the run folders of a whole `signoff run signoff/flomant.toml`. Those below come from the rehearsal of CI on commit 75edc4f.
+The plots are drawn by `make plots` (flomant/plots.py) from the run folders of a whole `signoff run signoff/flomant.toml`. Those below come from the rehearsal of CI on commit ce59292.
 
 ![Calibrated error against Cx](calibrated_error.png)
 

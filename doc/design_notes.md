@@ -421,11 +421,34 @@ The power-down bench now averages four idle clocks from 10 us (a 20 us run at ff
 
 ### Shared runs, simulation slots and KLU
 
-Three changes after the rehearsal of 75edc4f, which missed the issue's budget of 40 minutes and 5 CPU-hours:
+Three changes after the rehearsal of 75edc4f, which missed the project's budget for CI of 40 minutes and 5 CPU-hours:
 
 - Each deck is simulated once in a sign-off run. benches/simulation.py keys a finished run by the content of its deck: the text, the netlist without its comment lines, the contents of the project files that the deck names (such as the cosimulated controller), the ngspice init lines and ngspice's version. A bench that needs a deck which another bench has run takes that run's log and outputs, and one that finds the deck running waits for it. A failed or stopped run is not kept, so the next bench simulates the deck itself. The runs are kept in build/runs, which a clean clone does not have. ngspice gives the same output for the same input, so a reused run is the run. conv_1p5 now takes the model's block runs from the model bench of its corner, which it before simulated again, and reads them after its two conversions.
 - The CAL conversion is one deck, benches/conv_cal.sp, with the 1.5 pF electrode in every bench, so conv_1p5, conv_0p3 and conv_6p0 at tt share one CAL run. The sensor's plates are parked through CAL. In the rehearsal of 75edc4f, Cs read n = 2, m = 160 with 0.3, 1.5 and 6 pF attached, VCM's snapshot was 0.509511, 0.509516 and 0.509517 V, and the trip came at 14.0016 us in all three. The calibrations of 0.3 and 6 pF with their own electrode attached are therefore no longer simulated. cal_short still checks the one electrode that changes the calibration, a short.
 - The command benches' ngspice runs share one slot a core (FLOMANT_SIM_SLOTS sets another count). A run takes a slot's lock and hands it to ngspice, so the slot frees when ngspice ends. `make check` puts the slots in one folder for every configuration and for the planted faults' copies, and holds two of them for the shorted-electrode configuration while it runs. signoff/flomant.toml runs with six workers, so deck benches fill the cores that the slots leave. Without the slots, the rehearsal of 75edc4f had up to 15 simulations on 8 cores. Sixteen copies of a 40 us slice of the CAL deck took 169 s of CPU each on average, against 135 s alone and 142 s for eight at once.
+
+The CI rehearsal of commit 55330d3, with the first two changes and with six slots (the cores less two), took 2,617 s after the installs and 15,477 s of CPU. signoff/flomant.toml ended SIGNOFF OPEN with only comparator_falls failing, its benches took 2,022 s and its faults 457 s. signoff/electrode.toml took 1,767 s and ended SIGNOFF PASS, as did signoff/integrator.toml. Every deck ran once: the three benches at tt took the CAL run of conv_0p3, and the model's blocks ran once a corner, in the model bench or in conv_1p5, whichever came first. Three things still cost wall time:
+
+- The model bench at tt took one of the six slots at the start, so the sensor decks of conv_1p5 and conv_6p0 at tt waited about 650 s for the CAL decks to end. Their benches then took 1,521 and 1,573 s.
+- The controller's flow is listed last and ran alone for its last two minutes.
+- The model's planted fault ran its three corners on six slots, although the shorted-electrode run had ended.
+
+So the slots now have one folder in `make check`, which the faults' copies share, with one slot a core. The shorted-electrode run holds two of them while it runs, and the controller's benches come right after the model bench.
+
+The first rehearsal of that change (commit f05e9a9) failed in its pytest step. `make check` exports the slot folder, and two tests of the deck runner took slots from it instead of from their own folder, so they looked for lock files in the wrong place. The tests now clear the variable (commit ce59292). CI was stopped there, and the rehearsal was run again.
+
+The CI rehearsal of commit ce59292 took 2,103 s (35 minutes) after the installs and 12,717 s (3.5 hours) of CPU, within the project's budget for CI of 40 minutes and 5 CPU-hours but over the 30 minutes that CI aims at. signoff/flomant.toml ended SIGNOFF OPEN with only comparator_falls failing (1, 2 and 2 falls); its benches took 1,639 s and its four faults 372 s. signoff/electrode.toml took 1,413 s and signoff/integrator.toml under a minute, and both ended SIGNOFF PASS. The times of the files in the run folders show where the wall time of signoff/flomant.toml went, in seconds from its start (92 s after `make check` began):
+
+| Part | From | To |
+|---|---|---|
+| conv_1p5 at the three corners, conv_0p3, conv_6p0 | 0 | 873 to 1,160 |
+| model at tt, ss_cold and ff_hot, one after another in the sixth worker | 0 | 1,050 |
+| conv_8p0, wake, startup, pd, ota_loop, preamp_loop | 895 | 1,365 |
+| comp_offset, 90 samples | 1,051 | 1,572 |
+| logic_bench, logic_reset, logic_flow, switch_ron, nonoverlap_check | 1,547 | 1,639 |
+| the four planted faults | 1,639 | 2,011 |
+
+signoff started the controller's benches only after it had started the last of comp_offset's samples, so its order of dispatch is not the order of the list in every case. What is left to reach 30 minutes lies in this tail: the 90 comparator-offset samples, the controller's flow and the planted faults, which all wait for the conversions.
 
 KLU was tried again on whole decks at tt. Each deck was run by hand in a scratch copy of the rehearsal's run folder with `.options klu` added, mostly with three others beside it. The results below are what got kept:
 
@@ -438,7 +461,9 @@ KLU was tried again on whole decks at tt. Each deck was run by hand in a scratch
 | trip | 203 s | 150 s | trip_counts 124.153 against 124.156 |
 | comp_offset, one sample | 51 s | 45 s | offset, threshold, decision and hold figures the same |
 
-Every change is within the 0.05 fC that the issue allows the charge decks. The earlier trial in the table above saw no gain on a 30 us conversion slice, and that trial was not run again. The noise and AC decks keep the default solver, because KLU breaks .noise. The model bench at tt with these decks read error_pct 1.195%, as in the rehearsal of 75edc4f (`signoff sim signoff/flomant.toml conv_1p5 model conv_0p3 --corner tt -j 3`, working tree on 51f6226).
+Every change is within the 0.05 fC by which a change of solver settings may move the charge decks' figures. The earlier trial in the table above saw no gain on a 30 us conversion slice, and that trial was not run again. The noise and AC decks keep the default solver, because KLU breaks .noise. The model bench at tt with these decks read error_pct 1.195%, as in the rehearsal of 75edc4f (`signoff sim signoff/flomant.toml conv_1p5 model conv_0p3 --corner tt -j 3`, working tree on 51f6226).
+
+The trip deck at ff_hot reads 124.99 counts with KLU in the rehearsal of ce59292, against 124.6 in the rehearsal of 75edc4f. The same deck from that run folder, run again by hand with `.options klu` removed, reads 124.647 counts (95 s of CPU), so the solver alone moves it by 0.34 counts at ff_hot, against 0.003 counts at tt. Both lie within the row's 120 to 128 counts. In the same rehearsal the per-clock charge moved by 0.03 to 0.04% of ΔC·Vr at the three corners, the sensor's SAMPLE charge by up to 0.02% of Cx·Vr, and the model's longest conversion at ff_hot from 282 to 283 clocks; the other rows read as in the rehearsal of 75edc4f.
 
 ## Not run yet
 
