@@ -75,9 +75,11 @@ CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc
 crossings: cosim ctrl layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
 
-# The 1.5 pF conversion under five fixed mismatch seeds at tt, outside CI
+# The 1.5 pF conversion under five fixed mismatch seeds at tt, and the 0.3 pF one
+# at tt and ss_cold, outside CI
 mismatch: cosim layout
-	signoff sim benches/mismatch.toml conv_1p5 --corner tt --samples 5 --out build/mismatch
+	signoff sim benches/mismatch.toml conv_1p5 conv_0p3 --corner tt --samples 5 --out build/mismatch
+	signoff sim benches/mismatch.toml conv_0p3 --corner ss_cold --samples 5 --out build/mismatch_ss_cold
 
 # The shorted-electrode configuration (two benches, one of them the 520-clock
 # shorted conversion, the longest run of CI) and the drawn core start first, beside

@@ -148,8 +148,15 @@ let cmp_falls = 0
 let conversions = with_cal + with_sensor
 let conversion = 1
 while conversion le conversions
+  * Start each measure from a marker, since a failed one keeps the last conversion's value
+  let t_convert = 1e30
+  let t_end = 1e30
   meas tran t_convert when v(conv)=$&half rise=$&conversion
   meas tran t_end when v(done)=$&half rise=$&conversion
+  if (t_convert gt 1e29) | (t_end gt 1e29)
+    echo "no CONVERT window for conversion $&conversion"
+    let cmp_falls = 1e30
+  end
   let in_convert = (time_after gt t_convert) * (time_after lt t_end)
   let falls = floor(mean(cmp_fell * in_convert) * (points - 1) + 0.5)
   echo "cmp_falls_$&conversion = $&falls"

@@ -106,8 +106,10 @@ def main(argv=None) -> int:
     # Start both conversions, the CAL one unless another bench of this corner runs it
     cal_deck = CAL_DECK.read_text()
     halves = half_params(cal_deck, deck)
-    runs = {"cal": Simulation("cal", cal_deck, CAL_FIGURES, cosim=True, params=halves["cal"]),
-            "sensor": Simulation("sensor", deck, SENSOR_FIGURES, cosim=True, params=halves["sensor"])}
+    # The conversions are the longest runs of a sign-off, so they take the slots first
+    runs = {"cal": Simulation("cal", cal_deck, CAL_FIGURES, cosim=True, params=halves["cal"], priority=2),
+            "sensor": Simulation("sensor", deck, SENSOR_FIGURES, cosim=True, params=halves["sensor"],
+                                 priority=2)}
     failures, results, nominal = [], {}, None
     try:
         for run in runs.values():

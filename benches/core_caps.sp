@@ -5,7 +5,7 @@
 * by 1 V/us while the plates around it are held at 0 V, so the current of a
 * holding source is its coupling to the ramped plate, 1 nA for each fF.
 vdd vdd 0 {vdd}
-xint s fb fb vcm vr vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 csa csb vdd 0 integrator
+xint s fb fb vcm vr vdd vdd 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 csa csb vdd 0 integrator
 vvcm vcm 0 0
 vvr vr 0 0
 

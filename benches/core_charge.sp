@@ -20,7 +20,7 @@ xplate plate 0 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=39.85
 xbias low vcm_chg ib_ota ib_cmp vcm vdd 0 bias
 * comparator bias stand-in, about 5 uA
 rcmp ib_cmp vdd 100k
-xnov clk low p1 p1e p2 p2e stb vdd 0 nonoverlap
+xnov clk low p1 p1e p2 p2e stb p1a vdd 0 nonoverlap
 
 * CONVERT drivers: conv, hold_s and park_c high, every other enable low
 xdrv clk p1 p1e p2 p2e low low high low low low
@@ -34,7 +34,7 @@ xhold clk p1 p1e p2 p2e low low low high high low
 + h_l1vr h_l1vss h_r1vcm h_r1s h_l2vr h_l2vss
 + h_cxa_vr h_cxa_vss h_cxb_s h_cxb_vcm h_csa_vr h_csa_vss h_csb_s h_csb_vcm h_az vdd 0 swdrv
 
-xint s out out vcm vr ib_ota low p1e p2e p1e p2e rst_int
+xint s out out vcm vr ib_ota low p1e p2e p1e p2e rst_int p1a
 + l1vr l1vss g_r1vcm g_r1s l2vr l2vss g_r1vcm g_r1s csa csb vdd 0 integrator
 
 * comparator input stand-in, 1 pF

@@ -5,8 +5,8 @@
 
 * One static switch configuration of the integrator with its bench surroundings.
 * The enables are tied to vdd or ground, and sens joins the sensor to s.
-.subckt ota_loop_config out fb vdd sq=0 svcm=0 tvcm=0 tn=0 rst=0 l1vr=0 l1vss=0 r1vcm=0 r1s=0 l2vr=0 l2vss=0 r2vcm=0 r2s=0 sens=0
-xdut s fb out vcm vr ibp pd g_sq g_svcm g_tvcm g_tn g_rst g_l1vr g_l1vss g_r1vcm g_r1s g_l2vr g_l2vss g_r2vcm g_r2s vcm vcm vdd 0 integrator
+.subckt ota_loop_config out fb vdd sq=0 svcm=0 tvcm=0 tn=0 rst=0 cm=0 l1vr=0 l1vss=0 r1vcm=0 r1s=0 l2vr=0 l2vss=0 r2vcm=0 r2s=0 sens=0
+xdut s fb out vcm vr ibp pd g_sq g_svcm g_tvcm g_tn g_rst g_cm g_l1vr g_l1vss g_r1vcm g_r1s g_l2vr g_l2vss g_r2vcm g_r2s vcm vcm vdd 0 integrator
 
 * static enables
 vsq g_sq 0 {sq*vdd}
@@ -14,6 +14,7 @@ vsvcm g_svcm 0 {svcm*vdd}
 vtvcm g_tvcm 0 {tvcm*vdd}
 vtn g_tn 0 {tn*vdd}
 vrst g_rst 0 {rst*vdd}
+vgcm g_cm 0 {cm*vdd}
 vl1vr g_l1vr 0 {l1vr*vdd}
 vl1vss g_l1vss 0 {l1vss*vdd}
 vr1vcm g_r1vcm 0 {r1vcm*vdd}
@@ -61,23 +62,23 @@ vdd vdd 0 {vdd}
 * so that one AC run gives both probe measurements.
 
 * reset, P1 with C2 shorted
-xrv arv brv vdd ota_loop_config sq=1 tvcm=1 rst=1 l1vr=1 r1vcm=1 l2vss=1 r2vcm=1
+xrv arv brv vdd ota_loop_config sq=1 tvcm=1 cm=1 rst=1 l1vr=1 r1vcm=1 l2vss=1 r2vcm=1
 vprv brv arv dc 0 ac 1
-xri ari bri vdd ota_loop_config sq=1 tvcm=1 rst=1 l1vr=1 r1vcm=1 l2vss=1 r2vcm=1
+xri ari bri vdd ota_loop_config sq=1 tvcm=1 cm=1 rst=1 l1vr=1 r1vcm=1 l2vss=1 r2vcm=1
 vpri bri ari dc 0
 ipri 0 bri dc 0 ac 1
 
 * sample P1, sensor on s
-xsv asv bsv vdd ota_loop_config sq=1 tvcm=1 l1vr=1 r1vcm=1 l2vss=1 r2vcm=1 sens=1
+xsv asv bsv vdd ota_loop_config sq=1 tvcm=1 cm=1 l1vr=1 r1vcm=1 l2vss=1 r2vcm=1 sens=1
 vpsv bsv asv dc 0 ac 1
-xsi asi bsi vdd ota_loop_config sq=1 tvcm=1 l1vr=1 r1vcm=1 l2vss=1 r2vcm=1 sens=1
+xsi asi bsi vdd ota_loop_config sq=1 tvcm=1 cm=1 l1vr=1 r1vcm=1 l2vss=1 r2vcm=1 sens=1
 vpsi bsi asi dc 0
 ipsi 0 bsi dc 0 ac 1
 
 * convert P1, C1 and C1+dC on s
-xcv acv bcv vdd ota_loop_config sq=1 tvcm=1 l1vss=1 r1s=1 l2vr=1 r2s=1
+xcv acv bcv vdd ota_loop_config sq=1 tvcm=1 cm=1 l1vss=1 r1s=1 l2vr=1 r2s=1
 vpcv bcv acv dc 0 ac 1
-xci aci bci vdd ota_loop_config sq=1 tvcm=1 l1vss=1 r1s=1 l2vr=1 r2s=1
+xci aci bci vdd ota_loop_config sq=1 tvcm=1 cm=1 l1vss=1 r1s=1 l2vr=1 r2s=1
 vpci bci aci dc 0
 ipci 0 bci dc 0 ac 1
 

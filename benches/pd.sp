@@ -45,7 +45,7 @@ vdd_bias vdd_bias 0 {vdd}
 xbias hi lo b_ibota b_ibcmp b_vcm vdd_bias 0 bias
 * Non-overlap generator with the clock running
 vdd_nov vdd_nov 0 {vdd}
-xnov clk hi n_p1 n_p1e n_p2 n_p2e n_stb vdd_nov 0 nonoverlap
+xnov clk hi n_p1 n_p1e n_p2 n_p2e n_stb n_p1a vdd_nov 0 nonoverlap
 * Switch drivers
 vdd_drv vdd_drv 0 {vdd}
 xdrv clk lo lo lo lo lo lo lo hi lo hi
@@ -53,7 +53,7 @@ xdrv clk lo lo lo lo lo lo lo hi lo hi
 + d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd_drv 0 swdrv
 * Integrator core with its switches
 vdd_int vdd_int 0 {vdd}
-xint i_s i_out i_out i_vcm vr i_ib hi lo lo lo lo lo
+xint i_s i_out i_out i_vcm vr i_ib hi lo lo lo lo lo lo
 + lo hi hi lo lo hi hi lo i_csa i_csb vdd_int 0 integrator
 * Comparator
 vdd_cmp vdd_cmp 0 {vdd}

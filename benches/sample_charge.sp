@@ -17,7 +17,7 @@ xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xbias low vcm_chg ib_ota ib_cmp vcm vdd 0 bias
 * comparator bias stand-in, about 5 uA
 rcmp ib_cmp vdd 100k
-xnov clk low p1 p1e p2 p2e stb vdd 0 nonoverlap
+xnov clk low p1 p1e p2 p2e stb p1a vdd 0 nonoverlap
 
 * SAMPLE drivers: conv_n and c1_hold high, the sense plates' enables from the ports
 xdrv clk p1 p1e p2 p2e low low low high high low
@@ -25,7 +25,7 @@ xdrv clk p1 p1e p2 p2e low low low high high low
 + g_l1vr g_l1vss g_r1vcm g_r1s g_l2vr g_l2vss
 + cxa_vr cxa_vss cxb_s cxb_vcm csa_vr csa_vss csb_s csb_vcm az vdd 0 swdrv
 
-xint s out out vcm vr ib_ota low p1e p2e p1e p2e rst_int
+xint s out out vcm vr ib_ota low p1e p2e p1e p2e rst_int p1a
 + g_l1vr g_l1vss g_r1vcm g_r1s g_l2vr g_l2vss g_r1vcm g_r1s csa csb vdd 0 integrator
 
 * comparator input stand-in, 1 pF

@@ -90,8 +90,9 @@ def check_log(name: str, text: str, figures) -> dict:
 class Simulation:
     """One deck in its own folder under $SIGNOFF_DIR, started now and read later."""
 
-    def __init__(self, name: str, body: str, figures, cosim=False, params=None):
+    def __init__(self, name: str, body: str, figures, cosim=False, params=None, priority=0):
         self.name = name
+        self.priority = priority
         self.body = body
         self.figures = list(figures)
         self.cosim = cosim
@@ -136,7 +137,7 @@ class Simulation:
 
     def launch(self):
         # ngspice keeps the slot's lock, so the slot frees when the run ends
-        slot = take_slot()
+        slot = take_slot(self.priority)
         print(f"Simulating {self.name}", flush=True)
         self.started = time.monotonic()
         with open(self.folder / "run.log", "w") as log:
@@ -209,19 +210,50 @@ def slot_count() -> int:
     return len(os.sched_getaffinity(0))
 
 
-def take_slot():
-    """Wait for a free simulation slot and return its file, locked."""
+def take_slot(priority: int = 0):
+    """Wait for a free simulation slot and return its file, locked.
+
+    A run waits while a run of higher priority waits too, so that the longest
+    decks, which set the sign-off's wall time, take the slots first."""
     folder = Path(os.environ.get(SLOT_DIR_VARIABLE) or RUNS / "slots")
-    folder.mkdir(parents=True, exist_ok=True)
-    while True:
-        for index in range(slot_count()):
-            handle = open(folder / f"{index}.lock", "w")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                return handle
-            except BlockingIOError:
-                handle.close()
-        time.sleep(1)
+    queue = folder / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
+    ticket = queue / f"{priority}.{os.getpid()}.{time.monotonic_ns()}"
+    ticket.touch()
+    try:
+        while True:
+            if not outranked(queue, priority):
+                for index in range(slot_count()):
+                    handle = open(folder / f"{index}.lock", "w")
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                        return handle
+                    except BlockingIOError:
+                        handle.close()
+            time.sleep(1)
+    finally:
+        ticket.unlink(missing_ok=True)
+
+
+def outranked(queue: Path, priority: int) -> bool:
+    """Whether a live run of higher priority is waiting for a slot."""
+    for ticket in queue.iterdir():
+        try:
+            rank, pid, _ = ticket.name.split(".")
+            rank, pid = int(rank), int(pid)
+        except ValueError:
+            continue
+        if rank <= priority:
+            continue
+
+        # Drop the ticket of a run that was stopped while it waited
+        try:
+            os.kill(pid, 0)
+        except ProcessLookupError:
+            ticket.unlink(missing_ok=True)
+            continue
+        return True
+    return False
 
 
 def deck_key(deck: str, init: list[str], netlist: Path) -> str:

@@ -43,7 +43,7 @@ cvcmref vcm_ref 0 18p
 * and the C1 plates rest on VSS and VCM. The OTA output is then free to rail,
 * which leaves the bias diode's level unchanged.
 vrref vr_ref 0 0.3
-xintref s_ref oref oref vcm_ref vr_ref ota_ref pd_ref low_ref vdd_ref vdd_ref vdd_ref vdd_ref
+xintref s_ref oref oref vcm_ref vr_ref ota_ref pd_ref low_ref vdd_ref vdd_ref vdd_ref vdd_ref vdd_ref
 + low_ref vdd_ref vdd_ref low_ref low_ref vdd_ref vdd_ref low_ref
 + low_ref vcm_ref vdd_ref 0 integrator
 

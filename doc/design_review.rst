@@ -243,12 +243,21 @@ follow.
        conversion past 270 clocks beyond about 1.3 sigma (hand arithmetic
        on recorded runs).
      - serious
-     - Not fixed yet. The offset step that CM sees is to be removed or the
-       OTA offset cancelled, and the model is to carry Vos. Listed in
+     - CM joins s through its own switch (xsm), which opens before s-q
+       and closes after s-vcm has opened, so CM returns every clock the
+       charge it held in P1 and carries no offset onto C2. The OTA's input
+       pair and mirror have four times their gate area, which halves the
+       offset, and the model carries the per-clock charge under mismatch.
+       The CONVERT clock's random charge fell from 0.72 to 0.04 fC sigma
+       at tt. A SAMPLE clock keeps 0.16 to 0.24 fC sigma over the corners
+       through the sense plate and its shunt, so the SAMPLE row and the
+       model's error at plus and minus three sigma at ff_hot are listed in
        ``signoff/pending``.
-     - To come: a short per-clock charge bench under 30 mismatch samples
-       at every corner, the model at plus and minus three sigma, and a
-       0.3 pF conversion under five seeds at tt and ss_cold.
+     - ``clock_charge`` under 30 mismatch samples at every corner (project
+       rows ``clock_charge_sample`` and ``clock_charge_convert``),
+       ``nonoverlap_check`` for the switch's edges (``cm_switch_margin``),
+       and the model at plus and minus three sigma. ``make
+       mismatch`` has not been run on this circuit yet.
    * - R20
      - ``wake`` judged the bias and preamplifier against their own levels
        1.4 us after the first clock, and VCM only 50 ns past it, so its
@@ -298,9 +307,12 @@ follow.
        the specification's model carries ΔC mismatch and R19 shows the
        offset to be the largest mismatch term at the bottom of the range.
      - serious
-     - Not fixed yet. Listed in ``signoff/pending``.
-     - To come: the model's error over the range at plus and minus three
-       sigma of both terms, with unit tests of their signs.
+     - The model draws a part's per-clock charge (one normal draw scaling
+       the SAMPLE and CONVERT sigmas of ``clock_charge`` under ten seeds of
+       its corner) and its dC (the kit's MIM coefficient on the drawn
+       units), and sweeps the range at plus and minus three sigma of both.
+     - ``model`` (``error_model``, ``clocks_model``) and the model tests of
+       both terms' signs and sizes.
    * - R24
      - Minor points: the trip measured only in 0.25 pF steps; no junction
        areas on the routed controller's transistors; 1 fF estimated on the
@@ -312,10 +324,16 @@ follow.
        in ``conv.inc``'s falls loop keeping an old value; older tables in
        the design notes.
      - minor
-     - Not mended yet, apart from the power-down bench's block copy of the
-       plate switches, which is now the design's own subcircuit. Listed in
-       ``signoff/pending``.
-     - To come, each with its bench.
+     - Mended: the power-down bench's block copy of the plate switches is
+       the design's own subcircuit; the routed controller's transistors
+       carry estimated junction areas; the model's noise is a three-sigma
+       figure; the falls loop starts each measure from a marker; the SDC
+       comment places the enables' change in the last 24 ns of P2; the
+       design notes' tables name their runs. The trip steps, the gate-net
+       wire, the bias sinks, the az gate on the routed controller and the
+       off switches' leakage are listed in ``signoff/pending``.
+     - ``tests/test_cell_netlist.py``, ``model``, ``conv.inc``, and the
+       pending rows for the rest.
    * - D1
      - The reference capacitor matched Ca and Ct together, so a movement
        common to OUT and OUTN reached the preamplifier at equal size and
@@ -346,7 +364,11 @@ follow.
        at 0.25 pF.
      - serious
      - A budget from the model's estimate, and an OTA with about half the
-       flicker noise. Not built yet.
+       flicker noise. The quieter OTA is built: its input-referred density
+       at 1 and 10 kHz is halved, but the noise that C4's storage leaves
+       over a clock falls only 7 to 12% (1.40 to 1.29 fC a transfer at
+       0.25 pF, tt), because most of it lies between 1 and 10 MHz. The
+       differential mode is not built yet.
      - To come: ``ota_noise`` for the reference configuration, feeding the
        model's DIFF row.
    * - D5

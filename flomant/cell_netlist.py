@@ -104,6 +104,31 @@ def parse_kit(text: str) -> dict:
     return cells
 
 
+MOSFET_LINE = re.compile(r"^(X\S*\s+(?:\S+\s+){4}sky130_fd_pr__[np]fet_\w+\s.*?\bw=)(\S+?)(u?)(\s.*)?$", re.IGNORECASE)
+DIFFUSION_UM = 0.29
+
+
+def with_junctions(line: str) -> str:
+    """A kit MOSFET line with estimated junction areas, where it gives none.
+
+    The kit's cell netlists leave out ad, as, pd and ps, which ngspice then takes as
+    zero, so each drain and source gets the 0.29 um diffusion of a single finger.
+    Widths in the kit carry a u suffix in scaled units (w=420000u is 0.42 um)."""
+    match = MOSFET_LINE.match(line)
+    if not match or re.search(r"\b(ad|as|pd|ps)=", line, re.IGNORECASE):
+        return line
+    value, suffix = match.group(2), match.group(3)
+    try:
+        width_um = float(value) * (1e-6 if suffix else 1.0)
+    except ValueError:
+        raise NetlistError(f"unreadable width in {line.strip()}") from None
+    if not width_um > 0:
+        raise NetlistError(f"width is not positive in {line.strip()}")
+    area = DIFFUSION_UM * width_um
+    perimeter = 2 * width_um + 2 * DIFFUSION_UM
+    return (f"{line.rstrip()} ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
+
+
 def parse_spef(text: str) -> dict:
     """Total wire capacitance of each net in farads, from an SPEF file."""
     units = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "UF": 1e-6}
@@ -248,7 +273,7 @@ def to_spice(module: Module, kit: dict, order: list = None, subckt: str = None,
              f".ends {name}",
              ""]
     for cell in sorted(used):
-        lines.extend(used[cell].lines)
+        lines.extend(with_junctions(line) for line in used[cell].lines)
         lines.append("")
     return "\n".join(lines)
 

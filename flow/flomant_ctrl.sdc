@@ -19,8 +19,9 @@ set_input_delay -min 550 -clock clk [get_ports cmp]
 set_input_delay 100 -clock clk [get_ports {start cal rst_n}]
 
 # Analog enables and result
-# Every output must settle within the 10 ns non-overlap gap that follows the
-# rising edge, before P1 starts, so 990 ns of the period are outside.
+# The outputs change in the last 24 ns of P2, which the non-overlap generator
+# holds past the rising edge, and must settle within 10 ns of that edge, before
+# P1 starts, so 990 ns of the period are outside.
 set_output_delay -max 990 -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]
 set_load 0.01 [all_outputs]

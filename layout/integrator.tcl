@@ -186,7 +186,7 @@ set switch_pitch 4.6
 set track_y0 13.0
 set track_pitch 1.2
 set block_y 32
-set tracks {l1 r1 vr r2 l2 vcm v3 t fb q s n}
+set tracks {l1 r1 vr r2 l2 vcm v3 t fb q s n m}
 
 proc track {net} {
     global tracks track_y0 track_pitch
@@ -229,7 +229,9 @@ proc rise {net x y} {
 # shift moves the inverter right to make room for a dummy.
 proc tgate {name x0 wn wp {shift 0}} {
     global pin
-    if {$wn > 2 || $wp > 4} { error "$name: the switch row holds wn up to 2 um and wp up to 4 um" }
+    if {$wn < 0.42 || $wn > 2 || $wp < 0.42 || $wp > 4} {
+        error "$name: the switch row holds wn from 0.42 to 2 um and wp from 0.42 to 4 um"
+    }
     set xd [expr {$x0 + 0.5}]
     set xi [expr {$x0 + 2.6 + $shift}]
     set s $shift
@@ -275,9 +277,11 @@ proc tgate {name x0 wn wp {shift 0}} {
     via [expr {$x0 + 0.645}] 4.9 1 2
     wire m2 0.4 [expr {$x0 + 0.3}] 4.9 [expr {$x0 + 0.645}] 4.9
     via [expr {$x0 + 0.3}] 4.9 2 3
-    via [expr {$x0 + 1.285}] 5.7 1 3
+    # Lower the b via under a short pfet to clear the enb bar above it.
+    set by [expr {min(5.7, 5.06 + $wp)}]
+    via [expr {$x0 + 1.285}] $by 1 3
     set pin($name.a) [list [expr {$x0 + 0.3}] 4.9]
-    set pin($name.b) [list [expr {$x0 + 1.285}] 5.7]
+    set pin($name.b) [list [expr {$x0 + 1.285}] $by]
     set pin($name.en) [list [expr {$x0 + 1.4}] 1.2]
 }
 
@@ -330,18 +334,9 @@ set dummies {
 }
 foreach {inst dn dp} $dummies { set dummy($inst) [list $dn $dp] }
 
-# Rails across the core, taps and n-well under the switch row
-set switch_end [expr {$switch_x + [llength $switches] / 6 * $switch_pitch}]
-rect m1 0 0 $chip_x 0.8
-rect m1 0 10.2 $chip_x 11.0
-tap p [expr {$switch_x - 0.6}] 0.1 [expr {$switch_end + 0.2}] 0.7
-tap n [expr {$switch_x - 0.6}] 10.3 [expr {$switch_end + 0.2}] 10.9
-rect nwell [expr {$switch_x - 1.0}] 4.8 [expr {$switch_end + 0.6}] 11.3
-
-# Switch row
-set i 0
-foreach {inst a b gate wn wp} $switches {
-    set x0 [expr {$switch_x + $i * $switch_pitch}]
+# Switch at x0 with its a and b pins brought out
+proc switch_cell {inst a b gate wn wp x0} {
+    global pin dummy gates
     if {[info exists dummy($inst)]} {
         tgate_dummy $inst $x0 $wn $wp {*}$dummy($inst)
     } else {
@@ -358,20 +353,26 @@ foreach {inst a b gate wn wp} $switches {
         }
     }
     lappend gates($gate) $inst
-    incr i
 }
-foreach gate [array names gates] {
-    set xs {}
-    foreach inst $gates($gate) {
-        lassign $pin($inst.en) px py
-        via $px $py 1 2
-        lappend xs $px
-    }
-    if {[llength $xs] > 1} {
-        wire m2 0.32 [tcl::mathfunc::min {*}$xs] 1.2 [tcl::mathfunc::max {*}$xs] 1.2
-    }
-    lassign $pin([lindex $gates($gate) 0].en) px py
-    label_port $gate m1 $px [expr {$py + 0.55}]
+
+# Taps and n-well under switches from x1 to x2
+proc switch_wells {x1 x2} {
+    tap p [expr {$x1 - 0.6}] 0.1 [expr {$x2 + 0.2}] 0.7
+    tap n [expr {$x1 - 0.6}] 10.3 [expr {$x2 + 0.2}] 10.9
+    rect nwell [expr {$x1 - 1.0}] 4.8 [expr {$x2 + 0.6}] 11.3
+}
+
+# Rails across the core
+rect m1 0 0 $chip_x 0.8
+rect m1 0 10.2 $chip_x 11.0
+
+# Switch row
+set switch_end [expr {$switch_x + [llength $switches] / 6 * $switch_pitch}]
+switch_wells $switch_x $switch_end
+set i 0
+foreach {inst a b gate wn wp} $switches {
+    switch_cell $inst $a $b $gate $wn $wp [expr {$switch_x + $i * $switch_pitch}]
+    incr i
 }
 
 # v3 reservoir, ten plates on a vss sheet, chained like the unit arrays
@@ -405,32 +406,32 @@ proc ota {ox oy} {
     global pin
 
     # rails, taps and n-well
-    rect m1 [expr {$ox - 3}] $oy [expr {$ox + 53}] [expr {$oy + 0.8}]
-    rect m1 [expr {$ox - 3}] [expr {$oy + 18.5}] [expr {$ox + 53}] [expr {$oy + 19.3}]
-    tap p $ox [expr {$oy + 0.1}] [expr {$ox + 52}] [expr {$oy + 0.7}]
-    tap n [expr {$ox + 0.5}] [expr {$oy + 18.6}] [expr {$ox + 51.7}] [expr {$oy + 19.2}]
-    rect nwell $ox [expr {$oy + 13.2}] [expr {$ox + 52.2}] [expr {$oy + 19.6}]
+    rect m1 [expr {$ox - 3}] $oy [expr {$ox + 63.5}] [expr {$oy + 0.8}]
+    rect m1 [expr {$ox - 3}] [expr {$oy + 21.3}] [expr {$ox + 63.5}] [expr {$oy + 22.1}]
+    tap p $ox [expr {$oy + 0.1}] [expr {$ox + 62.5}] [expr {$oy + 0.7}]
+    tap n [expr {$ox + 0.5}] [expr {$oy + 21.4}] [expr {$ox + 62.2}] [expr {$oy + 22.0}]
+    rect nwell $ox [expr {$oy + 13.2}] [expr {$ox + 62.7}] [expr {$oy + 22.4}]
 
     # nmos row: gates on top, sources down to vss
     set yn [expr {$oy + 2.0}]
     set vss [expr {$oy + 0.4}]
     mos pdin n [expr {$ox + 1.5}] $yn 0.5 0.15 1 top $vss {} 1.0
     mos pdx n [expr {$ox + 5}] $yn 1 0.15 1 top $vss {} 1.6
-    mos mx n [expr {$ox + 20}] $yn 2 1 4 top $vss [expr {$oy + 3.0}]
-    mos md n [expr {$ox + 30.5}] $yn 2 1 4 top $vss [expr {$oy + 3.0}]
-    mos drv n [expr {$ox + 41.5}] $yn 3 0.8 8 top $vss [expr {$oy + 3.5}]
+    mos mx n [expr {$ox + 20}] $yn 4 2 4 top $vss [expr {$oy + 4.0}]
+    mos md n [expr {$ox + 36}] $yn 4 2 4 top $vss [expr {$oy + 4.0}]
+    mos drv n [expr {$ox + 52}] $yn 3 0.8 8 top $vss [expr {$oy + 3.5}]
 
     # pmos row: gates below, sources up to vdd (the pair's to the tail bar)
     set yp [expr {$oy + 14.0}]
-    set vdd [expr {$oy + 18.9}]
+    set vdd [expr {$oy + 21.7}]
     mos pdi phvt [expr {$ox + 1.5}] $yp 1 0.15 1 bot $vdd {} 1.0
     mos pdb phvt [expr {$ox + 5}] $yp 1 0.15 1 bot $vdd {} 2.46
     mos bias p [expr {$ox + 8.5}] $yp 2 1 2 bot $vdd [expr {$oy + 15.0}]
     mos tail p [expr {$ox + 13}] $yp 3 1 4 bot $vdd [expr {$oy + 16.6}]
-    mos inp plvt [expr {$ox + 20}] $yp 3 0.7 8 bot [expr {$oy + 17.8}] [expr {$oy + 15.5}]
-    mos inn plvt [expr {$ox + 30.5}] $yp 3 0.7 8 bot [expr {$oy + 17.8}] [expr {$oy + 15.5}]
-    mos src p [expr {$ox + 41}] $yp 3 1 8 bot $vdd [expr {$oy + 15.5}]
-    rect m1 [expr {$ox + 20}] [expr {$oy + 17.5}] [expr {$ox + 38.71}] [expr {$oy + 17.8}]
+    mos inp plvt [expr {$ox + 20}] $yp 6 1.4 8 bot [expr {$oy + 20.8}] [expr {$oy + 15.5}]
+    mos inn plvt [expr {$ox + 36}] $yp 6 1.4 8 bot [expr {$oy + 20.8}] [expr {$oy + 15.5}]
+    mos src p [expr {$ox + 51.5}] $yp 3 1 8 bot $vdd [expr {$oy + 15.5}]
+    rect m1 [expr {$ox + 20}] [expr {$oy + 20.5}] [expr {$ox + 49.81}] [expr {$oy + 20.8}]
 
     # tail: the tail drain bar runs on to the pair's first source
     rect m2 [expr {$ox + 18.4}] [expr {$oy + 16.4}] [expr {$ox + 20.4}] [expr {$oy + 16.8}]
@@ -445,9 +446,9 @@ proc ota {ox oy} {
     set risers [list \
         pdb 2.085 14.5 1   pdb 2.085 2.25 1   pdb 3.0 $gp 1 \
         pd 0.9 $gp 1   pd 0.9 [expr {$pin(pdin.gy) - $oy}] 1   pd 3.85 [expr {$pin(pdx.gy) - $oy}] 1 \
-        x 5.585 2.5 1   x 21.3 3.0 2   x 21.3 15.5 2   x 42.3 $gd 1 \
-        d 22.2 $gn 1   d 31.8 3.0 2   d 32.7 $gn 1   d 31.8 15.5 2 \
-        ibp 5.585 14.5 1   ibp 9.2 $gp 1   ibp 10.4 15.0 2   ibp 13.8 $gp 1   ibp 41.8 $gp 1]
+        x 5.585 2.5 1   x 21.3 4.0 2   x 21.3 15.5 2   x 52.8 $gd 1 \
+        d 22.2 $gn 1   d 37.3 4.0 2   d 38.2 $gn 1   d 37.3 15.5 2 \
+        ibp 5.585 14.5 1   ibp 9.2 $gp 1   ibp 10.4 15.0 2   ibp 13.8 $gp 1   ibp 52.3 $gp 1]
     foreach {net x y level} $risers {
         set ly [dict get $line $net]
         via [expr {$ox + $x}] [expr {$oy + $y}] $level 3
@@ -455,7 +456,7 @@ proc ota {ox oy} {
         via [expr {$ox + $x}] [expr {$oy + $ly}] 2 3
         lappend span($net) $x
     }
-    lappend span(x) 54.0
+    lappend span(x) 64.5
     foreach net [dict keys $line] {
         set ly [expr {$oy + [dict get $line $net]}]
         wire m2 0.4 [expr {$ox + [tcl::mathfunc::min {*}$span($net)]}] $ly \
@@ -465,14 +466,14 @@ proc ota {ox oy} {
     label_port pd m2 [expr {$ox + 2}] [expr {$oy + 10.6}]
 
     # out: both drain bars and the Miller capacitor's bottom plate
-    via [expr {$ox + 50.2}] [expr {$oy + 3.5}] 2 3
-    via [expr {$ox + 50.2}] [expr {$oy + 15.5}] 2 3
-    wire m3 0.4 [expr {$ox + 50.2}] [expr {$oy + 3.5}] [expr {$ox + 50.2}] [expr {$oy + 15.5}]
-    wire m3 0.4 [expr {$ox + 50.2}] [expr {$oy + 3.5}] [expr {$ox + 57.5}] [expr {$oy + 3.5}]
-    label_port out m3 [expr {$ox + 50.2}] [expr {$oy + 9}]
+    via [expr {$ox + 60.7}] [expr {$oy + 3.5}] 2 3
+    via [expr {$ox + 60.7}] [expr {$oy + 15.5}] 2 3
+    wire m3 0.4 [expr {$ox + 60.7}] [expr {$oy + 3.5}] [expr {$ox + 60.7}] [expr {$oy + 15.5}]
+    wire m3 0.4 [expr {$ox + 60.7}] [expr {$oy + 3.5}] [expr {$ox + 68.0}] [expr {$oy + 3.5}]
+    label_port out m3 [expr {$ox + 60.7}] [expr {$oy + 9}]
 
     # zero resistor, x at the bottom, z at the top
-    set rx [expr {$ox + 54.0}]
+    set rx [expr {$ox + 64.5}]
     set ry [expr {$oy + 12.1}]
     rect ppolyres [expr {$rx - 0.345}] [expr {$ry - 3.42}] [expr {$rx + 0.345}] [expr {$ry + 3.42}]
     foreach s {-1 1} {
@@ -485,37 +486,59 @@ proc ota {ox oy} {
     }
     via $rx [expr {$oy + 7.6}] 1 2
     via $rx [expr {$oy + 16.6}] 1 4
-    wire m4 0.5 $rx [expr {$oy + 16.6}] [expr {$ox + 57.3}] [expr {$oy + 16.6}]
+    wire m4 0.5 $rx [expr {$oy + 16.6}] [expr {$ox + 67.8}] [expr {$oy + 16.6}]
 
     # Miller capacitor, z on top
-    mim [expr {$ox + 57}] [expr {$oy + 2}] 27.24 27.24
-    topcontact [expr {$ox + 57.1}] [expr {$oy + 16.2}] [expr {$ox + 57.5}] [expr {$oy + 17.0}]
+    mim [expr {$ox + 67.5}] [expr {$oy + 2}] 27.24 27.24
+    topcontact [expr {$ox + 67.6}] [expr {$oy + 16.2}] [expr {$ox + 68.0}] [expr {$oy + 17.0}]
 
     # supplies down to the core rails
     wire m3 1.0 [expr {$ox - 2.5}] 0.4 [expr {$ox - 2.5}] [expr {$oy + 0.4}]
     via [expr {$ox - 2.5}] 0.4 1 3
     via [expr {$ox - 2.5}] [expr {$oy + 0.4}] 1 3
-    wire m3 1.0 [expr {$ox - 1.2}] 10.6 [expr {$ox - 1.2}] [expr {$oy + 18.9}]
+    wire m3 1.0 [expr {$ox - 1.2}] 10.6 [expr {$ox - 1.2}] [expr {$oy + 21.7}]
     via [expr {$ox - 1.2}] 10.6 1 3
-    via [expr {$ox - 1.2}] [expr {$oy + 18.9}] 1 3
+    via [expr {$ox - 1.2}] [expr {$oy + 21.7}] 1 3
 
     # inputs to the channel
-    via [expr {$ox + 24.0}] $pin(inp.gy) 1 4
-    drop vcm [expr {$ox + 24.0}] $pin(inp.gy)
-    via [expr {$ox + 34.5}] $pin(inn.gy) 1 4
-    drop n [expr {$ox + 34.5}] $pin(inn.gy)
+    via [expr {$ox + 30.0}] $pin(inp.gy) 1 4
+    drop vcm [expr {$ox + 30.0}] $pin(inp.gy)
+    via [expr {$ox + 46.0}] $pin(inn.gy) 1 4
+    drop n [expr {$ox + 46.0}] $pin(inn.gy)
 }
 ota 172 $block_y
 
 # C4, offset store, n on top and s below
-mim 264 $block_y 31.47 31.47
-topdrop n [slot 270] $block_y
-botdrop s [slot 285] $block_y
+mim 279 $block_y 31.47 31.47
+topdrop n [slot 285] $block_y
+botdrop s [slot 307] $block_y
 
-# CM, s on top and fb below
-mim 302 $block_y 9.85 9.85
-topdrop s [slot 306] $block_y
-botdrop fb [slot 311] $block_y
+# CM, m on top and fb below
+# The CM switch stands on its own under the m pin, left of the row. In the row it would
+# move one C1 group's switches against their drops and unbalance the pair. Keep CM this far
+# from the array because its fb plate couples to the r1 bus.
+set cm_x 312.5
+mim $cm_x $block_y 9.85 9.85
+topdrop m [slot [expr {$cm_x + 4}]] $block_y
+botdrop fb [slot [expr {$cm_x + 9}]] $block_y
+set x0 [expr {$cm_x + 3.7}]
+switch_wells $x0 [expr {$x0 + $switch_pitch}]
+switch_cell xsm m s g_cm 0.42 0.42 $x0
+
+# Join and label the switch gates
+foreach gate [array names gates] {
+    set xs {}
+    foreach inst $gates($gate) {
+        lassign $pin($inst.en) px py
+        via $px $py 1 2
+        lappend xs $px
+    }
+    if {[llength $xs] > 1} {
+        wire m2 0.32 [tcl::mathfunc::min {*}$xs] 1.2 [tcl::mathfunc::max {*}$xs] 1.2
+    }
+    lassign $pin([lindex $gates($gate) 0].en) px py
+    label_port $gate m1 $px [expr {$py + 0.55}]
+}
 
 # C1 and C1+dC in common centroid, a ring of dummies around them
 # A is C1 (r1 top, l1 bottom), B is C1+dC (r2, l2). The pattern is symmetric about its

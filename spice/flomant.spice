@@ -8,7 +8,7 @@
 
 * Bias, held VCM and clock phases
 xbias pd vcm_chg ib_ota ib_cmp vcm vdd vss bias
-xnov clk pd p1 p1e p2 p2e stb vdd vss nonoverlap
+xnov clk pd p1 p1e p2 p2e stb p1a vdd vss nonoverlap
 
 xdrv clk p1 p1e p2 p2e az_en az_last conv conv_n c1_hold c1_idle
 + pre_s samp_s hold_s pre_c samp_c hold_c
@@ -16,7 +16,7 @@ xdrv clk p1 p1e p2 p2e az_en az_last conv conv_n c1_hold c1_idle
 + cxa_vr cxa_vss cxb_s cxb_vcm csa_vr csa_vss csb_s csb_vcm az vdd vss swdrv
 
 * Integrator core, sense-plate switches on the early phases
-xint s out out vcm vr ib_ota pd p1e p2e p1e p2e rst_int
+xint s out out vcm vr ib_ota pd p1e p2e p1e p2e rst_int p1a
 + g_l1vr g_l1vss g_r1vcm g_r1s g_l2vr g_l2vss g_r1vcm g_r1s csa csb vdd vss integrator
 
 xcmp out var ib_cmp az ct_var stb pd cmp vdd vss comparator
@@ -38,14 +38,14 @@ xplates cxa cxb csa csb s vcm vr cxa_vr cxa_vss cxb_s cxb_vcm park_s
 * left VCM and the summing node's level at the end of P1. cxb-s forms its
 * channel from s when it closes, so a full-size dummy on s hands that charge
 * back. cxb-vcm is halved to 2 um, which still charges 18 pF with a time
-* constant near 10 ns, and its 0.9 um dummy on the plate releases the plate about
-* 55 uV above VCM, where the summing node ends P1 (sample_charge at tt: -3.3 fC
-* a transfer with the plain 4 um switches, +0.05 fC with these in the CI
-* rehearsal of 725a2b3).
+* constant near 10 ns, and its dummy on the plate releases the plate near the
+* level at which the summing node ends P1. The dummy is 0.77 um since CM's switch
+* and the quieter OTA raised that level (sample_charge at tt: -3.3 fC a transfer
+* with the plain 4 um switches, -0.34 fC with these and a 0.77 um dummy).
 xcxavr  cxa vr  cxa_vr  vdd vss tgate wn=2 wp=2
 xcxavss cxa vss cxa_vss vdd vss tgate wn=2 wp=2
 xcxbs   cxb s   cxb_s   vdd vss tgate_dummy wn=4 wp=4 dn=4 dp=4
-xcxbvcm vcm cxb cxb_vcm vdd vss tgate_dummy wn=2 wp=2 dn=0.9 dp=0.9
+xcxbvcm vcm cxb cxb_vcm vdd vss tgate_dummy wn=2 wp=2 dn=0.77 dp=0.77
 xcxbvss cxb vss park_s  vdd vss tgate wn=1 wp=1
 
 * Standard capacitor

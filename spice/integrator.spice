@@ -1,11 +1,18 @@
 * Integrator core
-.subckt integrator s fb out vcm vr ibp pd g_sq g_svcm g_tvcm g_tn g_rst g_l1vr g_l1vss g_r1vcm g_r1s g_l2vr g_l2vss g_r2vcm g_r2s csa csb vdd vss
+.subckt integrator s fb out vcm vr ibp pd g_sq g_svcm g_tvcm g_tn g_rst g_cm g_l1vr g_l1vss g_r1vcm g_r1s g_l2vr g_l2vss g_r2vcm g_r2s csa csb vdd vss
 
 * amplifier, non-inverting input on vcm
 xamp vcm n out ibp pd vdd vss ota
 
-* capacitors: C2 q-fb, C1 r1-l1, C1+dC r2-l2, Cs csb-csa, C3 t-fb, C4 n-s, CM s-fb
-xcap q fb r1 l1 r2 l2 csb csa t fb n s s fb vss caparray
+* capacitors: C2 q-fb, C1 r1-l1, C1+dC r2-l2, Cs csb-csa, C3 t-fb, C4 n-s, CM m-fb
+xcap q fb r1 l1 r2 l2 csb csa t fb n s m fb vss caparray
+
+* CM's plate m, on s only while s is on C2 or floating
+* The P2 output sits one OTA offset above the P1 output, so CM tied to s would carry
+* CM times the offset between VCM and C2 every clock. m leaves s before s-q opens and
+* rejoins it after s-vcm has opened, so CM brings back the charge it held in P1, and the
+* switch's channel charge returns to the same side at both edges.
+xsm m s g_cm vdd vss tgate wn=0.42 wp=0.42
 
 * summing node to C2 and, for its 2.5 pF in P2, to vcm
 * Size the s-q switch for settling with 18 pF on s, and no larger, because the charge it

@@ -1,5 +1,5 @@
 * Non-overlapping two-phase clock
-.subckt nonoverlap clk pd p1 p1e p2 p2e stb vdd vss
+.subckt nonoverlap clk pd p1 p1e p2 p2e stb p1a vdd vss
 
 * gate the clock at the input so nothing toggles in power-down
 xgate clkb_g clk pd vdd vss nonoverlap_nor2
@@ -28,6 +28,12 @@ xl2a l2b e2 vdd vss nonoverlap_inv l=2.5
 xl2b l2 l2b vdd vss nonoverlap_inv l=2.5
 xo2a l2n l2 vdd vss nonoverlap_inv
 xo2b p2 l2n vdd vss nonoverlap_drv
+
+* advanced P1 for CM's switch, the set gate buffered
+* It rises after the late P2 has fallen and falls before the early P1 does, so
+* every edge of CM's switch falls where s is on C2 or floating, never on VCM.
+xa1a x1n x1 vdd vss nonoverlap_inv
+xa1b p1a x1n vdd vss nonoverlap_inv
 
 * strobe delay, RC charge from the start of P2 and fast reset
 * RC is about 95 ns. High_po R and MIM C both rise at ss_cold and fall at ff_hot, so the delay moves from about 42 ns (ff_hot) through 54 ns (tt) to 75 ns (ss_cold)

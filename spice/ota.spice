@@ -8,14 +8,16 @@ xbias ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xtail tail ibp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * input pair
-* The pair is lvt and wide (0.6 uA/um) so that a 0.45 V input keeps the tail in saturation at ss, 1.62 V.
-xinp x inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.7 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xinn d inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.7 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* The pair is lvt and wide so that a 0.45 V input keeps the tail in saturation at ss, 1.62 V.
+* Its gate is four times that of 24/0.7 at the same W/L, for half the flicker noise and offset.
+xinp x inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1.4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xinn d inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1.4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * mirror load
-* Its current density matches the second-stage driver, so x sits near d and the systematic offset stays below 1 mV.
-xmd d d vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmx x d vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Its W/L matches the second-stage driver's current density, so x sits near d and the systematic
+* offset stays below 1 mV. Its nfets set most of the flicker noise, so their gate is four times 8/1.
+xmd d d vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmx x d vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * second stage, about 50 uA
 xdrv out x vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.8 ad=6.96 as=6.96 pd=48.58 ps=48.58

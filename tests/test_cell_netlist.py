@@ -140,3 +140,25 @@ def test_open_input_fails():
     kit = parse_kit((CASES / "kit.spice").read_text())
     with pytest.raises(NetlistError, match="input A"):
         to_spice(parse_verilog(text), kit)
+
+
+def test_junction_areas_from_the_width():
+    text = generate()
+    line = next(line for line in text.splitlines() if "w=650000u" in line)
+    # 0.65 um wide: 0.29 um of diffusion on each side of the gate
+    assert line.endswith("ad=0.1885 as=0.1885 pd=1.88 ps=1.88")
+    line = next(line for line in text.splitlines() if "w=1e+06u" in line)
+    assert line.endswith("ad=0.29 as=0.29 pd=2.58 ps=2.58")
+
+
+def test_junction_areas_kept_where_given():
+    line = "X0 D G S B sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.5 as=0.5 pd=3 ps=3"
+    assert cell_netlist.with_junctions(line) == line
+    assert cell_netlist.with_junctions("R1 a b 100") == "R1 a b 100"
+
+
+def test_junction_areas_of_a_garbled_width_fail():
+    with pytest.raises(NetlistError, match="width"):
+        cell_netlist.with_junctions("X0 D G S B sky130_fd_pr__nfet_01v8 w=0.4x2u l=150000u")
+    with pytest.raises(NetlistError, match="width"):
+        cell_netlist.with_junctions("X0 D G S B sky130_fd_pr__nfet_01v8 w=0 l=0.15")

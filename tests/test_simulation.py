@@ -1,6 +1,7 @@
 """Deck runner tests: shared runs and simulation slots, with a stand-in for ngspice."""
 
 import fcntl
+import os
 import stat
 import sys
 from pathlib import Path
@@ -144,3 +145,30 @@ def test_slots_are_held_until_released(runner):
     again = simulation.take_slot()
     again.close()
     held[1].close()
+
+
+def test_a_waiting_run_of_higher_priority_goes_first(runner):
+    queue = simulation.RUNS / "slots" / "queue"
+    queue.mkdir(parents=True)
+    # This test's own process stands for a live run of priority 2
+    (queue / f"2.{os.getpid()}.1").touch()
+    assert simulation.outranked(queue, 0)
+    assert simulation.outranked(queue, 1)
+    assert not simulation.outranked(queue, 2)
+    assert not simulation.outranked(queue, 3)
+
+
+def test_the_ticket_of_a_stopped_run_is_dropped(runner):
+    queue = simulation.RUNS / "slots" / "queue"
+    queue.mkdir(parents=True)
+    # No process has this id, as pid_max lies far below it
+    stale = queue / "2.999999999.1"
+    stale.touch()
+    assert not simulation.outranked(queue, 0)
+    assert not stale.exists()
+
+
+def test_a_slot_leaves_no_ticket(runner):
+    slot = simulation.take_slot(priority=1)
+    slot.close()
+    assert list((simulation.RUNS / "slots" / "queue").iterdir()) == []

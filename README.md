@@ -24,15 +24,15 @@ The technique is the autoranging dual-slope switched-capacitor interface. In SAM
 
 | Block | File | Content |
 |---|---|---|
-| OTA | spice/ota.spice | PMOS-input two-stage Miller OTA, 68 to 70 dB |
+| OTA | spice/ota.spice | PMOS-input two-stage Miller OTA, 75 dB |
 | comparator | spice/comparator.spice | auto-zeroed preamplifier, second stage, StrongARM latch, output register, Ca and Ct |
 | bias | spice/bias.spice | beta multiplier with start-up and power-down, VCM divider, hold switch and CVCM |
 | switch | spice/tgate.spice | transmission gate with its local inverter |
 | switch with a dummy | spice/tgate_dummy.spice | transmission gate with a dummy on one side, for the t-n and sense-plate switches |
-| non-overlap | spice/nonoverlap.spice | P1, P2, their early copies and the comparator strobe |
+| non-overlap | spice/nonoverlap.spice | P1, P2, their early copies, an advanced P1 for CM's switch and the comparator strobe |
 | switch drivers | spice/swdrv.spice | gates that combine phases and enables, auto-zero latch |
 | capacitors | spice/caparray.spice | cap_mim_m3_1 units of 50 fF: C2, C1, C1+ΔC, Cs, C3, C4, CM |
-| integrator | spice/integrator.spice | the core: OTA, its switches and the capacitor array |
+| integrator | spice/integrator.spice | the core: OTA, its switches, the capacitor array, and CM's switch, which keeps the OTA offset off C2 |
 | integrator layout | layout/integrator.tcl | the drawn core, a Magic script |
 | top | spice/flomant.spice | all analog blocks, and plate_switches, the sensor and Cs switches that the charge benches use too |
 | controller | rtl/flomant_ctrl.sv | IDLE, WAKE, RESET, SAMPLE, CONVERT, DONE, normalisation, OVF and UNF |

@@ -22,7 +22,7 @@ In this run VCM idled at 1.73 V, because the hold switch leaked towards the divi
 
 The table and the two paragraphs above describe the first whole circuit, before the t-n dummy, the new Ct/Ca, the 0 V idle level and the drawn core.
 
-On the present design, with the drawn core, the CI rehearsal (`bash .ci/run` in a clean clone) gave these words:
+With the drawn core but before the sense-plate dummies, the CI rehearsal of commit 228f2e4 (`bash .ci/run` in a clean clone) gave these words. The README gives the present ones.
 
 | Bench and corner | CAL word (ideal 160) | Sensor word | Ideal | Clocks | Calibrated error |
 |---|---|---|---|---|---|
@@ -57,20 +57,21 @@ In the CI rehearsal of commit 228f2e4 every sensor word read 1 to 3 counts low a
 | 4 um, 4 um | 2 um, 0.9 um | +0.01 fC |
 | 4 um, 4 um | 2 um, 1.0 um | -0.04 fC |
 
-With 0.9 um, `signoff sim signoff/flomant.toml sample_charge --corner tt,ss_cold,ff_hot` gives +0.01, +0.23 and +0.10 fC (0.01, 0.26 and 0.12% of the 0.3 pF Cx·Vr). The architecture's error budget gives the per-clock charge 0.2% at 0.25 pF (0.15 fC), which ss_cold exceeds by 0.08 fC. Cs's plate with a full 2 um dummy on csb-s returned +1.2 fC a clock too much (0.20% of Cs·Vr); 1.2 um gives +0.16 fC and 1.5 um +0.56 fC at tt, so it is 1.2 um. Both figures are project rows at every corner (sample_charge_sensor and sample_charge_standard, within 0.5%).
+With 0.9 um, on the core of that time, `signoff sim signoff/flomant.toml sample_charge --corner tt,ss_cold,ff_hot` gives +0.01, +0.23 and +0.10 fC (0.01, 0.26 and 0.12% of the 0.3 pF Cx·Vr). The architecture's error budget gives the per-clock charge 0.2% at 0.25 pF (0.15 fC), which ss_cold exceeds by 0.08 fC. Cs's plate with a full 2 um dummy on csb-s returned +1.2 fC a clock too much (0.20% of Cs·Vr); 1.2 um gives +0.16 fC and 1.5 um +0.56 fC at tt, so it is 1.2 um. Both figures are project rows at every corner (sample_charge_sensor and sample_charge_standard, within 0.5%).
 
+- CM's switch and the quieter OTA moved the P1 summing-node level, and on the redrawn core the 0.9 um dummy left -0.47%, -0.06% and -0.47% of the 0.3 pF Cx·Vr a SAMPLE clock at tt, ss_cold and ff_hot, close to the -0.5% row. In clock_charge at tt the dummy moves the SAMPLE clock's charge by -1.3 fC for each um (+0.08, -0.18 and -0.46 fC at 0.7, 0.9 and 1.1 um on the schematic). A 0.77 um dummy gives -0.37%, +0.06% and -0.23% (`signoff sim signoff/flomant.toml model --corner tt,ss_cold,ff_hot` in a scratch clone).
 - sample_charge and core_charge carried typed copies of the sensor and Cs switches, so their per-clock charge rows never saw the design's own switches, and a 9 um dummy on cxb-vcm moved the 1.5 pF word from 240 to 233 while those rows stayed met. The switches are now one subcircuit of the top level, plate_switches in spice/flomant.spice, which the top level, both charge decks and the power-down bench's block copy instantiate. With it, sample_charge at tt reads +0.046 fC as before, and the planted fault tests/faults/sense_dummy_width.patch reads -11.2 fC (-12.4% of a 0.3 pF sensor's Cx·Vr) and fails sample_charge_sensor (`signoff sim benches/crossings.toml sample_charge --corner tt` on commit 583acdf, with and without the patch).
 
 ## Integrator and OTA
 
-The integrator core (spice/integrator.spice) is the two-stage Miller OTA (spice/ota.spice), the capacitor array (spice/caparray.spice) and transmission-gate switches. The OTA's non-inverting input sits on VCM. C4 (2 pF) stays in series between the summing node s and the OTA input, and it stores the OTA's input error in every P2. C3 (1 pF) samples the output in P1 against v3, a 20 pF copy of VCM that rejoins VCM in every P2, and closes the P2 loop. CM (200 fF) joins s and the output, so it adds to C2 as integration capacitance (6.6 pF in all).
+The integrator core (spice/integrator.spice) is the two-stage Miller OTA (spice/ota.spice), the capacitor array (spice/caparray.spice) and transmission-gate switches. The OTA's non-inverting input sits on VCM. C4 (2 pF) stays in series between the summing node s and the OTA input, and it stores the OTA's input error in every P2. C3 (1 pF) samples the output in P1 against v3, a 20 pF copy of VCM that rejoins VCM in every P2, and closes the P2 loop. CM (200 fF) joins the output to s through its own switch from the end of P2 to just before the end of P1, so it adds to C2 as integration capacitance (6.6 pF in all) and holds the loop closed in the gap before P1 (see Offset charge through CM below).
 
 | Device | Type | W/L (um) | Current |
 |---|---|---|---|
 | bias diode | pfet_01v8 | 4/1 | 10 uA |
 | tail | pfet_01v8 | 12/1 | 30 uA |
-| input pair | pfet_01v8_lvt | 24/0.7 | 15 uA each |
-| mirror load | nfet_01v8 | 8/1 | 15 uA each |
+| input pair | pfet_01v8_lvt | 48/1.4 | 15 uA each |
+| mirror load | nfet_01v8 | 16/2 | 15 uA each |
 | second-stage driver | nfet_01v8 | 24/0.8 | about 48 uA |
 | second-stage source | pfet_01v8 | 24/1 | about 48 uA |
 | Cc | cap_mim_m3_1 | 27.24/27.24 | 1.5 pF |
@@ -109,7 +110,37 @@ The loop margins below come from `signoff sim signoff/flomant.toml ota_loop --co
 | 1.3 um | drawn and extracted | +0.42% | +0.82% | -0.34% |
 
 The drawn core's wiring on n (27 fF) and s (47 fF) takes about 2% of dC·Vr more from C2 each clock than the schematic did, so the switch is 1.3 um wide, the width at which the extracted core holds the charge within 1% of dC·Vr at every corner. The per-clock charge into VCM is then +0.64, +1.07 and -0.49% of dC·Vr.
-- The P2 output sits out_p2 - out_p1 above the P1 output (0.8 mV at tt), which contains the OTA offset, and CM carries CM times that difference between VCM and C2 every clock. With the systematic offset alone this is under 1% of dC·Vr, but no OTA mismatch run has checked it.
+- The P2 output sits out_p2 - out_p1 above the P1 output (0.8 mV at tt), which contains the OTA offset, and CM carried CM times that difference between VCM and C2 every clock. Under mismatch this was the largest per-clock charge, so CM now has its own switch (next section).
+
+### Offset charge through CM
+
+C3 holds the output across the phases, and the P2 loop closes through C3 onto the OTA input, so the P2 output sits one OTA offset away from the P1 output. With CM tied from s to the output, CM's plate on s was charged from VCM in every P2 at the P2 output level, and the next P1 moved the difference, CM times the offset, onto C2. The same charge reached C2 in every SAMPLE and every CONVERT clock, so calibration removed only the CONVERT part. A SAMPLE clock's charge acts against Cx·Vr and weighs most at 0.25 pF.
+
+A reading of the core over clocks 7 and 8 of benches/clock_charge.sp in CONVERT with the C1 pair held still, at tt under mismatch seed 4, shows it. These were copies of the deck writing their nodes, with the settings of its signoff run, outside the repository. On the circuit of commit 1191463 the output sat 11.50 mV below VCM at the end of P1 and 18.21 mV below it in P2, so the P2 output was 6.7 mV below the P1 output. C2 lost 0.98 fC a clock (-73.21 to -74.19 fC at mid-P2), and VCM fell 16 uV a clock. With CM's switch and the quieter OTA (schematic) the P2 output sits 1.85 mV above the P1 output, CM's plate m stays at 0.56 mV above VCM through P2, where it was left at the end of P1, and C2 gains 0.25 fC a clock, the switches' own charge in that seed.
+
+CM's plate m now joins s through a minimum transmission gate (xsm) whose gate is p1a, a buffered copy of the non-overlap generator's P1 set gate. p1a rises after the late P2 has fallen and falls a few gate delays before the early P1 falls. Both edges of xsm then fall where s is on C2 (the end of P1) or floating after s-vcm has opened (the gap before P1), never while s sits on VCM. CM therefore returns in each P1 exactly the charge it held at the end of the previous one, and xsm's own channel charge leaves and returns through the same node, so xsm needs no dummy. In the gap after P1 the OTA runs open for about 10 ns with every capacitor on the output floating on its far side, so its excursion moves no charge, and the P2 loop settles before the strobe.
+
+The first version opened xsm with the late P1, after s-q had opened. s then floated with CM on it for about 7 ns, and CM kept a share of the charge that the opening s-q and sense-plate switches put on s, which would otherwise have gone to VCM. The SAMPLE clock's charge rose to -2.3 fC at tt on the schematic. Opening xsm before s-q removed it.
+
+The per-clock charge on C2 is measured by benches/clock_charge.sp: one core with its bias, phases, drivers and plate switches, three RESET clocks, then one measured clock of SAMPLE with the drive plate parked and one of CONVERT with the C1 pair held still. Its output is only good to reltol of its level, about 50 uV at reltol = 1e-4, which is 0.3 fC on C2 and scattered the clock-by-clock charge by that much, so the deck runs at reltol = 1e-5, where successive clocks agree within 0.01 fC. Under five fixed mismatch seeds at tt on the schematic (`signoff sim signoff/flomant.toml clock_charge --corner tt --schematic --samples 5`, with the deck's ports set back for the old core in a scratch clone of commit 1191463):
+
+| Core | SAMPLE sigma | CONVERT sigma |
+|---|---|---|
+| CM tied to s (commit 1191463) | 0.70 fC | 0.72 fC |
+| CM switch, old OTA | 0.21 fC | 0.05 fC |
+| CM switch, quieter OTA | 0.28 fC | 0.05 fC |
+
+The switch removes the offset's charge from CONVERT. SAMPLE keeps a random part of about 0.2 fC, because the sense plate and its 10 pF shunt sit on s in P1 and carry 11.5 pF times any error of the P1 summing-node level onto C2, where CONVERT's C1 pair carries only 1 pF times it. That level is VCM plus the change of C4's voltage between P2 and P1, which is set by the charge that t-n leaves on the OTA input island when it opens (-131 uV at tt on the schematic, -121 uV in seed 4). In seed 4 that level sits 9.5 uV closer to VCM than in the nominal circuit, which accounts for 0.11 fC of the seed's 0.16 fC difference in the SAMPLE clock's charge. Which devices set the random part was not isolated. A C4 of 4 pF, tried on the schematic to halve the sense plate's share of it, gave about -200 fC a clock under the same seeds, so the P2 loop or its level no longer worked with it, and the cause was not looked into.
+
+On the final circuit, with the redrawn core and the sense plate's 0.77 um dummy, 30 mismatch samples at each corner (`signoff sim signoff/flomant.toml clock_charge --corner tt,ss_cold,ff_hot` in a scratch clone of the final files) give:
+
+| Corner | SAMPLE mean and sigma | SAMPLE, mean and three sigma (limit 2% of dC·Vr) | CONVERT mean and sigma | CONVERT, mean and three sigma |
+|---|---|---|---|---|
+| tt | -0.03 fC, 0.16 fC | -3.45 to +3.09% | 0.00 fC, 0.04 fC | -0.85 to +0.82% |
+| ss_cold | +0.27 fC, 0.17 fC | -1.34 to +4.39% | +0.06 fC, 0.04 fC | -0.38 to +1.11% |
+| ff_hot | -0.04 fC, 0.24 fC | -5.83 to +5.24% | -0.05 fC, 0.06 fC | -1.87 to +1.11% |
+
+The CONVERT row holds at every corner and the SAMPLE row does not, so it is listed in signoff/pending.
 
 ### VCM at the return of the last precharge
 
@@ -212,45 +243,55 @@ The flow (flow/logic_flow.py, with flow/config.mk and the SDC) runs the stock Op
 
 flomant/model.py follows a conversion step by step in charge on C2: each SAMPLE transfer adds Cx·Vr less the gain residual and plus the sense plate's per-clock charge, the trip is rebuilt from the trip bench's transfers of 0.25 pF, each CONVERT clock removes dC·Vr less its residual and the per-clock charge on C2, and the comparator offset shifts the end level. The gain residual is (charge at the summing node)/(A·(C2 + CM)), with A interpolated between the OTA's gain at 0.5 and 1.2 V. Noise is kT/C of two samplings of Cx + 10 pF a transfer and of 2·C1 + dC a CONVERT clock, plus OTA noise. The OTA noise is an estimate from .noise of the P1 loop (benches/ota_noise.sp, on the OTA's schematic because the extracted core is flat), weighted for C4's storage, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The model bench (benches/model.py) simulates at its corner core_caps (C2, dC, Cs, the C1 pair and the summing-node strays of the extracted core), core_charge, sample_charge, trip, comp_offset, ota_loop's gain figures, ota_noise and one transistor conversion of 1.5 pF. It then converts 74 capacitances over 0.25 to 8 pF (64 log-spaced, and both sides of each exponent edge) with 16 seeded noise draws each, each draw against its own CAL conversion. These figures are from `signoff sim` runs of the model bench with the files of commit dd320dc:
+The model bench (benches/model.py) simulates at its corner core_caps (C2, dC, Cs, the C1 pair and the summing-node strays of the extracted core), core_charge, sample_charge, trip, comp_offset, ota_loop's gain figures, ota_noise, and clock_charge under ten fixed mismatch seeds, in which it turns the header's mismatch switch on and sets the seed. It then converts about 110 capacitances over 0.25 to 8 pF (64 log-spaced, and both sides of each exponent edge) for five parts: the nominal one and the four sign combinations of a per-clock charge and a dC at three sigma.
+
+A part's per-clock charge is one normal draw that scales the sigma of clock_charge's SAMPLE and CONVERT figures over the ten seeds, both at once, and is added to every SAMPLE transfer and every CONVERT clock of the sensor's and of Cs's conversion. The ten seeds give a correlation of only about 0.3 between the two figures, so treating them as one draw is an assumption. dC's sigma comes from the kit's MIM coefficient (sw_mm_cmim in models_global.spice, over the square root of each unit's area after the corner's width bias) summed over the 21 units of C1 and C1+dC, 0.43% of dC, which gives 3.1 counts at m = 240 at three sigma, close to the 2.8 counts of thirty core_caps seeds (see Mismatch).
+
+Noise is placed at three sigma. At each capacitance the sensor's and the CAL conversion's noise sums are set where they move the calibrated ratio by three sigma of its own noise, in both signs, and each of four seeded paths is a random walk conditioned on that sum, so the exponent decision and the clock count still vary with the path. The 16 random draws a point that this replaced gave about 1.8 sigma. Offline checks with inflated noise put the construction at the 99.73% quantile of 4,000 random draws at 0.26 to 0.4 pF and above it at 1.1 pF.
+
+These figures are from `signoff sim signoff/flomant.toml model --corner tt,ss_cold,ff_hot` on the final circuit in a scratch clone:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| worst calibrated error with noise (limit 2.5%) | 1.14% at 6.21 pF | 1.42% at 0.45 pF | 1.32% at 0.35 pF |
-| worst calibrated error without noise | 0.33% | 0.53% | 0.55% |
-| longest conversion (limit 320 clocks) | 284 | 283 | 283 |
-| model word at 1.5 pF | n = 3, m = 240 | n = 3, m = 208 | n = 2, m = 139 |
-| transistor word at 1.5 pF | n = 3, m = 239 | n = 3, m = 207 | n = 2, m = 138 |
-| noise at 0.25 pF, rms | 0.36% | 0.34% | 0.38% |
+| worst calibrated error, noise and both mismatch terms at three sigma (limit 2.5%) | 2.02% at 0.28 pF | 1.95% at 0.26 pF | 3.23% at 0.25 pF |
+| the same, nominal part | 1.41% | 1.53% | 1.80% |
+| worst calibrated error without noise or mismatch | 0.67% | 0.67% | 0.72% |
+| longest conversion, every part (limit 320 clocks) | 287 | 290 | 288 |
+| SAMPLE clock's charge, mean and sigma over ten seeds | -0.07 fC, 0.13 fC | +0.22 fC, 0.12 fC | -0.09 fC, 0.28 fC |
+| CONVERT clock's charge, sigma over ten seeds | 0.03 fC | 0.03 fC | 0.07 fC |
+| sigma of dC, kit MIM coefficient | 0.43% | 0.42% | 0.44% |
+| noise at 0.25 pF, rms | 0.34% | 0.32% | 0.37% |
 | sample kT/C alone at 0.25 pF, rms | 0.069% | 0.066% | 0.073% |
-| OTA gain at 0.5 and 1.2 V | 68.7 and 69.8 dB | 68.7 and 68.4 dB | 68.3 and 69.7 dB |
+| OTA gain at 0.5 and 1.2 V | 75.3 and 76.4 dB | 75.1 and 74.8 dB | 75.1 and 76.5 dB |
 
-The OTA noise is about three times what the design review assumed. At 0.25 pF it puts 1.38 fC on C2 a transfer (0.33% rms over the conversion), because the spectrum is flicker noise up to about 3 MHz and C4's storage, refreshed every clock, removes only its slowest part. Three sigma of all noise is then about 1.1% at 0.25 pF against the 0.35% line of the error budget, and the worst error with noise comes within 0.08% of the 1.5% stretch row at ss_cold. The binding row keeps a margin of 1.1%.
+At ff_hot the worst part (SAMPLE charge at minus three sigma) misses the 2.5% row, so error_model is listed in signoff/pending. The SAMPLE clock's random charge is the term to reduce (see Offset charge through CM).
 
-The model's CONVERT step is 0.7 to 0.8% larger than the one core_charge measures (99.28% against 98.58% of dC·Vr/(C2 + CM) at tt). The cause is not found. The words still agree within one count at every corner. The model carries no unreturned VCM charge and no random dC, because no block bench isolates either.
+The OTA noise is about three times what the design review assumed. With the quieter OTA it puts 1.29 fC on C2 a transfer at 0.25 pF at tt (1.38 fC before), 0.34% rms over the conversion. Its input density at 1 and 10 kHz is half the old OTA's, but about 60% of the noise that C4's storage leaves over a clock lies between 1 and 10 MHz, where the pair's thermal noise sets it, so the noise on C2 fell by only 7 to 12% over the corners (scratch .noise runs of the P1 loop, outside the repository). Three sigma of all noise is about 1.0% at 0.25 pF against the 0.35% line of the error budget.
+
+The model carries no unreturned VCM charge, because no block bench isolates it.
 
 The model bench also prints the figures of the project rows sample_trip, core_charge_c2, sample_charge_sensor and sample_charge_standard from the same block simulations, so CI runs those decks once at each corner.
 
-The planted fault for the model (tests/faults/sense_dummy_width.patch) widens the dummy of cxb-vcm from 0.9 to 9 um. In a scratch copy at tt the transistor word fell to 233 while the model, whose per-clock charge comes from sample_charge's own copy of the switches, stayed at 240, so model_agreement read 7 counts. The trip rose to 146.1 counts and clocks_model to 328 as well.
+The planted fault for the model (tests/faults/sense_dummy_width.patch) widens the dummy of cxb-vcm to 9 um (0.9 um then, 0.77 um now). In a scratch copy at tt the transistor word fell to 233 while the model, whose per-clock charge comes from sample_charge's own copy of the switches, stayed at 240, so model_agreement read 7 counts. The trip rose to 146.1 counts and clocks_model to 328 as well.
 
 ## Integrator layout
 
-The integrator core is drawn by layout/integrator.tcl, a Magic script that paints every device and wire explicitly and writes build/layout/integrator.gds (`make layout`). It is one flat cell of 575 by 114 um (65,516 um2). The switch row and its vdd and vss rails run along the bottom edge. Above them is a channel of twelve met2 tracks, one for each inner net, and above the channel sits one row of blocks, from left to right: the ten v3 plates, C3, the OTA with its Miller capacitor, C4, CM, the C1 and C1+dC array, C2 and Cs. Switch pins rise to the channel on met3 and block pins drop to it on met4, so only a via stack joins a pin to its track. doc/integrator.png shows the floorplan (`make plot`).
+The integrator core is drawn by layout/integrator.tcl, a Magic script that paints every device and wire explicitly and writes build/layout/integrator.gds (`make layout`). It is one flat cell of 575 by 114 um (65,516 um2). The switch row and its vdd and vss rails run along the bottom edge. Above them is a channel of thirteen met2 tracks, one for each inner net, and above the channel sits one row of blocks, from left to right: the ten v3 plates, C3, the OTA with its Miller capacitor, C4, CM, the C1 and C1+dC array, C2 and Cs. CM's switch (xsm) stands alone under CM's m pin, left of the switch row, with its own tap and n-well, so the row keeps the positions that mirror the two C1 groups. Switch pins rise to the channel on met3 and block pins drop to it on met4, so only a via stack joins a pin to its track. doc/integrator.png shows the floorplan (`make plot`).
 
 Every MOSFET is drawn finger by finger, and LVS merges the fingers back to the schematic's total width, so the schematic keeps one device for each.
 
 | Device | Schematic W/L (um) | Drawn |
 |---|---|---|
-| input pair, each side | 24/0.7 | 8 fingers of 3 um |
+| input pair, each side | 48/1.4 | 8 fingers of 6 um |
 | second-stage driver and source | 24/0.8, 24/1 | 8 fingers of 3 um |
 | tail | 12/1 | 4 fingers of 3 um |
-| mirror, each side | 8/1 | 4 fingers of 2 um |
+| mirror, each side | 16/2 | 4 fingers of 4 um |
 | bias diode | 4/1 | 2 fingers of 2 um |
 | switches, their dummies, inverters, power-down devices | as drawn | 1 finger |
 
 C1 (10 units) and C1+dC (11 units) fill a 7 by 3 block in a pattern that is symmetric about its centre unit, so the two groups share a centroid, and no two units of a group touch on a side. A ring of 24 dummy units surrounds the block, with each dummy's plates shorted to each other and to vss. A C1 unit reaches down into the gap below its row with a met3 tab to the l1 line (met2) and a top contact to the r1 line (met4). A C1+dC unit is the same turned by 180 degrees and reaches the l2 and r2 lines above its row, so both groups have the same wiring per unit. The groups' switches sit at mirrored ends of the switch row under the array, and their tracks are ordered l1, r1, vr, r2, l2, so each group's plates see the same neighbours.
 
-Magic adds met4-over-met3 capacitance (84 aF/um2) wherever met4 covers a MIM plate, as if the plate were not there, and the first draft with met4 over every plate extracted 2,355 fF of wiring, 375 fF of it across C2 and 112 fF across Cs. The top plates now come out on small contacts at their edges. A unit array chains its units through the plates themselves and short met4 bridges, and the pair's units each have one contact in the gap by the row. The extracted wiring is now 776 fF (`signoff run signoff/integrator.toml`), and each array carries about the same share per unit.
+Magic adds met4-over-met3 capacitance (84 aF/um2) wherever met4 covers a MIM plate, as if the plate were not there, and the first draft with met4 over every plate extracted 2,355 fF of wiring, 375 fF of it across C2 and 112 fF across Cs. The top plates now come out on small contacts at their edges. A unit array chains its units through the plates themselves and short met4 bridges, and the pair's units each have one contact in the gap by the row. The extracted wiring is now 839 fF (`signoff run signoff/integrator.toml`, with CM's switch and the quieter OTA), and each array carries about the same share per unit.
 
 | Parasitic | Extracted | Against its capacitor |
 |---|---|---|
@@ -258,14 +299,15 @@ Magic adds met4-over-met3 capacitance (84 aF/um2) wherever met4 covers a MIM pla
 | csb to csa | 19.5 fF | 1.0% of Cs, given back by a 3.75 um trim plate |
 | r1 to l1, r2 to l2 | 7.0 fF, 7.2 fF | 1.4%, 1.3% |
 | r2 to l2 and r1 to l2, less r1 to l1 and r2 to l1 | 0.4 fF | 0.9% of dC |
-| s, all | 46.8 fF | |
-| n, all | 27.3 fF | |
+| s, all | 47.8 fF | |
+| n, all | 32.3 fF | |
+| m, all | 4.7 fF | |
 
-The extracted core keeps the OTA loop margin at 77.9 to 83.8 degrees over the three corners and both sensor values (`signoff run signoff/integrator.toml`), where the schematic without wire loads gives 79.1 degrees at tt.
+The extracted core keeps the OTA loop margin at 73.0 to 81.6 degrees over the three corners and both sensor values (`signoff run signoff/integrator.toml`), against 77.9 to 83.8 degrees with the old OTA.
 
 ### Changing a switch
 
-Every transmission gate is one line of the `switches` table in layout/integrator.tcl, with the instance name, the nets on its two channel terminals, its gate net and the widths of its nfet and pfet, in the order in which the switches stand in the row. A terminal on vss goes straight down to the rail, and any other net rises to its channel track, so a new net needs a track in `tracks`. Switches that share a gate net are joined below the row and labelled once. The row cell holds wn up to 2 um and wp up to 4 um, and the script stops with an error outside that range. A switch with a dummy on its b side is also listed in the `dummies` table with the dummy's nfet and pfet widths, as the t-n switch is (1.3/1 um, dummy 0.42 and 0.5 um on n). The `tgate_dummy` procedure draws such a switch through `tgate` with the inverter moved 0.6 um to the right, so the cell keeps its 4.6 um pitch, and places the dummy nfet and pfet 0.27 um beside the channel devices, each with both columns strapped to b by a 0.3 um met1 bar. The dummy nfet takes enb from the inverter output in met1, and the dummy pfet takes en from the inverter gate in poly. Rebuild with `make layout` and check with `signoff run signoff/integrator.toml --only drc,lvs,pex`. A switch added to the row moves every switch to its right by 4.6 um, which the drops of the blocks above follow through `slot`.
+Every transmission gate is one line of the `switches` table in layout/integrator.tcl, with the instance name, the nets on its two channel terminals, its gate net and the widths of its nfet and pfet, in the order in which the switches stand in the row. A terminal on vss goes straight down to the rail, and any other net rises to its channel track, so a new net needs a track in `tracks`. Switches that share a gate net are joined below the row and labelled once. The row cell holds wn and wp from 0.42 um up to 2 um and 4 um, and the script stops with an error outside that range. A switch with a dummy on its b side is also listed in the `dummies` table with the dummy's nfet and pfet widths, as the t-n switch is (1.3/1 um, dummy 0.42 and 0.5 um on n). The `tgate_dummy` procedure draws such a switch through `tgate` with the inverter moved 0.6 um to the right, so the cell keeps its 4.6 um pitch, and places the dummy nfet and pfet 0.27 um beside the channel devices, each with both columns strapped to b by a 0.3 um met1 bar. The dummy nfet takes enb from the inverter output in met1, and the dummy pfet takes en from the inverter gate in poly. Rebuild with `make layout` and check with `signoff run signoff/integrator.toml --only drc,lvs,pex`. A switch added to the row moves every switch to its right by 4.6 um, which the drops of the blocks above follow through `slot`.
 
 ### Failures and fixes
 
@@ -273,6 +315,7 @@ Every transmission gate is one line of the `switches` table in layout/integrator
 - Cutting the C2 sheet away under the bridges broke capm.11 (1.34 um from a MIM to unrelated met3), because the cut edges count as unrelated met3. The sheet stays whole, and the bridges cost about 0.2 fF a unit.
 - `save build/layout/integrator` renamed the cell to its path, and the GDS held a cell of that name. The script now changes into build/layout before it saves.
 - Two met3 risers of the same net 0.2 um apart were flagged for spacing, since Magic's rules do not look at nets. Both now use one riser.
+- CM's switch, first added to the switch row beside t-n, moved every switch to its right by 4.6 um, and the l2 drop took a 1.15 um step on met4 to clear the last switch's s riser. That step added 0.67 fF from l2 to r2 and 0.24 fF from l2 to s, so dC grew by 0.9 fF (50.41 to 51.29 fF at tt in core_caps) and the 1.5 pF word fell from 239 to 235, a code error of 5 counts against 4. The switch now stands alone under CM, and CM moved 4.5 um left, away from the r1 line, which brought fb to r1 back from 0.28 to 0.04 fF.
 - The OTA loop bench found no ota or tgate subcircuit once the integrator was the configuration's only cell, because signoff supplies only listed cells. The bench now includes spice/ota.spice and spice/tgate.spice itself, and signoff drops those copies where the cells are listed.
 
 ## Tool behaviour
