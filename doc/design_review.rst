@@ -287,7 +287,8 @@ follow.
        plan's estimate of a two-conversion bench was three to five times
        low.
      - serious
-     - Fixed within the project's budget for CI of 40 minutes and 5 CPU-hours.
+     - Fixed within the project's budget for CI of 40 minutes and 5 CPU-hours
+       in the rehearsal of commit ce59292, and over it again since.
        The conversion benches run their CAL and sensor decks as two
        processes at once, the model bench lost its own conversion and runs
        its block decks at once, conv_1p5 prints the model agreement, the
@@ -301,6 +302,11 @@ follow.
        of 30 minutes is not reached: the comparator-offset samples, the
        controller's flow and the planted faults still wait for the
        conversions (design notes, Shared runs, simulation slots and KLU).
+       The rehearsal of commit d625ffe, with the 90 samples of
+       ``clock_charge`` and the model's mismatch seeds, took 3,035 s and
+       18,056 s of CPU although the conversions now take the simulation
+       slots first (design notes, Slot priority, clock_charge and the
+       mismatch seeds). Listed in ``signoff/pending``.
      - The wall time and CPU time that ``.ci/run`` prints at its end.
    * - R23
      - The model carries no random part of ΔC and no OTA offset, although

@@ -67,38 +67,38 @@ Each figure names its source. Transistor figures simulate the whole circuit in n
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
-| calibrated error | 0.25 to 8 pF, worst, with noise | 1.20% | 1.41% | 1.24% | 2.5% | model |
-| calibrated error | 1.5 pF | 0.42% | 0.76% | 0.88% | 2.5% | extracted |
-| calibrated error | 0.3 pF | 0.00% | | | 2.5% | extracted |
+| calibrated error | 0.25 to 8 pF, worst, noise at 3 sigma, per-clock charge and ΔC at ±3 sigma | 2.02% | 1.95% | 3.23% | 2.5% | model |
+| calibrated error | 1.5 pF | 0.42% | 0.00% | 0.79% | 2.5% | extracted |
+| calibrated error | 0.3 pF | 0.52% | | | 2.5% | extracted |
 | calibrated error | 6 pF | 1.25% | | | 2.5% | extracted |
-| code error, uncalibrated | 1.5 pF | 1 | 0.3 | 2.1 counts | 4 counts | extracted |
+| code error, uncalibrated | 1.5 pF | 1 | 1.3 | 1.1 counts | 4 counts | extracted |
 | code error, uncalibrated | 8 pF | 3 counts | | | 4 counts | extracted |
-| model mantissa against transistors | 1.5 pF | 0 | 1 | 1 count | 2 counts | model and extracted |
-| conversion time | 1.5 pF, first RESET clock to DONE | 250 | 218 | 145 clocks | 270 clocks | extracted |
-| conversion time | 0.25 to 8 pF, longest | 283 | 283 | 283 clocks | 320 clocks | model |
+| model mantissa against transistors | 1.5 pF | 1 | 1 | 1 count | 2 counts | model and extracted |
+| conversion time | 1.5 pF, first RESET clock to DONE | 250 | 217 | 146 clocks | 270 clocks | extracted |
+| conversion time | 0.25 to 8 pF, longest, every part | 287 | 290 | 288 clocks | 320 clocks | model |
 | wake-up | power-down release to the first valid conversion clock | 4.08 us | 4.20 us | 3.00 us | 5 us | extracted |
 | start-up | after a 10 us supply ramp | 1.42 us | 3.90 us | 0 us | 5 us | extracted |
 | active power | analog blocks, 1.5 pF conversion | 200.5 uW | | | 400 uW | extracted |
-| power-down current | clock running, controller as transistors | | | 0.29 uA | 1 uA | extracted |
-| OTA loop phase margin | worst configuration, 0.25 and 8 pF | 78.7 deg | 79.6 deg | 77.9 deg | 55 deg | extracted |
+| power-down current | clock running, controller as transistors | | | 0.32 uA | 1 uA | extracted |
+| OTA loop phase margin | worst configuration, 0.25 and 8 pF | 76.0 deg | 76.9 deg | 73.0 deg | 55 deg | extracted |
 | preamplifier loop phase margin | auto-zero | 87.8 deg | 70.8 deg | 89.9 deg | 55 deg | schematic |
 | comparator offset | mean and 3 sigma of 30 mismatch samples | -0.92 to 1.16 mV | -0.90 to 0.94 mV | -1.12 to 1.64 mV | 2 mV | schematic |
-| calibration word | 100 ohm across the electrode | 0 counts | | | 4 counts | extracted |
+| calibration word | 100 ohm across the electrode | 1 count | | | 4 counts | extracted |
 | controller | self-checking bench, 73 cases | 0 failures | | | 0 | RTL |
 | controller | outputs unknown after reset | 0 | | | 0 | RTL |
 | controller | route violations, slack at the slow and fast Liberty corners with a 5% derate | 0, 1.05 ns, 0.34 ns | | | 0, 0 ns, 0 ns | routed |
 
-Extracted means that the integrator core is the drawn layout, extracted with capacitance only, and that the rest of the circuit is as above. Every figure comes from one rehearsal of CI on commit ce59292, `bash .ci/run` in a clean clone.
+Extracted means that the integrator core is the drawn layout, extracted with capacitance only, and that the rest of the circuit is as above. Every figure comes from one rehearsal of CI on commit d625ffe, `bash .ci/run` in a clean clone. The model's error row misses its limit at ff_hot and is listed as unmet.
 
-The noise in the model is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Without noise the model's worst error is 0.52%, 0.82% and 0.78% at the three corners.
+The noise in the model is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Without noise or mismatch the model's worst error is 0.67%, 0.67% and 0.72% at the three corners, and with noise at three sigma on the nominal part 1.41%, 1.53% and 1.80%.
 
 ## Curves
 
-The plots are drawn by `make plots` (flomant/plots.py) from the run folders of a whole `signoff run signoff/flomant.toml`. Those below come from the rehearsal of CI on commit ce59292.
+The plots are drawn by `make plots` (flomant/plots.py) from the run folders of a whole `signoff run signoff/flomant.toml`. Those below come from the rehearsal of CI on commit d625ffe.
 
 ![Calibrated error against Cx](calibrated_error.png)
 
-Calibrated error against the sensor capacitance at the three corners. The lines are the model, the worst of 16 noise draws at each capacitance, and the points are the transistor conversions at 0.3, 1.5 and 6 pF.
+Calibrated error against the sensor capacitance at the three corners. The lines are the model, the worst at each capacitance of the nominal part and the parts with the per-clock charge and dC at plus and minus three sigma, with noise placed at three sigma, and the points are the transistor conversions of the nominal circuit at 0.3, 1.5 and 6 pF.
 
 ![Integrator output through a 1.5 pF conversion](conversion.png)
 
@@ -118,8 +118,8 @@ The drawn integrator core, 575 by 114 um.
 
 ## Limitations
 
-- The uncalibrated words move by up to 9% under device mismatch, mostly through the OTA's offset, which the integrator's glitch capacitor carries onto C2 every clock. Calibration removes the part that acts in CONVERT, which the sensor and the standard share, so use the calibrated reading. The part that acts in SAMPLE stays, in proportion to 1/Cx − 1/Cs. It is small near 2 pF, but hand arithmetic on the recorded mismatch runs puts it at 2.5 to 3.1% of reading at 0.25 pF at three sigma. No conversion below 1.5 pF has been simulated under mismatch yet.
-- VCM comes back to within 3.0 to 3.1 mV of its start at 6 and 8 pF, against one count's 0.4 mV, which moves the end of CONVERT by about one count. At the edge that starts the last RESET clock the drive plate goes part way to VR while the sense plate is still on VCM, which leaves VCM low at the auto-zero snapshot.
-- The per-clock charge of the convert switches is within 1% of ΔC·Vr at the three corners, but reaches 1.67% at ff, 70 C and 1.62 V. It cancels in the calibrated reading and adds up to about 4 counts to the uncalibrated word there.
-- The comparator output can fall for a few nanoseconds at a strobe edge in simulation (up to 2 times in a conversion), an artefact of the solver's time step with the register's inputs idle. The controller samples the output 0.4 us later.
+- Under device mismatch each part's switches and OTA leave a charge of their own on C2 every clock. In CONVERT that charge is common to the sensor's and the standard's conversions, so calibration removes it, as it removes the mismatch of ΔC (0.43% sigma), which scales every reading alike. In SAMPLE the charge acts against Cx·Vr and stays in the calibrated reading in proportion to 1/Cx − 1/Cs. A SAMPLE clock's charge has a sigma of 0.16 to 0.24 fC over the corners (30 mismatch samples of clock_charge), which at three sigma is 0.6 to 0.8% of reading at 0.25 pF and nothing at 2 pF. With noise and both mismatch terms at three sigma the model's worst calibrated error is 2.02%, 1.95% and 3.23% at tt, ss_cold and ff_hot, and the part with the SAMPLE charge at minus three sigma misses the 2.5% row at 0.25 pF at ff_hot. No conversion below 1.5 pF has been simulated under mismatch yet.
+- VCM comes back to within 3.5, 5.3 and 5.4 mV of its start at 1.5, 6 and 8 pF at tt, against one count's 0.4 mV, which moves the end of CONVERT by one or two counts. At the edge that starts the last RESET clock the drive plate goes part way to VR while the sense plate is still on VCM, which leaves VCM low at the auto-zero snapshot.
+- The per-clock charge of the convert switches is within 1% of ΔC·Vr at the three corners. The crossing of ff, 70 C and 1.62 V reached 1.67% before CM's switch and has not been simulated since. The charge cancels in the calibrated reading.
+- The comparator output can fall for a few nanoseconds at a strobe edge in simulation (up to 4 times in a conversion), an artefact of the solver's time step with the register's inputs idle. The controller samples the output 0.4 us later.
 - The figures come from the extracted integrator core with capacitance only. The other blocks are schematics with estimated wire loads.

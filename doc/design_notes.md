@@ -79,21 +79,22 @@ The integrator core (spice/integrator.spice) is the two-stage Miller OTA (spice/
 
 A capacitor unit is one cap_mim_m3_1 of 4.85 x 4.85 um (50.0 fF at tt). C2, C1, C1+dC and Cs are one instance per unit. C3, C4 and CM are single instances. The top plate faces the sensitive node, and each group carries a 15% bottom-plate estimate on its other plate.
 
-The loop margins below come from `signoff sim signoff/flomant.toml ota_loop --corner CORNER` on the final circuit (with v3 and the static C1 plates), at cx = 0.25 pF and 8 pF. The bench feeds the OTA's bias input from a 10 uA sink, so the corner shift of the real bias is not included.
+The loop margins below come from the ota_loop bench of the CI rehearsal of commit d625ffe, on the extracted core with CM's switch and the quieter OTA, at cx = 0.25 pF and 8 pF. The bench feeds the OTA's bias input from a 10 uA sink, so the corner shift of the real bias is not included.
 
 | Configuration | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| RESET, margin and unity-gain frequency | 77.0 deg, 15.8 MHz | 82.7 deg, 15.4 MHz | 70.9 deg, 15.8 MHz |
-| SAMPLE, 0.25 pF | 75.8 deg, 5.9 MHz | 76.7 deg, 6.0 MHz | 74.9 deg, 5.6 MHz |
-| SAMPLE, 8 pF | 80.8 deg, 4.2 MHz | 81.7 deg, 4.3 MHz | 80.2 deg, 3.9 MHz |
-| CONVERT | 75.4 deg, 12.7 MHz | 79.2 deg, 12.2 MHz | 70.9 deg, 12.8 MHz |
-| hold (P2) | 84.7 deg, 5.6 MHz | 85.0 deg, 5.3 MHz | 83.0 deg, 5.8 MHz |
-| OTA gain at 0.5 V and 1.2 V output | 68.7 and 69.8 dB | 68.7 and 68.4 dB | 68.3 and 69.7 dB |
+| RESET, margin and unity-gain frequency | 82.0 deg, 16.8 MHz | 87.9 deg, 16.4 MHz | 75.6 deg, 16.7 MHz |
+| SAMPLE, 0.25 pF | 76.0 deg, 6.1 MHz | 76.9 deg, 6.2 MHz | 75.1 deg, 5.7 MHz |
+| SAMPLE, 8 pF | 80.8 deg, 4.3 MHz | 81.7 deg, 4.5 MHz | 80.2 deg, 4.0 MHz |
+| CONVERT | 77.6 deg, 13.4 MHz | 81.6 deg, 12.9 MHz | 73.0 deg, 13.5 MHz |
+| hold (P2), CM's switch open | 89.1 deg, 5.8 MHz | 91.5 deg, 5.5 MHz | 86.6 deg, 5.9 MHz |
+| OTA gain at 0.5 V and 1.2 V output | 75.3 and 76.4 dB | 75.1 and 74.8 dB | 75.1 and 76.5 dB |
 
 ### Failures and fixes
 
 - The first OTA (20 uA tail, 16/0.5 pair, 2 pF Cc) reached only 8.4 MHz and 58 to 63 dB, because the pair sat in moderate inversion. The tail is now 30 uA with a 24/0.7 pair and 1.5 pF, and the driver is 24/0.8 instead of 12/0.5, which gives 15 MHz and 67 to 70 dB.
 - With a 2/2 um mirror load the first-stage output sat tens of mV away from the mirror diode, and the OTA had 8.4 mV of systematic offset. The output then moved by that offset after C3 closed the loop in P2, and was still settling 50 ns into P2. The mirror now has the driver's current density, which leaves 0.55 mV. A 15/2 mirror did the same but cost about 3 degrees at ff_hot, so it is 8/1.
+- Under mismatch the old OTA's offset had a sigma of 3.55 mV (40 DC mismatch samples of a scratch deck at tt), and its flicker noise set most of the model's noise. The input pair (now 48/1.4) and the mirror (now 16/2) have four times their gate area at the same W/L, which gives 1.75 mV and half the input noise density at 1 and 10 kHz. The systematic offset rose from 0.55 to 0.72 mV, and the extracted core's worst margin fell from 77.9 to 73.0 degrees.
 - The RESET margin at ff_hot was 62 degrees with a 1.9 kohm Rz. Rz is now 3.3 kohm, which gives 70.7 degrees.
 - In a scratch integrator step deck outside the repository, driven by ideal phase sources, the s-q switch at wn = 4, wp = 8 left about -0.4 mV a clock on C2 from its own charge. It is wn = 2, wp = 4 now, which still settles an 8 pF sensor to 0.1% at ss_cold.
 - With CM as one 50 fF unit the output drifted about three times more in P2. CM is 200 fF now.
@@ -132,7 +133,7 @@ The per-clock charge on C2 is measured by benches/clock_charge.sp: one core with
 
 The switch removes the offset's charge from CONVERT. SAMPLE keeps a random part of about 0.2 fC, because the sense plate and its 10 pF shunt sit on s in P1 and carry 11.5 pF times any error of the P1 summing-node level onto C2, where CONVERT's C1 pair carries only 1 pF times it. That level is VCM plus the change of C4's voltage between P2 and P1, which is set by the charge that t-n leaves on the OTA input island when it opens (-131 uV at tt on the schematic, -121 uV in seed 4). In seed 4 that level sits 9.5 uV closer to VCM than in the nominal circuit, which accounts for 0.11 fC of the seed's 0.16 fC difference in the SAMPLE clock's charge. Which devices set the random part was not isolated. A C4 of 4 pF, tried on the schematic to halve the sense plate's share of it, gave about -200 fC a clock under the same seeds, so the P2 loop or its level no longer worked with it, and the cause was not looked into.
 
-On the final circuit, with the redrawn core and the sense plate's 0.77 um dummy, 30 mismatch samples at each corner (`signoff sim signoff/flomant.toml clock_charge --corner tt,ss_cold,ff_hot` in a scratch clone of the final files) give:
+On the final circuit, with the redrawn core and the sense plate's 0.77 um dummy, 30 mismatch samples at each corner give (CI rehearsal of commit d625ffe, the same figures as `signoff sim signoff/flomant.toml clock_charge --corner tt,ss_cold,ff_hot` in a scratch clone before it):
 
 | Corner | SAMPLE mean and sigma | SAMPLE, mean and three sigma (limit 2% of dC·Vr) | CONVERT mean and sigma | CONVERT, mean and three sigma |
 |---|---|---|---|---|
@@ -249,7 +250,7 @@ A part's per-clock charge is one normal draw that scales the sigma of clock_char
 
 Noise is placed at three sigma. At each capacitance the sensor's and the CAL conversion's noise sums are set where they move the calibrated ratio by three sigma of its own noise, in both signs, and each of four seeded paths is a random walk conditioned on that sum, so the exponent decision and the clock count still vary with the path. The 16 random draws a point that this replaced gave about 1.8 sigma. Offline checks with inflated noise put the construction at the 99.73% quantile of 4,000 random draws at 0.26 to 0.4 pF and above it at 1.1 pF.
 
-These figures are from `signoff sim signoff/flomant.toml model --corner tt,ss_cold,ff_hot` on the final circuit in a scratch clone:
+These figures are from the model bench of the CI rehearsal of commit d625ffe:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -507,6 +508,23 @@ KLU was tried again on whole decks at tt. Each deck was run by hand in a scratch
 Every change is within the 0.05 fC by which a change of solver settings may move the charge decks' figures. The earlier trial in the table above saw no gain on a 30 us conversion slice, and that trial was not run again. The noise and AC decks keep the default solver, because KLU breaks .noise. The model bench at tt with these decks read error_pct 1.195%, as in the rehearsal of 75edc4f (`signoff sim signoff/flomant.toml conv_1p5 model conv_0p3 --corner tt -j 3`, working tree on 51f6226).
 
 The trip deck at ff_hot reads 124.99 counts with KLU in the rehearsal of ce59292, against 124.6 in the rehearsal of 75edc4f. The same deck from that run folder, run again by hand with `.options klu` removed, reads 124.647 counts (95 s of CPU), so the solver alone moves it by 0.34 counts at ff_hot, against 0.003 counts at tt. Both lie within the row's 120 to 128 counts. In the same rehearsal the per-clock charge moved by 0.03 to 0.04% of ΔC·Vr at the three corners, the sensor's SAMPLE charge by up to 0.02% of Cx·Vr, and the model's longest conversion at ff_hot from 282 to 283 clocks; the other rows read as in the rehearsal of 75edc4f.
+
+### Slot priority, clock_charge and the mismatch seeds
+
+A rehearsal of commit 1191463, with the benches of ce59292, took 2,660 s after the installs and 15,454 s of CPU, against 2,103 s and 12,717 s for ce59292. Its decks took about a fifth more CPU each, so that day's machine was slower, and its conv_1p5 at tt waited 756 s for a simulation slot before its sensor deck started, which made that bench 1,743 s long. A run that waits for a slot now leaves a ticket with its priority in the slots' folder, and takes a free slot only while no live run of higher priority waits (benches/simulation.py). The conversions' decks have priority 2, the model's trip, core_charge and sample_charge decks 1, and every other run 0.
+
+The rehearsal of commit d625ffe took 3,035 s and 18,056 s of CPU, with clock_charge's 90 samples and the model bench's ten mismatch seeds of clock_charge at each corner added. Read from the run folders' file times, in seconds from the start of signoff/flomant.toml:
+
+| Part | From | To |
+|---|---|---|
+| the conversions, and the model at the three corners | 0 | 1,091 |
+| conv_8p0, wake, startup, pd, ota_loop, preamp_loop | 922 | 1,369 |
+| comp_offset, 90 samples | 1,107 | 1,567 |
+| the controller's benches and flow, switch_ron, nonoverlap_check | 1,541 | 1,640 |
+| clock_charge, 90 samples of about 40 s of CPU | 1,551 | 2,194 |
+| the four planted faults | 2,195 | 2,943 |
+
+The conversions now end by 1,091 s. The model's planted fault runs the model bench one corner at a time, and each corner's ten mismatch seeds of clock_charge follow its three long decks, so the faults took 748 s against 372 s. CI is over its budget of 40 minutes and 5 CPU-hours, and the row stays in signoff/pending. The levers left are in this tail: clock_charge's samples and the model's seeds run the same deck, which signoff and the model bench simulate apart.
 
 ## Not run yet
 
