@@ -87,8 +87,11 @@ mismatch: cosim layout
 # The command benches' ngspice runs take slots, one a core (benches/simulation.py),
 # from one folder, which the planted faults' copies share too. The shorted-electrode
 # run holds two slots while it runs, for its two deck benches, so the slots free
-# for the main configuration's faults when it ends. Six workers let the deck
-# benches fill the slots' gaps. The side logs are printed when the main run ends.
+# for the main configuration's faults when it ends. The mismatch samples of
+# comp_offset and clock_charge take slots as well, so the workers mostly wait for
+# slots, and twelve of them let the planted faults, which share the workers, run
+# the model's fault at its three corners at once. The side logs are printed when
+# the main run ends.
 SLOT_DIR := $(CURDIR)/build/slots
 CORES := $(shell nproc)
 ELECTRODE_SLOTS := $(if $(filter 1 2,$(CORES)),,$(SLOT_DIR)/$(shell expr $(CORES) - 1).lock $(SLOT_DIR)/$(shell expr $(CORES) - 2).lock)
@@ -99,7 +102,7 @@ check: cosim layout
 	signoff run signoff/integrator.toml -j 1 > build/check_integrator.log 2>&1 & drawn=$$!; \
 	status=0; \
 	$(MAKE) ctrl test || status=1; \
-	if [ $$status -eq 0 ]; then signoff run signoff/flomant.toml -j 6 || status=1; fi; \
+	if [ $$status -eq 0 ]; then signoff run signoff/flomant.toml -j 12 || status=1; fi; \
 	wait $$electrode || status=1; \
 	wait $$drawn || status=1; \
 	cat build/check_electrode.log build/check_integrator.log; \

@@ -257,9 +257,14 @@ def outranked(queue: Path, priority: int) -> bool:
 
 
 def deck_key(deck: str, init: list[str], netlist: Path) -> str:
-    """Content key of a deck: its text, with the files that it names by their content, and the simulator."""
+    """Content key of a deck: its text, with the files that it names by their content, and the simulator.
+
+    Comment lines are left out, as in the netlist's digest: signoff's header names
+    the mismatch sample in its title line, so the model's seed k and the sample k
+    of a command bench are one run."""
     pdk = os.environ.get("PDK_ROOT", "/nonexistent")
-    text = deck.replace(str(netlist), f"netlist:{netlist_digest(netlist)}")
+    text = "\n".join(line for line in deck.splitlines() if not line.lstrip().startswith("*"))
+    text = text.replace(str(netlist), f"netlist:{netlist_digest(netlist)}")
     for path in sorted(set(ABSOLUTE_PATH.findall(text)), key=len, reverse=True):
         if not path.startswith(pdk) and Path(path).is_file():
             text = text.replace(path, f"file:{file_digest(Path(path))}")

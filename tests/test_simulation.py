@@ -84,6 +84,30 @@ def test_a_netlist_comment_does_not_part_two_runs(runner):
     assert count() == 1
 
 
+def test_a_comment_line_does_not_part_two_runs(runner):
+    # signoff's header names the mismatch sample in its title line
+    _, count = runner
+    simulation.simulate("seed", "* tt\n" + DECK, ["x"])
+    simulation.simulate("sample", "* tt sample 1\n" + DECK, ["x"])
+    assert count() == 1
+
+
+def test_the_deck_bench_prints_the_figures_that_it_names(runner, tmp_path, capsys):
+    import deck
+    path = tmp_path / "bench.sp"
+    path.write_text(DECK)
+    assert deck.main([str(path), "x"]) == 0
+    assert "x = 2.5" in capsys.readouterr().out
+
+
+def test_the_deck_bench_exits_non_zero_on_a_missing_figure(runner, tmp_path, capsys):
+    import deck
+    path = tmp_path / "bench.sp"
+    path.write_text(DECK)
+    assert deck.main([str(path), "x", "y"]) == 1
+    assert "missing figures: y" in capsys.readouterr().err
+
+
 def test_a_failed_run_is_not_kept(runner):
     _, count = runner
     failing = DECK.replace("test deck", "fail")
