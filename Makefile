@@ -70,7 +70,7 @@ sim: cosim
 
 # Each block's shortest bench at the crossings of the supply, temperature and
 # R and C ranges (benches/crossings.toml), outside CI
-CROSSING_BENCHES := switch_ron nonoverlap_check ota_loop preamp_loop comp_offset core_charge sample_charge startup wake pd trip
+CROSSING_BENCHES := switch_ron nonoverlap_check ota_loop preamp_loop comp_offset core_charge sample_charge clock_charge startup wake pd trip
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc
 crossings: cosim ctrl layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
