@@ -249,15 +249,20 @@ follow.
        pair and mirror have four times their gate area, which halves the
        offset, and the model carries the per-clock charge under mismatch.
        The CONVERT clock's random charge fell from 0.72 to 0.04 fC sigma
-       at tt. A SAMPLE clock keeps 0.16 to 0.24 fC sigma over the corners
-       through the sense plate and its shunt, so the SAMPLE row and the
-       model's error at plus and minus three sigma at ff_hot are listed in
-       ``signoff/pending``.
+       at tt. A SAMPLE clock keeps 0.16 to 0.24 fC sigma over the corners:
+       t-n's random charge on the OTA-input island changes C4's voltage
+       between the phases, and every capacitor on the summing node, the
+       sense plate and its shunt most, carries that change onto C2. The
+       SAMPLE row and the model's error at plus and minus three sigma at
+       ff_hot are listed in ``signoff/pending`` with three recorded
+       attempts.
      - ``clock_charge`` under 30 mismatch samples at every corner (project
        rows ``clock_charge_sample`` and ``clock_charge_convert``),
        ``nonoverlap_check`` for the switch's edges (``cm_switch_margin``),
-       and the model at plus and minus three sigma. ``make
-       mismatch`` has not been run on this circuit yet.
+       and the model at plus and minus three sigma. ``make mismatch`` on
+       this circuit holds in every seed: at most 0.82% at 1.5 pF and 0.77%
+       at 0.3 pF at tt and ss_cold, 251 clocks, and a 1.5 pF code error of
+       2.9 counts at three sigma against 37 before.
    * - R20
      - ``wake`` judged the bias and preamplifier against their own levels
        1.4 us after the first clock, and VCM only 50 ns past it, so its

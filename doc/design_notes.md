@@ -143,6 +143,34 @@ On the final circuit, with the redrawn core and the sense plate's 0.77 um dummy,
 
 The CONVERT row holds at every corner and the SAMPLE row does not, so it is listed in signoff/pending.
 
+### The SAMPLE clock's random charge
+
+Copies of clock_charge's decks at ff_hot on the extracted core, for the nominal part and the first ten mismatch seeds, were run outside the repository with the summing node s, VCM, the sense plate, n, t and the output written (commit 2fa7f69, the decks of `signoff sim signoff/flomant.toml clock_charge --corner ff_hot --samples 10`, which read a SAMPLE sigma of 0.277 fC). In the measured SAMPLE clock, δ is s less VCM at the end of P1 and ε the sense plate less VCM just after cxb-vcm opens:
+
+| Figure over the ten seeds | Mean | Sigma |
+|---|---|---|
+| charge of the SAMPLE clock on C2 | -0.09 fC | 0.277 fC |
+| δ, the summing node's P1 level | 56 uV | 17.6 uV |
+| ε, the plate's release level | 45 uV | 3.7 uV |
+| n, change from P2 to P1 | -2 uV | under 1 uV |
+
+A least-squares fit over the seeds gives the charge as 15.6 pF times δ less 2.3 pF times ε, with 0.067 fC of sigma left over, and the charge follows δ with a correlation of 0.98. The OTA holds n at the same level in both phases, so δ is the change of C4's voltage between P2 and P1, which the charge that t-n leaves on the OTA-input island sets (σ about 39 aC, C4 times δ's sigma). Every capacitor on s carries δ onto C2 in P1: C4, the sense plate with its 10 pF shunt (11.55 pF), the C1 pair, CM and the wiring, 15.6 pF in all. A CONVERT clock has only C4 and the C1 pair on s, which is why its sigma is a quarter of SAMPLE's. The SAMPLE charge of a part is then about the t-n island's random charge times (1 + 11.55 pF/C4) plus the 0.067 fC from the other switches.
+
+Three attempts, each on the nominal part and the same ten seeds at ff_hot, outside the repository:
+
+| Change | Core | SAMPLE mean | SAMPLE sigma | CONVERT sigma |
+|---|---|---|---|---|
+| as built | extracted | -0.09 fC | 0.277 fC | 0.072 fC |
+| C4 and C3 doubled, ideal capacitors beside the drawn ones | extracted | -0.44 fC | 0.180 fC | 0.066 fC |
+| C4 and C3 tripled, the same way | extracted | -0.50 fC | 0.155 fC | 0.064 fC |
+| as built | schematic | +0.88 fC | 0.374 fC | 0.064 fC |
+| t-n an nfet alone, 1.3 um, with a 0.42 um nfet dummy | schematic | +0.69 fC | 0.266 fC | 0.064 fC |
+| t-n an nfet alone, 0.84 um, with a 0.42 um nfet dummy | schematic | -1.98 fC | 0.271 fC | 0.064 fC |
+
+C4 doubled without C3 gave -28 fC a clock on the nominal part and -136 fC on average over the seeds, as the 4 pF C4 on the schematic had. The written nodes show why: to hold n in P2 the output must move by C4/C3 times the distance of the P1 summing node from VCM, and from the power-up state the RESET clocks left s 188 mV below VCM, so the output sat at 19 mV in every P2, n stayed 91 mV above VCM and C4 never stored the offset. With C3 scaled alike the loop works.
+
+No size of C4 meets the row on its own: as C4 grows, δ's share tends to the island's own random charge (about 0.04 fC), and with the 0.067 fC from the other switches the sigma stays above about 0.078 fC at ff_hot, three sigma 1.8% of dC·Vr before the mean. A larger C4 with C3 scaled, an nfet-only t-n and smaller random charge on the sense-plate switches together might meet it. None of these was built, since each redraws the core and moves the CONVERT and SAMPLE balances that core_charge, sample_charge and the plate dummy hold at every corner.
+
 ### VCM at the return of the last precharge
 
 vcm_return_mv grows with the sensor (0.67, 2.45 and 3.11 mV at 1.5, 6 and 8 pF in the CI rehearsal of commit d0fe63c) but not with the number of transfers, so the charge that VCM keeps comes once a conversion. A copy of the conv_8p0 deck of that rehearsal at tt, cut at 16 us and writing its switch gates, VCM, s and the plates (run outside the repository), shows where. The unused last precharge is returned at the rising clock edge that starts CONVERT (11.0016 us), when the drive plate's enables change, because the switch drivers close cxa-vss with the enable and not with a phase. The early P2 that ties s to VCM falls only 16 ns later (11.0176 us). The return pushes 2.4 pC into VCM through cxa-vss with a time constant of about 10 ns, so VCM falls from 576.1 mV to about 550 mV by the time s is released and settles at 539.2 mV 50 ns later. C4 has then stored the amplifier's input while VCM was still moving, and in the P1 that follows s sits 5.1 mV below VCM, against 1.0 mV below in the SAMPLE P1 before it. In the next P2 s rejoins VCM and the difference is gone. Each precharge, by contrast, starts at the beginning of a P2 and has the whole phase to settle.
@@ -374,9 +402,56 @@ Each change moves ff_hot 1.2 to 1.4 times as far as ff_hot_lv, and the two corne
 
 The power-down bench with the routed controller as transistors was run at the four crossings (`signoff sim benches/crossings.toml pd --corner ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc --samples 0`, commit f12d6a2): 0.199, 0.187, 0.154 and 0.290 uA (limit 1 uA), of which the controller draws 191, 177, 148 and 263 nA. The comparator's new Ct and reference capacitor were crossed with `signoff sim benches/crossings.toml comp_offset preamp_loop --corner ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc --samples 0` (commit e023905): offset without mismatch -0.014 mV at all four, threshold error against 1.0112 Var +0.17, -0.33, +0.17 and +0.17 mV, preamplifier loop margin 87.4, 88.1, 84.2 and 89.1 deg. The Cs trim plate was not crossed, since no conversion bench runs at the crossings.
 
+On the circuit with CM's switch, the quieter OTA and the redrawn core, every block's bench was run again at the four crossings (`make crossings`, commit fae2e54, which adds clock_charge to its benches):
+
+| Figure | ss_cold_hv | ff_hot_lv | ss_cold_lowrc | ff_hot_highrc |
+|---|---|---|---|---|
+| per-clock charge on C2 (core_charge, limit 1%) | -0.45% | +0.10% | +0.14% | -0.64% |
+| per-clock charge into VCM (core_charge) | -0.13% | +0.19% | +0.57% | -0.64% |
+| charge of a SAMPLE clock, sensor (sample_charge, limit 0.5%) | -0.12% | -0.10% | +0.08% | -0.13% |
+| charge of a SAMPLE clock, Cs (sample_charge, limit 0.5%) | +0.00% | +0.00% | +0.03% | -0.02% |
+| SAMPLE clock's charge, no mismatch (clock_charge, of dC·Vr) | -0.42% | +1.87% | +1.97% | -0.73% |
+| CONVERT clock's charge, no mismatch (clock_charge, of dC·Vr) | -0.18% | +0.21% | +0.47% | -0.44% |
+| sample trip (trip, 120 to 128 counts) | 125.0 | 126.3 | **128.9** | 123.9 |
+| wake-up (wake, limit 5 us) | 4.11 us | 4.05 us | 4.10 us | 3.00 us |
+| start-up on a 10 us ramp (startup, limit 5 us) | 1.94 us | 0.54 us | 2.22 us | 0.76 us |
+| power-down current (pd, limit 1 uA) | 0.231 uA | 0.208 uA | 0.181 uA | 0.325 uA |
+| OTA loop margin, worst of 0.25 and 8 pF (ota_loop, limit 55 deg) | 77.0 deg | 72.9 deg | 73.0 deg | 76.8 deg |
+| preamplifier loop margin (preamp_loop) | 87.4 deg | 88.1 deg | 84.2 deg | 89.1 deg |
+| gate peak on-resistance (switch_ron, limit 67 kohm) | 5.5 kohm | 5.7 kohm | 17.9 kohm | 3.4 kohm |
+| smallest phase gap (nonoverlap_check, limit 10 ns) | 12.5 ns | 16.7 ns | 21.8 ns | 11.0 ns |
+| CM switch margin (nonoverlap_check, limit 2 ns) | 6.3 ns | 8.7 ns | 10.9 ns | 5.5 ns |
+| comparator offset, no mismatch (comp_offset) | -0.014 mV | -0.014 mV | -0.014 mV | -0.014 mV |
+
+CM's switch took the per-clock charge at ff, 70 C and 1.62 V from +1.67% to +0.10%, as the split above predicted, so that crossing now holds. The sample trip moved up by 1.4 to 3.4 counts at the crossings, and at ss, 0 C and 1.62 V with low R and C it reads 128.9 counts, over the row's 128. No attempt has been made on it, and it is listed in signoff/pending. The SAMPLE clock's charge without mismatch reaches +1.97% of dC·Vr at that crossing, so with its random part it would miss its row there as it does at ff_hot.
+
 ## Mismatch
 
-`make mismatch` runs conv_1p5 at tt under five fixed mismatch seeds, outside CI. On the final design (`signoff sim benches/mismatch.toml conv_1p5 --corner tt --samples 5 -j 2`, with the files of commit bd44a59):
+`make mismatch` runs the 1.5 pF conversion under five fixed mismatch seeds at tt and the 0.3 pF one under the same seeds at tt and ss_cold, outside CI. On the circuit of commit d625ffe, with CM's switch, the quieter OTA and the redrawn core, it was run in a scratch clone of commit 2fa7f69. The machine restarted before it ended and its run folders were lost, so the figures below were read from its run logs before the restart, and its two unfinished runs, the 1.5 pF conversion of seed 4 and the 0.3 pF one of seed 5 at tt, were run again afterwards with benches/conv.py on signoff's header and netlist for those samples, outside signoff. The clock counts of the 0.3 pF runs at tt are given as m + 2^n + 3, which every clock count printed by these runs follows; the runs of seeds 1 to 4 printed theirs, but they were not read before the restart.
+
+| 1.5 pF at tt | Calibration word | Sensor word | Clocks | Code error | Calibrated error |
+|---|---|---|---|---|---|
+| no mismatch (CI rehearsal of d625ffe) | 160 | 239 | 250 | 1.0 counts | 0.42% |
+| seed 1 | 161 | 240 | 251 | 0.18 counts | 0.55% |
+| seed 2 | 160 | 238 | 249 | 1.96 counts | 0.82% |
+| seed 3 | 160 | 239 | 250 | 0.80 counts | 0.33% |
+| seed 4 | 160 | 239 | 250 | 0.96 counts | 0.40% |
+| seed 5 | 161 | 240 | 251 | 0.36 counts | 0.77% |
+
+| 0.3 pF | Calibration word | Sensor word | Clocks | Calibrated error |
+|---|---|---|---|---|
+| tt, no mismatch (CI rehearsal of d625ffe) | 160 | 191 | 226 | 0.52% |
+| tt, seed 1 | 161 | 192 | 227 | 0.55% |
+| tt, seed 2 | 160 | 191 | 226 | 0.50% |
+| tt, seed 3 | 160 | 192 | 227 | 0.08% |
+| tt, seed 4 | 160 | 192 | 227 | 0.02% |
+| tt, seed 5 | 161 | 192 | 227 | 0.77% |
+| ss_cold, no mismatch (the same run) | 159 | 165 | 200 | 0.12% |
+| ss_cold, seeds 1 to 5 | 159 to 161 | 165 to 167 | 200 to 202 | 0.12, 0.14, 0.42, 0.12 and 0.05% |
+
+Every seed holds: the calibrated error is at most 0.82% at 1.5 pF and 0.77% at 0.3 pF (limit 2.5%), the 1.5 pF conversion takes at most 251 clocks (limit 270), and the 1.5 pF code error is 2.9 counts at three sigma above the mean (limit 4 counts, 37 counts before CM's switch). The calibration word now moves by at most one count with the seed, where it moved from 146 to 169 before. In seed 4 at tt the comparator output fell 9 times in the CAL conversion and 12 times in the sensor one, against once without mismatch, with the words unchanged (comparator_falls, listed in signoff/pending). Five seeds do not sample the three-sigma parts that the model bench places at the range's ends, where error_model reads 3.23% at 0.25 pF and ff_hot.
+
+Before CM's switch, on the final design of that time (`signoff sim benches/mismatch.toml conv_1p5 --corner tt --samples 5 -j 2`, with the files of commit bd44a59):
 
 | Seed | Calibration word | Sensor word | Code error | Calibrated error |
 |---|---|---|---|---|
