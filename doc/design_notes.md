@@ -131,7 +131,7 @@ The per-clock charge on C2 is measured by benches/clock_charge.sp: one core with
 | CM switch, old OTA | 0.21 fC | 0.05 fC |
 | CM switch, quieter OTA | 0.28 fC | 0.05 fC |
 
-The switch removes the offset's charge from CONVERT. SAMPLE keeps a random part of about 0.2 fC, because the sense plate and its 10 pF shunt sit on s in P1 and carry 11.5 pF times any error of the P1 summing-node level onto C2, where CONVERT's C1 pair carries only 1 pF times it. That level is VCM plus the change of C4's voltage between P2 and P1, which is set by the charge that t-n leaves on the OTA input island when it opens (-131 uV at tt on the schematic, -121 uV in seed 4). In seed 4 that level sits 9.5 uV closer to VCM than in the nominal circuit, which accounts for 0.11 fC of the seed's 0.16 fC difference in the SAMPLE clock's charge. Which devices set the random part was not isolated. A C4 of 4 pF, tried on the schematic to halve the sense plate's share of it, gave about -200 fC a clock under the same seeds, so the P2 loop or its level no longer worked with it, and the cause was not looked into.
+The switch removes the offset's charge from CONVERT. SAMPLE keeps a random part of about 0.2 fC, because the sense plate and its 10 pF shunt sit on s in P1 and carry 11.5 pF times any error of the P1 summing-node level onto C2, where CONVERT's C1 pair carries only 1 pF times it. That level is VCM plus the change of C4's voltage between P2 and P1, which is set by the charge that t-n leaves on the OTA input island when it opens (-131 uV at tt on the schematic, -121 uV in seed 4). In seed 4 that level sits 9.5 uV closer to VCM than in the nominal circuit, which accounts for 0.11 fC of the seed's 0.16 fC difference in the SAMPLE clock's charge. A C4 of 4 pF, tried on the schematic to halve the sense plate's share of it, gave about -200 fC a clock under the same seeds. The section on the SAMPLE clock's random charge below splits the random part and gives the cause of that failure.
 
 On the final circuit, with the redrawn core and the sense plate's 0.77 um dummy, 30 mismatch samples at each corner give (CI rehearsal of commit d625ffe, the same figures as `signoff sim signoff/flomant.toml clock_charge --corner tt,ss_cold,ff_hot` in a scratch clone before it):
 
@@ -293,7 +293,7 @@ These figures are from the model bench of the CI rehearsal of commit d625ffe:
 | sample kT/C alone at 0.25 pF, rms | 0.069% | 0.066% | 0.073% |
 | OTA gain at 0.5 and 1.2 V | 75.3 and 76.4 dB | 75.1 and 74.8 dB | 75.1 and 76.5 dB |
 
-At ff_hot the worst part (SAMPLE charge at minus three sigma) misses the 2.5% row, so error_model is listed in signoff/pending. The SAMPLE clock's random charge is the term to reduce (see Offset charge through CM).
+At ff_hot the worst part (SAMPLE charge at minus three sigma) misses the 2.5% row, so error_model is listed in signoff/pending. The SAMPLE clock's random charge is the term to reduce (see The SAMPLE clock's random charge).
 
 The OTA noise is about three times what the design review assumed. With the quieter OTA it puts 1.29 fC on C2 a transfer at 0.25 pF at tt (1.38 fC before), 0.34% rms over the conversion. Its input density at 1 and 10 kHz is half the old OTA's, but about 60% of the noise that C4's storage leaves over a clock lies between 1 and 10 MHz, where the pair's thermal noise sets it, so the noise on C2 fell by only 7 to 12% over the corners (scratch .noise runs of the P1 loop, outside the repository). Three sigma of all noise is about 1.0% at 0.25 pF against the 0.35% line of the error budget.
 
