@@ -71,7 +71,7 @@ xplates cxa cxb csa csb s vcm vr cxa_vr cxa_vss cxb_s cxb_vcm low
 * which is 0.3 fC on C2. 1e-5 reads a clock's charge within 0.01 fC.
 .option bypass=1
 .options klu reltol=1e-5
-.tran 1n 8.9u 0 5n
+.tran 1n 7.9u 0 5n
 
 .control
 set num_threads=1
@@ -92,8 +92,11 @@ let unit_ff = -i_unit / 1e6 * 1e15
 let c2_ff = 128 * unit_ff
 echo "unit_ff = $&unit_ff"
 
-* One clock of each state, mid-P2 to mid-P2, the second of SAMPLE and the
-* second of CONVERT, by which the charge a clock has settled within 0.01 fC
+* One clock of each state, mid-P2 to mid-P2: the third SAMPLE clock, whose P1
+* starts at 5.04 us, and the second CONVERT clock, whose P1 starts at 7.04 us.
+* Under ten mismatch seeds at ff_hot the second SAMPLE clock still differed
+* from the third by up to 0.025 fC, and the second CONVERT clock from the third
+* by under 0.005 fC, so the deck measures CONVERT's second clock and ends there.
 echo "measuring C2 over a clock of each state"
 let vc2 = v(out) - v(xint.q)
 foreach m c2_s0 c2_s1 c2_c0 c2_c1 vr_level
@@ -101,8 +104,8 @@ foreach m c2_s0 c2_s1 c2_c0 c2_c1 vr_level
 end
 meas tran c2_s0 find vc2 at=4.8u
 meas tran c2_s1 find vc2 at=5.8u
-meas tran c2_c0 find vc2 at=7.8u
-meas tran c2_c1 find vc2 at=8.8u
+meas tran c2_c0 find vc2 at=6.8u
+meas tran c2_c1 find vc2 at=7.8u
 meas tran vr_level find v(vr) at=7.4u
 foreach m c2_s0 c2_s1 c2_c0 c2_c1 vr_level
   if $m gt 1e29
