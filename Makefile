@@ -86,16 +86,16 @@ mismatch: cosim layout
 # the controller's flow and the tests, and run beside the main configuration.
 # The command benches' ngspice runs take slots, one a core (benches/simulation.py),
 # from one folder, which the planted faults' copies share too. The shorted-electrode
-# run holds one slot while it runs, for its 520-clock conversion, and its
-# calibration deck, a third as long, shares the cores with the slots' runs, so
-# that no held slot stands idle once it ends. The mismatch samples of
-# comp_offset and clock_charge take slots as well, so the workers mostly wait for
-# slots, and twelve of them let the planted faults, which share the workers, run
-# the model's fault at its three corners at once. The side logs are printed when
-# the main run ends.
+# run holds two slots while it runs, for its two deck benches, so that they do
+# not share cores with the slots' runs: with one slot held, its calibration deck
+# shared them, and CI took more CPU time (design notes, CI time). The mismatch
+# samples of comp_offset and clock_charge take slots as well, so the workers
+# mostly wait for slots, and twelve of them let the planted faults, which share
+# the workers, run the model's fault at its three corners at once. The side logs
+# are printed when the main run ends.
 SLOT_DIR := $(CURDIR)/build/slots
 CORES := $(shell nproc)
-ELECTRODE_SLOTS := $(if $(filter 1,$(CORES)),,$(SLOT_DIR)/$(shell expr $(CORES) - 1).lock)
+ELECTRODE_SLOTS := $(if $(filter 1 2,$(CORES)),,$(SLOT_DIR)/$(shell expr $(CORES) - 1).lock $(SLOT_DIR)/$(shell expr $(CORES) - 2).lock)
 check: export FLOMANT_SIM_SLOT_DIR := $(SLOT_DIR)
 check: cosim layout
 	mkdir -p build $(SLOT_DIR)

@@ -26,9 +26,9 @@ vct ct_s 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 28u 0 28.002u {vdd})
 rct ct_s ctsel 100
 
 * Integrator output behind the OTA output impedance. Sample steps to 6 mV
-* under the expected threshold of 303 mV and ramps 0.5 mV a clock. Convert
+* under the expected threshold of 298 mV and ramps 0.5 mV a clock. Convert
 * holds 4 mV above the reset level for 320 us, then ramps down 0.25 mV a clock.
-vin in_s 0 pwl(0 0.5 2u 0.5 2.1u 0.797 3u 0.797 27u 0.809
+vin in_s 0 pwl(0 0.5 2u 0.5 2.1u 0.792 3u 0.792 27u 0.804
 + 28u 0.809 28.1u 0.504 348u 0.504 380u 0.496)
 rin in_s in 2k
 cin in 0 1p
@@ -56,7 +56,9 @@ let tsp = tsn - 1u
 meas tran vsn find v(in) at = $&tsn
 meas tran vsp find v(in) at = $&tsp
 let threshold_mv = ((vsn + vsp) / 2 - vin_az) * 1000
-let threshold_error_mv = threshold_mv - 300 * 1.0112
+* Ct/Ca at tt from the kit's MIM area and perimeter terms: 25 units against 25
+* units and the 1.1 um trim plate on Ca
+let threshold_error_mv = threshold_mv - 300 * 0.9942
 echo "threshold_mv = $&threshold_mv"
 echo "threshold_error_mv = $&threshold_error_mv"
 

@@ -59,11 +59,13 @@ xnclamp nbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 .ends comparator_bias
 
 
-* Ca is 25 units of 22 fF, and Ct is 25 units and a 6 fF trim plate. Ct/Ca =
-* 1.011 centres the sample trip in 120 to 128 counts over the corners with
-* the drawn integrator core and the sense plates' switch charge cancelled
-* (trip bench; 0.977 put it at 119.1 to 120.5). Above 128 a sensor at the top
-* of an exponent band is normalised, and under 120 a 1.5 pF sensor trips at n = 2.
+* Ca is 25 units of 22 fF and a 3 fF trim plate, and Ct is 25 units. Ct/Ca =
+* 0.995 centres the sample trip in 120 to 128 counts over the corners and the
+* crossings of supply, temperature and R and C with the drawn integrator core,
+* CM's switch and the quieter OTA (trip bench; 1.011 put it at 123.9 to 128.9
+* over the crossings, and 0.977 at 119.1 to 120.5 on an older core). Above 128
+* a sensor at the top of an exponent band is normalised, and under 120 a 1.5 pF
+* sensor trips at n = 2.
 * Top plates face x and bottom plates face the driven nodes.
 .subckt comparator_input in var x ctp ctn vss
 
@@ -120,7 +122,7 @@ xct22 x t comparator_unitcap
 xct23 x t comparator_unitcap
 xct24 x t comparator_unitcap
 xct25 x t comparator_unitcap
-xcttrim x t sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcatrim x in sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 
 * Ct bottom plate to var or to ground, NMOS only since t stays at or below 0.3 V
 xtvar t ctp var vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

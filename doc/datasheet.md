@@ -121,6 +121,5 @@ The drawn integrator core, 575 by 114 um.
 - Under device mismatch each part's switches and OTA leave a charge of their own on C2 every clock. In CONVERT that charge is common to the sensor's and the standard's conversions, so calibration removes it, as it removes the mismatch of ΔC (0.43% sigma), which scales every reading alike. In SAMPLE the charge acts against Cx·Vr and stays in the calibrated reading in proportion to 1/Cx − 1/Cs. A SAMPLE clock's charge has a sigma of 0.16 to 0.24 fC over the corners (30 mismatch samples of clock_charge), which at three sigma is 0.6 to 0.8% of reading at 0.25 pF and nothing at 2 pF. With noise and both mismatch terms at three sigma the model's worst calibrated error is 2.02%, 1.95% and 3.23% at tt, ss_cold and ff_hot, and the part with the SAMPLE charge at minus three sigma misses the 2.5% row at 0.25 pF at ff_hot. Whole conversions under five fixed mismatch seeds (make mismatch, on the circuit of the CI rehearsal of d625ffe) read 0.3 pF within 0.77% at tt and 0.42% at ss_cold and 1.5 pF within 0.82% at tt after calibration, with the calibration word within one count of its nominal value. Those seeds do not reach the three-sigma parts of the model.
 - VCM comes back to within 3.5, 5.3 and 5.4 mV of its start at 1.5, 6 and 8 pF at tt, against one count's 0.4 mV, which moves the end of CONVERT by one or two counts. At the edge that starts the last RESET clock the drive plate goes part way to VR while the sense plate is still on VCM, which leaves VCM low at the auto-zero snapshot.
 - The per-clock charge of the convert switches is within 1% of ΔC·Vr at the three corners and within 0.64% at the four crossings of supply, temperature and R and C (make crossings on commit fae2e54). The charge cancels in the calibrated reading.
-- At ss, 0 C and 1.62 V with low R and C the sample trip lies at 128.9 counts (make crossings on commit fae2e54), just over the 128 counts below which a sensor at the top of an exponent band trips within that band instead of being normalised; elsewhere it lies between 123.9 and 126.3 counts.
 - The comparator output can fall for a few nanoseconds at a strobe edge in simulation (up to 4 times in a conversion), an artefact of the solver's time step with the register's inputs idle. The controller samples the output 0.4 us later.
 - The figures come from the extracted integrator core with capacitance only. The other blocks are schematics with estimated wire loads.

@@ -198,7 +198,7 @@ Copies of the core_charge and sample_charge decks of commit 725a2b3 at tt (`sign
 
 ## Comparator
 
-The comparator (spice/comparator.spice) is an auto-zeroed PMOS preamplifier with resistor loads and a gain near 30, a second resistor-loaded stage with a gain near 8, a StrongARM latch and an output register. The input side holds Ca (25 units of 22 fF) from the integrator output and Ct (25 units and a 6 fF trim plate) whose bottom plate moves from VAR to ground at the first SAMPLE clock, so Ct/Ca = 1.011 and the threshold sits 303 mV above the auto-zero level. A matched reference capacitor on the other input makes both NMOS auto-zero switches see the same load. The output register listens to the latch only while `settled`, a copy of the strobe delayed by three slow inverters, is high, which is about 4.6 ns into evaluation at tt.
+The comparator (spice/comparator.spice) is an auto-zeroed PMOS preamplifier with resistor loads and a gain near 30, a second resistor-loaded stage with a gain near 8, a StrongARM latch and an output register. The input side holds Ca (25 units of 22 fF and a 3 fF trim plate) from the integrator output and Ct (25 units) whose bottom plate moves from VAR to ground at the first SAMPLE clock, so Ct/Ca = 0.994 and the threshold sits 298 mV above the auto-zero level. A matched reference capacitor on the other input makes both NMOS auto-zero switches see the same load. The output register listens to the latch only while `settled`, a copy of the strobe delayed by three slow inverters, is high, which is about 4.6 ns into evaluation at tt.
 
 Ct/Ca is set from the sample trip that the trip bench measures on the whole circuit: a 0.25 pF sensor adds about 5 counts a clock, and the trip is interpolated between strobes from the preamplifier's differential output. The trip must lie between 120 and 128 counts. Above 128 a sensor at the top of an exponent band converts at the next exponent and is normalised, and under 120 the 1.5 pF sensor (120 counts at n = 2 at tt) trips one exponent early.
 
@@ -213,14 +213,16 @@ Ct/Ca is set from the sample trip that the trip bench measures on the whole circ
 | 0.977 | drawn, t-n 1.3 um with dummy | 124.5 | 122.4 | 125.2 |
 | 0.977 | drawn, sense-plate switches with dummies (CI rehearsal of bc30b0f) | 120.0 | 119.1 | 120.5 |
 | 1.011 | drawn, sense-plate switches with dummies | 124.2 | 123.2 | 124.7 |
+| 1.011 | drawn, CM's switch and the quieter OTA (CI rehearsal of d964c51) | 124.6 | 125.1 | 124.4 |
+| 0.994 | drawn, CM's switch and the quieter OTA | 122.6 | 122.9 | 122.5 |
 
-Each trip comes from `signoff sim signoff/flomant.toml trip --corner CORNER`. The trip moves with the per-clock charge, because that charge is part of every SAMPLE step, so Ct/Ca was set again after each change to the t-n switch and after the sense plates' switch charge was cancelled.
+Each trip comes from `signoff sim signoff/flomant.toml trip --corner CORNER`, the last row from `signoff sim benches/crossings.toml trip comp_offset --corner tt,ss_cold,ff_hot,ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc --samples 0` on commit d964c51 with the new comparator, which also gave 122.9, 124.4, 127.0 and 121.7 counts at the four crossings (see Crossings). The trip moves with the per-clock charge, because that charge is part of every SAMPLE step, so Ct/Ca was set again after each change to the t-n switch and after the sense plates' switch charge was cancelled.
 
 | Figure at tt | Value | Run |
 |---|---|---|
 | auto-zero loop margin | 87.9 deg at 6.2 MHz, 27.6 dB loop gain | `preamp_loop --corner tt` |
 | offset, no mismatch | -0.014 mV | `comp_offset --corner tt --samples 0` |
-| threshold error against 1.0112 Var | +0.17 mV (Ct/Ca = 1.011) | same |
+| threshold error against 0.9942 Var | +0.27 mV (Ct/Ca = 0.994; +0.17 mV against 1.0112 Var at Ct/Ca = 1.011) | same |
 | drift of the held levels over 320 us | 0.011 mV | same |
 | decision time, strobe to output | 7.2 ns (1.39 ns before the register waited for `settled`) | same |
 | offset, 3 sigma of 30 mismatch samples | -1.23 mV (tt), -1.12 mV (ss_cold), -1.67 mV (ff_hot) | `comp_offset --corner CORNER` |
@@ -423,7 +425,7 @@ On the circuit with CM's switch, the quieter OTA and the redrawn core, every blo
 | CM switch margin (nonoverlap_check, limit 2 ns) | 6.3 ns | 8.7 ns | 10.9 ns | 5.5 ns |
 | comparator offset, no mismatch (comp_offset) | -0.014 mV | -0.014 mV | -0.014 mV | -0.014 mV |
 
-CM's switch took the per-clock charge at ff, 70 C and 1.62 V from +1.67% to +0.10%, as the split above predicted, so that crossing now holds. The sample trip moved up by 1.4 to 3.4 counts at the crossings, and at ss, 0 C and 1.62 V with low R and C it reads 128.9 counts, over the row's 128. No attempt has been made on it, and it is listed in signoff/pending. The SAMPLE clock's charge without mismatch reaches +1.97% of dC·Vr at that crossing, so with its random part it would miss its row there as it does at ff_hot.
+CM's switch took the per-clock charge at ff, 70 C and 1.62 V from +1.67% to +0.10%, as the split above predicted, so that crossing now holds. The sample trip moved up by 1.4 to 3.4 counts at the crossings, and at ss, 0 C and 1.62 V with low R and C it read 128.9 counts, over the row's 128, with 124.4 to 125.1 at the three corners (CI rehearsal of d964c51). Ct/Ca is now 0.994 (Comparator): Ct lost its 6 fF trim plate and Ca gained a 3 fF one, which puts the trip at 122.9, 124.4, 127.0 and 121.7 counts at the four crossings and 122.5 to 122.9 at the three corners, and the threshold error at +0.27 mV (the run named under Comparator). The SAMPLE clock's charge without mismatch reaches +1.97% of dC·Vr at that crossing, so with its random part it would miss its row there as it does at ff_hot.
 
 ## Mismatch
 
