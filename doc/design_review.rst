@@ -161,9 +161,10 @@ benches and waveform readings. Its findings follow.
        (140 counts at n = 2) converted at n = 3 and normalised in 298
        clocks.
      - serious
-     - Ct/Ca is set from the measured trip: 25 units and a 6 fF trim plate
-       over 25 units put it at 123.2 to 124.7 counts on the drawn core with
-       the sense plates' switch charge cancelled.
+     - Ct/Ca is set from the measured trip: 25 units over 25 units and a
+       3 fF trim plate put it at 122.5 to 122.9 counts at the three corners
+       and 121.7 to 127.0 at the four crossings, on the drawn core with CM's
+       switch and the quieter OTA.
      - ``trip`` prints the trip in counts as the project row
        ``sample_trip`` (120 to 128 at every corner), in CI from inside the
        model bench. ``clocks_1p5pf``.
@@ -311,7 +312,14 @@ follow.
        ``clock_charge`` and the model's mismatch seeds, took 3,035 s and
        18,056 s of CPU although the conversions now take the simulation
        slots first (design notes, Slot priority, clock_charge and the
-       mismatch seeds). Listed in ``signoff/pending``.
+       mismatch seeds). The mismatch samples then took simulation slots
+       and shared ten seeds with the model, and the planted faults ran
+       their corners at once: the rehearsal of commit 1e7823c took 2,620 s
+       and 19,216 s of CPU, and those of 90ea98a and d964c51 2,536 and
+       2,501 s with 18,565 and 19,035 s, still over the budget by about the
+       3 to 5% by which the same decks vary between rehearsals (design
+       notes, The mismatch samples in slots, twelve workers and a shorter
+       clock_charge). Listed in ``signoff/pending``.
      - The wall time and CPU time that ``.ci/run`` prints at its end.
    * - R23
      - The model carries no random part of ΔC and no OTA offset, although

@@ -55,7 +55,7 @@ The controller runs inside ngspice through d_cosim with Verilator (rtl/flomant_c
 
 ## Results
 
-The whole-circuit figures below simulate the drawn and extracted integrator core (capacitance only) with every other block as a schematic with estimated wire loads, and the model and controller rows come from their own benches. Each comes from a rehearsal of CI on commit d625ffe, `bash .ci/run` in a clean clone with an empty HOME, whose `signoff run signoff/flomant.toml` ended SIGNOFF OPEN, with only the rows of signoff/pending failing, and whose runs of signoff/electrode.toml (the shorted-electrode rows) and signoff/integrator.toml each ended SIGNOFF PASS. The same runs drew the datasheet's plots. Against the rehearsal of commit ce59292, CM's switch, the quieter OTA, the redrawn core and the sense plate's 0.77 um dummy moved the per-clock charge rows by up to 0.4% and VCM's return at 1.5 to 8 pF by 2 to 3 mV (Design notes, Offset charge through CM). The model's error rows are now the worst over parts with the per-clock charge and dC at plus and minus three sigma, with noise at three sigma, where they were the worst of 16 noise draws (Design notes, Behavioural model). Rows marked unmet are listed in signoff/pending.
+The whole-circuit figures below simulate the drawn and extracted integrator core (capacitance only) with every other block as a schematic with estimated wire loads, and the model and controller rows come from their own benches. Each comes from a rehearsal of CI on commit 1e7823c, `bash .ci/run` in a clean clone with an empty HOME, whose `signoff run signoff/flomant.toml` ended SIGNOFF OPEN, with only the rows of signoff/pending failing, and whose runs of signoff/electrode.toml (the shorted-electrode rows) and signoff/integrator.toml each ended SIGNOFF PASS. The same runs drew the datasheet's plots. Against the rehearsal of commit d625ffe, the comparator's Ct/Ca of 0.994 (1.011 before) lowered the sample trip by about 2 counts, which moved the model's worst error at ff_hot from 3.23% to 2.88% and its longest conversions down by 3 to 5 clocks, the shorter clock_charge deck moved the CONVERT clock's charge under mismatch by up to 0.04% of dC·Vr, and the comparator fell 3 times at ff_hot against 4; the other figures of these tables are unchanged at the precision shown. Against the rehearsal of commit ce59292, CM's switch, the quieter OTA, the redrawn core and the sense plate's 0.77 um dummy moved the per-clock charge rows by up to 0.4% and VCM's return at 1.5 to 8 pF by 2 to 3 mV (Design notes, Offset charge through CM). The model's error rows are now the worst over parts with the per-clock charge and dC at plus and minus three sigma, with noise at three sigma, where they were the worst of 16 noise draws (Design notes, Behavioural model). Rows marked unmet are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -75,14 +75,14 @@ The whole-circuit figures below simulate the drawn and extracted integrator core
 | comparator offset, mean and 3 sigma of 30 samples | within 2 mV | -0.92 to 1.16 mV | -0.90 to 0.94 mV | -1.12 to 1.64 mV | comp_offset | met |
 | calibration word with the sensor shorted | at most 4 counts | 1 | | | cal_short (electrode) | met |
 | sensor word with the sensor shorted | OVF | OVF | | | sensor_short (electrode) | met |
-| sample trip (project row) | 120 to 128 counts | 124.6 | 125.1 | 124.4 | model (trip deck) | met |
+| sample trip (project row) | 120 to 128 counts | 122.6 | 122.9 | 122.5 | model (trip deck) | met |
 | per-clock charge on C2 (project row) | within 1% of dC·Vr | -0.20% | +0.11% | -0.79% | model (core_charge deck) | met |
-| per-clock charge on C2 under mismatch, CONVERT, mean and 3 sigma of 30 samples (project row) | within 2% of dC·Vr | -0.85 to +0.82% | -0.38 to +1.11% | -1.87 to +1.10% | clock_charge | met |
+| per-clock charge on C2 under mismatch, CONVERT, mean and 3 sigma of 30 samples (project row) | within 2% of dC·Vr | -0.85 to +0.82% | -0.38 to +1.11% | -1.90 to +1.14% | clock_charge | met |
 | the same, SAMPLE (project row) | within 2% of dC·Vr | -3.45 to +3.09% | -1.34 to +4.39% | -5.83 to +5.24% | clock_charge | unmet |
 | CM's switch edges against s-q and s-vcm (project row) | at least 2 ns | 7.2 ns | 10.9 ns | 5.5 ns | nonoverlap_check | met |
 | charge of a SAMPLE clock, sensor (project row) | within 0.5% of Cx·Vr at 0.3 pF | -0.37% | +0.06% | -0.23% | model (sample_charge deck) | met |
 | charge of a SAMPLE clock, Cs (project row) | within 0.5% of Cs·Vr | -0.01% | +0.01% | -0.02% | model (sample_charge deck) | met |
-| comparator falls in a CONVERT (project row) | at most 1 | 1 | 1 | 4 | conv_1p5 | unmet |
+| comparator falls in a CONVERT (project row) | at most 1 | 1 | 1 | 3 | conv_1p5 | unmet |
 | gate peak on-resistance (project row) | at most 67 kohm | 5.5 kohm | 17.9 kohm | 3.4 kohm | switch_ron | met |
 | smallest phase gap (project row) | at least 10 ns | 14.1 ns | 21.8 ns | 11.0 ns | nonoverlap_check | met |
 | P2 to strobe (project row) | at least 30 ns | 54.2 ns | 75.1 ns | 42.4 ns | nonoverlap_check | met |
@@ -91,10 +91,10 @@ The model and controller rows of the same rehearsal:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| worst calibrated error over 0.25 to 8 pF, model with noise at 3 sigma and mismatch at plus and minus 3 sigma | at most 2.5% | 2.02% | 1.95% | 3.23% | model | unmet |
-| the same, stretch | at most 1.5% | 2.02% | 1.95% | 3.23% | model | unmet (stretch) |
+| worst calibrated error over 0.25 to 8 pF, model with noise at 3 sigma and mismatch at plus and minus 3 sigma | at most 2.5% | 2.02% | 1.95% | 2.88% | model | unmet |
+| the same, stretch | at most 1.5% | 2.02% | 1.95% | 2.88% | model | unmet (stretch) |
 | model mantissa against the transistors at 1.5 pF | at most 2 counts | 1 | 1 | 1 | conv_1p5 | met |
-| longest conversion over the range, model, every part | at most 320 clocks | 287 | 290 | 288 | model | met |
+| longest conversion over the range, model, every part | at most 320 clocks | 283 | 285 | 284 | model | met |
 | controller bench failures, 73 cases | 0 | 0 | | | logic_bench | met |
 | controller outputs unknown after reset | 0 | 0 | | | logic_reset | met |
 | route violations | 0 | 0 | | | logic_flow | met |
@@ -145,6 +145,6 @@ To route the controller and write it as transistors for the power-down bench (bu
 
 `make check` draws the core and starts two configurations at once: signoff/electrode.toml, the shorted-electrode case of the design review, whose sensor conversion runs 520 clocks to its OVF stop, and signoff/integrator.toml, which checks the core with KLayout's and Magic's DRC, matches it to the schematic with Netgen, extracts its capacitance, and simulates the OTA loop bench on the extracted core at tt, ss_cold and ff_hot. Beside them it routes the controller, runs the pytest tests and then signoff/flomant.toml. The conversion benches conv_1p5, conv_0p3 and conv_6p0 run their CAL and sensor conversions as two ngspice processes at once. A deck that two benches share is simulated once a run (benches/simulation.py keeps finished runs by their deck's content in build/runs): the three benches at tt share one CAL conversion, and conv_1p5 takes the model bench's block runs for its model agreement row. The command benches' simulations take one slot a core, two of which the shorted-electrode configuration holds while it runs (benches/simulation.py).
 
-CI is .ci/run, which installs its packages, calls `make check`, and prints its wall time and the CPU time of every process that make check ran. The rehearsal of commit d625ffe on 8 cores took 3,035 s (51 minutes) after the installs and 18,056 s (5.0 hours) of CPU. That is within CI's limit of 120 minutes but over the project's budget of 40 minutes and 5 CPU-hours, and over the 30 minutes that CI aims at. In it signoff/flomant.toml took 2,195 s for its benches, of which the 90 clock_charge samples filled the last 640 s, and 748 s for its four planted faults, of which the model bench's fault, run one corner at a time, took the whole. signoff/electrode.toml, whose 520-clock shorted conversion runs beside them, took 1,326 s. The rehearsal of commit ce59292, before clock_charge and the model's mismatch seeds, took 2,103 s and 12,717 s of CPU, and a rehearsal of commit 1191463 with the same benches as ce59292 took 2,660 s and 15,454 s of CPU on a slower day. The design notes record them under CI time.
+CI is .ci/run, which installs its packages, calls `make check`, and prints its wall time and the CPU time of every process that make check ran. The rehearsal of commit 1e7823c on 8 cores took 2,620 s (44 minutes) after the installs and 19,216 s (5.3 hours) of CPU. That is within CI's limit of 120 minutes but over the project's budget of 40 minutes and 5 CPU-hours, and over the 30 minutes that CI aims at. In it signoff/flomant.toml took 2,149 s for its benches and 369 s for its four planted faults, and signoff/electrode.toml, whose 520-clock shorted conversion runs beside them, took 1,719 s. The rehearsals of commits 90ea98a and d964c51 took 2,536 s and 2,501 s with 18,565 s and 19,035 s of CPU, and that of d625ffe 3,035 s and 18,056 s. The mismatch samples of comp_offset and clock_charge now take simulation slots and share ten seeds with the model bench, and the planted faults run their corners at once, which took 400 s off the faults; about 95% of the eight cores are busy through the benches, so the wall time follows the CPU time, and the same decks took 3 to 5% more or less CPU from one rehearsal to the next. The design notes record them under CI time.
 
 The design notes (in doc/) keep each block's design, its failures and their fixes, and a reading of the conversion waveforms, and the design review keeps the review of the plan.

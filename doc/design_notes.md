@@ -169,7 +169,7 @@ Three attempts, each on the nominal part and the same ten seeds at ff_hot, outsi
 
 C4 doubled without C3 gave -28 fC a clock on the nominal part and -136 fC on average over the seeds, as the 4 pF C4 on the schematic had. The written nodes show why: to hold n in P2 the output must move by C4/C3 times the distance of the P1 summing node from VCM, and from the power-up state the RESET clocks left s 188 mV below VCM, so the output sat at 19 mV in every P2, n stayed 91 mV above VCM and C4 never stored the offset. With C3 scaled alike the loop works.
 
-No size of C4 meets the row on its own: as C4 grows, δ's share tends to the island's own random charge (about 0.04 fC), and with the 0.067 fC from the other switches the sigma stays above about 0.078 fC at ff_hot, three sigma 1.8% of dC·Vr before the mean. A larger C4 with C3 scaled, an nfet-only t-n and smaller random charge on the sense-plate switches together might meet it. None of these was built, since each redraws the core and moves the CONVERT and SAMPLE balances that core_charge, sample_charge and the plate dummy hold at every corner.
+No size of C4 meets the row on its own: as C4 grows, δ's share tends to the island's own random charge (about 0.04 fC), and with the 0.067 fC from the other switches the sigma stays above about 0.078 fC at ff_hot, three sigma 1.8% of dC·Vr before the mean. A larger C4 with C3 scaled, an nfet-only t-n and smaller random charge on the sense-plate switches together might meet it. None of these was built, since each redraws the core and moves the CONVERT and SAMPLE balances that core_charge, sample_charge and the plate dummy hold at every corner. A slower opening of t-n, during which the P2 loop still holds n through the switch, would send more of its channel to t and C3, which rejoin v3 in P1; that was not tried either.
 
 ### VCM at the return of the last precharge
 
@@ -280,14 +280,14 @@ A part's per-clock charge is one normal draw that scales the sigma of clock_char
 
 Noise is placed at three sigma. At each capacitance the sensor's and the CAL conversion's noise sums are set where they move the calibrated ratio by three sigma of its own noise, in both signs, and each of four seeded paths is a random walk conditioned on that sum, so the exponent decision and the clock count still vary with the path. The 16 random draws a point that this replaced gave about 1.8 sigma. Offline checks with inflated noise put the construction at the 99.73% quantile of 4,000 random draws at 0.26 to 0.4 pF and above it at 1.1 pF.
 
-These figures are from the model bench of the CI rehearsal of commit d625ffe:
+These figures are from the model bench of the CI rehearsal of commit 1e7823c, with Ct/Ca at 0.994 (the rehearsal of d625ffe, at 1.011, read 3.23% at 0.25 pF at ff_hot, 1.41% for the nominal part at tt and 287, 290 and 288 clocks):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| worst calibrated error, noise and both mismatch terms at three sigma (limit 2.5%) | 2.02% at 0.28 pF | 1.95% at 0.26 pF | 3.23% at 0.25 pF |
-| the same, nominal part | 1.41% | 1.53% | 1.80% |
-| worst calibrated error without noise or mismatch | 0.67% | 0.67% | 0.72% |
-| longest conversion, every part (limit 320 clocks) | 287 | 290 | 288 |
+| worst calibrated error, noise and both mismatch terms at three sigma (limit 2.5%) | 2.02% at 0.28 pF | 1.95% at 0.26 pF | 2.88% at 0.28 pF |
+| the same, nominal part | 1.44% | 1.55% | 1.80% |
+| worst calibrated error without noise or mismatch | 0.69% | 0.79% | 0.72% |
+| longest conversion, every part (limit 320 clocks) | 283 | 285 | 284 |
 | SAMPLE clock's charge, mean and sigma over ten seeds | -0.07 fC, 0.13 fC | +0.22 fC, 0.12 fC | -0.09 fC, 0.28 fC |
 | CONVERT clock's charge, sigma over ten seeds | 0.03 fC | 0.03 fC | 0.07 fC |
 | sigma of dC, kit MIM coefficient | 0.43% | 0.42% | 0.44% |
@@ -295,7 +295,7 @@ These figures are from the model bench of the CI rehearsal of commit d625ffe:
 | sample kT/C alone at 0.25 pF, rms | 0.069% | 0.066% | 0.073% |
 | OTA gain at 0.5 and 1.2 V | 75.3 and 76.4 dB | 75.1 and 74.8 dB | 75.1 and 76.5 dB |
 
-At ff_hot the worst part (SAMPLE charge at minus three sigma) misses the 2.5% row, so error_model is listed in signoff/pending. The SAMPLE clock's random charge is the term to reduce (see The SAMPLE clock's random charge).
+At ff_hot the worst part (SAMPLE charge and dC at minus three sigma) misses the 2.5% row, so error_model is listed in signoff/pending. The SAMPLE clock's random charge is the term to reduce (see The SAMPLE clock's random charge).
 
 The OTA noise is about three times what the design review assumed. With the quieter OTA it puts 1.29 fC on C2 a transfer at 0.25 pF at tt (1.38 fC before), 0.34% rms over the conversion. Its input density at 1 and 10 kHz is half the old OTA's, but about 60% of the noise that C4's storage leaves over a clock lies between 1 and 10 MHz, where the pair's thermal noise sets it, so the noise on C2 fell by only 7 to 12% over the corners (scratch .noise runs of the P1 loop, outside the repository). Three sigma of all noise is about 1.0% at 0.25 pF against the 0.35% line of the error budget.
 
@@ -602,6 +602,37 @@ The rehearsal of commit d625ffe took 3,035 s and 18,056 s of CPU, with clock_cha
 | the four planted faults | 2,195 | 2,943 |
 
 The conversions now end by 1,091 s. The model's planted fault runs the model bench one corner at a time, and each corner's ten mismatch seeds of clock_charge follow its three long decks, so the faults took 748 s against 372 s. CI is over its budget of 40 minutes and 5 CPU-hours, and the row stays in signoff/pending. The levers left are in this tail: clock_charge's samples and the model's seeds run the same deck, which signoff and the model bench simulate apart.
+
+### The mismatch samples in slots, twelve workers and a shorter clock_charge
+
+Changes after the rehearsal of d625ffe:
+
+- comp_offset and clock_charge are command benches that run their deck through benches/deck.py, so each of their 180 samples takes a simulation slot, as the conversions' decks do. The deck runner's key of a run leaves out comment lines, as the netlist's digest already did, because signoff's header for a mismatch sample differs from the corner's only in its title line. clock_charge's samples 1 to 10 are then the model bench's ten mismatch seeds of the same deck, and whichever bench reaches a seed first simulates it and the other reads it: 30 runs fewer a CI.
+- signoff/flomant.toml runs with twelve workers instead of six. Its planted faults share the workers, and with six the model's fault ran its three corners one after another.
+- clock_charge ends after CONVERT's second clock (7.9 us instead of 8.9 us). In copies of its decks at ff_hot under ten seeds, CONVERT's second clock read within 0.005 fC of its third, while SAMPLE's second clock still differed from its third by up to 0.025 fC, so SAMPLE keeps its third clock. `signoff sim signoff/flomant.toml clock_charge --corner ff_hot --samples 4` then read the SAMPLE figures unchanged and the CONVERT figures within 0.004 fC of the longer deck.
+- For one rehearsal the shorted-electrode run held one slot instead of two, so that the slot of its calibration deck, which ends after about 700 s, would not stand idle for the last 1,000 s of its 520-clock conversion.
+
+| Rehearsal | Changes | Wall time after the installs | CPU time | flomant benches | flomant faults | electrode |
+|---|---|---|---|---|---|---|
+| d625ffe | before these | 3,035 s | 18,056 s | 2,195 s | 748 s | 1,326 s |
+| 90ea98a | deck runner and twelve workers | 2,536 s | 18,565 s | 2,088 s | 348 s | 1,705 s |
+| d964c51 | and the shorter clock_charge, one electrode slot | 2,501 s | 19,035 s | 2,018 s | 375 s | 1,854 s |
+| 1e7823c | two electrode slots again, and the comparator's new Ct/Ca | 2,620 s | 19,216 s | 2,149 s | 369 s | 1,719 s |
+
+The model's fault now takes the time of one corner. The CPU time rose although fewer and shorter runs were made. Summed from the runner's logs and from the deck benches' run folders (their time on one core), most simulations took more CPU in the rehearsal of d964c51 than in that of 90ea98a (the model's trip decks 421 against 430 s are one exception): the five sensor conversions 3,770 against 3,556 s, conv_8p0 838 against 728 s, the power-down bench 437 against 378 s, the shorted-electrode calibration 889 against 700 s, while the 60 clock_charge samples that the model does not share fell only from 2,229 to 2,176 s and its 30 seeds from 1,014 to 890 s. With one electrode slot the calibration deck ran beside eight slots' runs and the deck benches that take no slot, and a run's CPU time grows when more runs than cores share the machine, so the electrode holds two slots again. In the rehearsal of 1e7823c, with two slots, its decks took 745 and 1,718 s again, but the slots' runs took more than in either earlier rehearsal (the five sensor conversions 3,778 s, clock_charge's 60 samples 2,293 s, comp_offset's 93 runs 2,605 s), so the same decks vary by 3 to 5% from one rehearsal to the next, about the margin by which CI misses its budget. The planted faults' runs took 2,388, 2,561 and 2,533 s of CPU.
+
+In the rehearsal of 90ea98a the runner's logs give, for the command benches of signoff/flomant.toml:
+
+| Runs | Count | CPU time |
+|---|---|---|
+| sensor conversions | 5 | 3,556 s |
+| CAL conversions | 3 | 1,806 s |
+| comp_offset samples, and the model's nominal runs | 93 | 2,535 s |
+| clock_charge samples 11 to 30 | 60 | 2,229 s |
+| the model's clock_charge seeds, shared with samples 1 to 10 | 30 | 1,014 s |
+| the model's trip, core_charge and sample_charge | 9 | 1,189 s |
+
+and the deck benches' run folders conv_8p0 728 s, pd 378 s, the three wake runs 236 s, and the shorted-electrode calibration and conversion 700 and 1,704 s. Over the benches about 95% of the eight cores were busy, so the CPU time sets the wall time, and CI meets its budget of 40 minutes and 5 CPU-hours only by running less. The mismatch benches (comp_offset and clock_charge, 5,800 s) and the model's fault (2,400 s) are the largest shares after the conversions.
 
 ## Not run yet
 
