@@ -169,7 +169,7 @@ Three attempts, each on the nominal part and the same ten seeds at ff_hot, outsi
 
 C4 doubled without C3 gave -28 fC a clock on the nominal part and -136 fC on average over the seeds, as the 4 pF C4 on the schematic had. The written nodes show why: to hold n in P2 the output must move by C4/C3 times the distance of the P1 summing node from VCM, and from the power-up state the RESET clocks left s 188 mV below VCM, so the output sat at 19 mV in every P2, n stayed 91 mV above VCM and C4 never stored the offset. With C3 scaled alike the loop works.
 
-No size of C4 meets the row on its own: as C4 grows, δ's share tends to the island's own random charge (about 0.04 fC), and with the 0.067 fC from the other switches the sigma stays above about 0.078 fC at ff_hot, three sigma 1.8% of dC·Vr before the mean. A larger C4 with C3 scaled, an nfet-only t-n and smaller random charge on the sense-plate switches together might meet it. None of these was built, since each redraws the core and moves the CONVERT and SAMPLE balances that core_charge, sample_charge and the plate dummy hold at every corner. A slower opening of t-n, during which the P2 loop still holds n through the switch, would send more of its channel to t and C3, which rejoin v3 in P1; that was not tried either.
+No size of C4 meets the row on its own: as C4 grows, δ's share tends to the island's own random charge (about 0.04 fC), and with the 0.067 fC from the other switches the sigma stays above about 0.078 fC at ff_hot, three sigma 1.8% of dC·Vr before the mean. A larger C4 with C3 scaled, an nfet-only t-n and smaller random charge on the sense-plate switches together might meet it. None of these was built, since each redraws the core and moves the CONVERT and SAMPLE balances that core_charge, sample_charge and the plate dummy hold at every corner. A slower opening of t-n, during which the P2 loop still holds n through the switch, was expected to send more of its channel to t and C3, which rejoin v3 in P1. In the same copies of the extracted decks at ff_hot, with t-n's gate driven by a source of its own whose falling edge lasts 2, 40 or 80 ns and ends where p2e falls, the SAMPLE sigma was 0.264, 0.404 and 0.474 fC (means +0.94, +0.49 and -0.85 fC, CONVERT sigma 0.073, 0.059 and 0.065 fC), so a slower edge adds random charge instead, and that lever is closed.
 
 ### VCM at the return of the last precharge
 
