@@ -154,9 +154,9 @@ Copies of clock_charge's decks at ff_hot on the extracted core, for the nominal 
 | ε, the plate's release level | 45 uV | 3.7 uV |
 | n, change from P2 to P1 | -2 uV | under 1 uV |
 
-A least-squares fit over the seeds gives the charge as 15.6 pF times δ less 2.3 pF times ε, with 0.067 fC of sigma left over, and the charge follows δ with a correlation of 0.98. The OTA holds n at the same level in both phases, so δ is the change of C4's voltage between P2 and P1, which the charge that t-n leaves on the OTA-input island sets (σ about 39 aC, C4 times δ's sigma). Every capacitor on s carries δ onto C2 in P1: C4, the sense plate with its 10 pF shunt (11.55 pF), the C1 pair, CM and the wiring, 15.6 pF in all. A CONVERT clock has only C4 and the C1 pair on s, which is why its sigma is a quarter of SAMPLE's. The SAMPLE charge of a part is then about the t-n island's random charge times (1 + 11.55 pF/C4) plus the 0.067 fC from the other switches.
+A least-squares fit over the seeds gives the charge as 15.6 pF times δ less 2.3 pF times ε, with 0.067 fC of sigma left over, and the charge follows δ with a correlation of 0.98. The OTA holds n at the same level in both phases, so δ is the change of C4's voltage between P2 and P1, which the charge that t-n leaves on the OTA-input island sets (σ about 35 aC, C4 times δ's sigma). Every capacitor on s carries δ onto C2 in P1: C4, the sense plate with its 10 pF shunt (11.55 pF), the C1 pair, CM and the wiring, 15.6 pF in all. A CONVERT clock has only C4 and the C1 pair on s, which is why its sigma is a quarter of SAMPLE's. The SAMPLE charge of a part is then about the t-n island's random charge times (1 + 11.55 pF/C4) plus the 0.067 fC from the other switches.
 
-Three attempts, each on the nominal part and the same ten seeds at ff_hot, outside the repository:
+Attempts on the nominal part and the same ten seeds at ff_hot, outside the repository:
 
 | Change | Core | SAMPLE mean | SAMPLE sigma | CONVERT sigma |
 |---|---|---|---|---|
@@ -167,9 +167,9 @@ Three attempts, each on the nominal part and the same ten seeds at ff_hot, outsi
 | t-n an nfet alone, 1.3 um, with a 0.42 um nfet dummy | schematic | +0.69 fC | 0.266 fC | 0.064 fC |
 | t-n an nfet alone, 0.84 um, with a 0.42 um nfet dummy | schematic | -1.98 fC | 0.271 fC | 0.064 fC |
 
-C4 doubled without C3 gave -28 fC a clock on the nominal part and -136 fC on average over the seeds, as the 4 pF C4 on the schematic had. The written nodes show why: to hold n in P2 the output must move by C4/C3 times the distance of the P1 summing node from VCM, and from the power-up state the RESET clocks left s 188 mV below VCM, so the output sat at 19 mV in every P2, n stayed 91 mV above VCM and C4 never stored the offset. With C3 scaled alike the loop works.
+C4 doubled without C3 gave -28 fC a clock on the nominal part and -136 fC on average over the seeds, as the 4 pF C4 on the schematic had. The written nodes show why: to hold n in P2 the output must move by C4/C3 times the distance of the P1 summing node from VCM, and from the power-up state the RESET clocks left s 188 mV below VCM, so the output sat at 19 mV in the P2 of each RESET clock, n stayed 91 mV above VCM and C4 never stored the offset. With C3 scaled alike the loop works.
 
-No size of C4 meets the row on its own: as C4 grows, δ's share tends to the island's own random charge (about 0.04 fC), and with the 0.067 fC from the other switches the sigma stays above about 0.078 fC at ff_hot, three sigma 1.8% of dC·Vr before the mean. A larger C4 with C3 scaled, an nfet-only t-n and smaller random charge on the sense-plate switches together might meet it. None of these was built, since each redraws the core and moves the CONVERT and SAMPLE balances that core_charge, sample_charge and the plate dummy hold at every corner. A slower opening of t-n, during which the P2 loop still holds n through the switch, was expected to send more of its channel to t and C3, which rejoin v3 in P1. In the same copies of the extracted decks at ff_hot, with t-n's gate driven by a source of its own whose falling edge lasts 2, 40 or 80 ns and ends where p2e falls, the SAMPLE sigma was 0.264, 0.404 and 0.474 fC (means +0.94, +0.49 and -0.85 fC, CONVERT sigma 0.073, 0.059 and 0.065 fC), so a slower edge adds random charge instead, and that lever is closed.
+No size of C4 meets the row on its own: as C4 grows, δ's share tends to the island's own random charge (about 0.035 fC), and with the 0.067 fC from the other switches the sigma stays above about 0.076 fC at ff_hot, three sigma 1.8% of dC·Vr before the mean. A larger C4 with C3 scaled, an nfet-only t-n and smaller random charge on the sense-plate switches together might meet it. None of these was built, since each redraws the core and moves the CONVERT and SAMPLE balances that core_charge, sample_charge and the plate dummy hold at every corner. A slower opening of t-n, during which the P2 loop still holds n through the switch, was expected to send more of its channel to t and C3, which rejoin v3 in P1. In the same copies of the extracted decks at ff_hot, with t-n's gate driven by a source of its own whose falling edge lasts 2, 40 or 80 ns and ends where p2e falls, the SAMPLE sigma was 0.264, 0.404 and 0.474 fC (means +0.94, +0.49 and -0.85 fC, CONVERT sigma 0.073, 0.059 and 0.065 fC), so a slower edge adds random charge instead, and that lever is closed.
 
 ### VCM at the return of the last precharge
 
