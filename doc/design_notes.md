@@ -632,7 +632,7 @@ In the rehearsal of 90ea98a the runner's logs give, for the command benches of s
 | the model's clock_charge seeds, shared with samples 1 to 10 | 30 | 1,014 s |
 | the model's trip, core_charge and sample_charge | 9 | 1,189 s |
 
-and the deck benches' run folders conv_8p0 728 s, pd 378 s, the three wake runs 236 s, and the shorted-electrode calibration and conversion 700 and 1,704 s. Over the benches about 95% of the eight cores were busy, so the CPU time sets the wall time, and CI meets its budget of 40 minutes and 5 CPU-hours only by running less. The mismatch benches (comp_offset and clock_charge, 5,800 s) and the model's fault (2,400 s) are the largest shares after the conversions.
+and the deck benches' run folders conv_8p0 728 s, pd 378 s, the three wake runs 236 s, and the shorted-electrode calibration and conversion 700 and 1,704 s. Over the benches about 95% of the eight cores were busy, so the CPU time sets the wall time, and meeting the budget of 40 minutes and 5 CPU-hours needs less simulation or faster decks rather than better packing. The mismatch benches (comp_offset and clock_charge, 5,800 s) and the model's fault (2,400 s) are the largest shares after the conversions.
 
 ## Not run yet
 
