@@ -145,6 +145,6 @@ To route the controller and write it as transistors for the power-down bench (bu
 
 `make check` draws the core and starts two configurations at once: signoff/electrode.toml, the shorted-electrode case of the design review, whose sensor conversion runs 520 clocks to its OVF stop, and signoff/integrator.toml, which checks the core with KLayout's and Magic's DRC, matches it to the schematic with Netgen, extracts its capacitance, and simulates the OTA loop bench on the extracted core at tt, ss_cold and ff_hot. Beside them it routes the controller, runs the pytest tests and then signoff/flomant.toml. The conversion benches conv_1p5, conv_0p3 and conv_6p0 run their CAL and sensor conversions as two ngspice processes at once. A deck that two benches share is simulated once a run (benches/simulation.py keeps finished runs by their deck's content in build/runs): the three benches at tt share one CAL conversion, and conv_1p5 takes the model bench's block runs for its model agreement row. The command benches' simulations take one slot a core, two of which the shorted-electrode configuration holds while it runs (benches/simulation.py).
 
-CI is .ci/run, which installs its packages, calls `make check`, and prints its wall time and the CPU time of every process that make check ran. The rehearsal of commit 1e7823c on 8 cores took 2,620 s (44 minutes) after the installs and 19,216 s (5.3 hours) of CPU. That is within CI's limit of 120 minutes but over the project's budget of 40 minutes and 5 CPU-hours, and over the 30 minutes that CI aims at. In it signoff/flomant.toml took 2,149 s for its benches and 369 s for its four planted faults, and signoff/electrode.toml, whose 520-clock shorted conversion runs beside them, took 1,719 s. The rehearsals of commits 90ea98a and d964c51 took 2,536 s and 2,501 s with 18,565 s and 19,035 s of CPU, and that of d625ffe 3,035 s and 18,056 s. The mismatch samples of comp_offset and clock_charge now take simulation slots and share ten seeds with the model bench, and the planted faults run their corners at once, which took 400 s off the faults; about 95% of the eight cores are busy through the benches, so the wall time follows the CPU time, and the same decks took 3 to 5% more or less CPU from one rehearsal to the next. The design notes record them under CI time.
+CI is .ci/run, which installs its packages, calls `make check`, and prints its wall time and the CPU time of every process that make check ran. The rehearsal of commit 1e7823c on 8 cores took 2,620 s (44 minutes) after the installs and 19,216 s (5.3 hours) of CPU. That is within CI's limit of 120 minutes but over the project's budget of 40 minutes and 5 CPU-hours, and over the 30 minutes that CI aims at. In it signoff/flomant.toml took 2,149 s for its benches and 369 s for its four planted faults, and signoff/electrode.toml, whose 520-clock shorted conversion runs beside them, took 1,719 s. A rehearsal of commit 3deae2b, which changes only documents and pending reasons against 1e7823c, gave the same figures in 2,496 s with 18,323 s of CPU. The rehearsals of commits 90ea98a and d964c51 took 2,536 s and 2,501 s with 18,565 s and 19,035 s of CPU, and that of d625ffe 3,035 s and 18,056 s. The mismatch samples of comp_offset and clock_charge now take simulation slots and share ten seeds with the model bench, and the planted faults run their corners at once, which took 400 s off the faults; about 95% of the eight cores are busy through the benches, so the wall time follows the CPU time, and the same decks took 3 to 5% more or less CPU from one rehearsal to the next. The design notes record them under CI time.
 
 The design notes (in doc/) keep each block's design, its failures and their fixes, and a reading of the conversion waveforms, and the design review keeps the review of the plan.

@@ -618,6 +618,7 @@ Changes after the rehearsal of d625ffe:
 | 90ea98a | deck runner and twelve workers | 2,536 s | 18,565 s | 2,088 s | 348 s | 1,705 s |
 | d964c51 | and the shorter clock_charge, one electrode slot | 2,501 s | 19,035 s | 2,018 s | 375 s | 1,854 s |
 | 1e7823c | two electrode slots again, and the comparator's new Ct/Ca | 2,620 s | 19,216 s | 2,149 s | 369 s | 1,719 s |
+| 3deae2b | documents only, the same figures | 2,496 s | 18,323 s | 2,022 s | 379 s | 1,630 s |
 
 The model's fault now takes the time of one corner. The CPU time rose although fewer and shorter runs were made. Summed from the runner's logs and from the deck benches' run folders (their time on one core), most simulations took more CPU in the rehearsal of d964c51 than in that of 90ea98a (the model's trip decks 421 against 430 s are one exception): the five sensor conversions 3,770 against 3,556 s, conv_8p0 838 against 728 s, the power-down bench 437 against 378 s, the shorted-electrode calibration 889 against 700 s, while the 60 clock_charge samples that the model does not share fell only from 2,229 to 2,176 s and its 30 seeds from 1,014 to 890 s. With one electrode slot the calibration deck ran beside eight slots' runs and the deck benches that take no slot, and a run's CPU time grows when more runs than cores share the machine, so the electrode holds two slots again. In the rehearsal of 1e7823c, with two slots, its decks took 745 and 1,718 s again, but the slots' runs took more than in either earlier rehearsal (the five sensor conversions 3,778 s, clock_charge's 60 samples 2,293 s, comp_offset's 93 runs 2,605 s), so the same decks vary by 3 to 5% from one rehearsal to the next, about the margin by which CI misses its budget. The planted faults' runs took 2,388, 2,561 and 2,533 s of CPU.
 
