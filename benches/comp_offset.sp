@@ -29,7 +29,7 @@ rct ct_s ctsel 100
 * under the expected threshold of 298 mV and ramps 0.5 mV a clock. Convert
 * holds 4 mV above the reset level for 320 us, then ramps down 0.25 mV a clock.
 vin in_s 0 pwl(0 0.5 2u 0.5 2.1u 0.792 3u 0.792 27u 0.804
-+ 28u 0.809 28.1u 0.504 348u 0.504 380u 0.496)
++ 28u 0.804 28.1u 0.504 348u 0.504 380u 0.496)
 rin in_s in 2k
 cin in 0 1p
 

@@ -60,7 +60,7 @@ xnclamp nbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 
 * Ca is 25 units of 22 fF and a 3 fF trim plate, and Ct is 25 units. Ct/Ca =
-* 0.995 centres the sample trip in 120 to 128 counts over the corners and the
+* 0.994 centres the sample trip in 120 to 128 counts over the corners and the
 * crossings of supply, temperature and R and C with the drawn integrator core,
 * CM's switch and the quieter OTA (trip bench; 1.011 put it at 123.9 to 128.9
 * over the crossings, and 0.977 at 119.1 to 120.5 on an older core). Above 128
