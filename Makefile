@@ -19,7 +19,12 @@ $(COSIM): $(RTL)
 	grep -o 'out_[a-z]*' build/cosim/_obj_dir/outputs.h | tr '\n' ' ' | grep -qx 'out_res out_ctl ' || { echo 'cosim: output port order is not out_res, out_ctl'; cat build/cosim/_obj_dir/outputs.h; exit 1; }
 	mv build/cosim/.so $@
 
-cosim: $(COSIM)
+# Kit cells that carry the controller's enables and the clock in the benches
+DRIVE := build/kit/drive.spice
+$(DRIVE): flomant/cell_netlist.py
+	$(PYTHON) -m flomant.cell_netlist --cells "sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__clkbuf_4" $@
+
+cosim: $(COSIM) $(DRIVE)
 
 # Route the controller and write it as kit-cell transistors for the pd bench
 CTRL_PORTS := clk rst_n start cal cmp pd vcm_chg rst_int az_en az_last ct_var conv conv_n \

@@ -22,9 +22,11 @@ var_src var_s 0 0.3
 rvar var_s var 1k
 cvar var 0 10p
 
-* Clock and logic inputs, 2 ns edges through 100 ohm
+* Clock and logic inputs, 2 ns edges through 100 ohm, the clock through a kit
+* clkbuf_4 as a clock tree would deliver it
 vclk clk_s 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
-rclk clk_s clk 100
+rclk clk_s clk_in 100
+xclkbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 vrst rst_s 0 pwl(0 {vdd} 100n {vdd} 102n 0 2.1u 0 2.102u {vdd})
 rrst rst_s rst_n 100
 vstart start_s 0 pwl(0 0 3.1u 0 3.102u {vdd} 4.1u {vdd} 4.102u 0)
@@ -43,7 +45,7 @@ xctrl clk rst_n start cal cmp
 + pd vcm_chg rst_int az_en az_last ct_var conv conv_n c1_hold c1_idle
 + pre_s samp_s hold_s park_s pre_c samp_c hold_c park_c
 + exp2 exp1 exp0 mant7 mant6 mant5 mant4 mant3 mant2 mant1 mant0
-+ done busy ovf unf controller
++ done busy ovf unf vdd controller
 
 * KLU: 150 s of CPU against 203 s at tt, the trip within 0.003 counts
 .options klu

@@ -15,7 +15,8 @@ cvar var 0 10p
 * Release reset at 1.1 us and request a conversion at 1.6 us, so that the
 * controller leaves IDLE at the 3 us clock edge.
 vclk clk_s 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
-rclk clk_s clk 100
+rclk clk_s clk_in 100
+xclkbuf clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 vrst rst_s 0 pwl(0 {vdd} 100n {vdd} 102n 0 1.1u 0 1.102u {vdd})
 rrst rst_s rst_n 100
 vstart start_s 0 pwl(0 0 1.6u 0 1.602u {vdd} 2.6u {vdd} 2.602u 0)
@@ -67,7 +68,7 @@ xctrl clk rst_n start cal cmp
 + pd vcm_chg rst_int az_en az_last ct_var conv conv_n c1_hold c1_idle
 + pre_s samp_s hold_s park_s pre_c samp_c hold_c park_c
 + exp2 exp1 exp0 mant7 mant6 mant5 mant4 mant3 mant2 mant1 mant0
-+ done busy ovf unf controller
++ done busy ovf unf vdd controller
 
 .tran 1n 8u 0 10n
 

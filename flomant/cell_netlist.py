@@ -278,31 +278,52 @@ def to_spice(module: Module, kit: dict, order: list = None, subckt: str = None,
     return "\n".join(lines)
 
 
+def kit_cells(kit: dict, names: list) -> str:
+    """The named kit cells alone, with estimated junction areas."""
+    missing = [name for name in names if name not in kit]
+    if missing:
+        raise NetlistError(f"no kit subcircuit for {missing[0]}")
+    lines = ["* Kit cells with estimated junction areas, written by flomant.cell_netlist", ""]
+    for name in names:
+        lines.extend(with_junctions(line) for line in kit[name].lines)
+        lines.append("")
+    return "\n".join(lines)
+
+
 def main(arguments=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("netlist", type=Path, help="routed Verilog netlist with every physical cell")
-    parser.add_argument("output", type=Path, help="SPICE file to write")
+    parser.add_argument("paths", type=Path, nargs="+",
+                        help="routed Verilog netlist and the SPICE file to write, or with --cells the file alone")
     parser.add_argument("--kit", type=Path, help="kit cell SPICE (default: sky130_fd_sc_hd from $PDK_ROOT)")
     parser.add_argument("--ports", help="port names in subcircuit order, separated by spaces")
     parser.add_argument("--spef", type=Path, help="parasitics whose net capacitances are added")
+    parser.add_argument("--cells", help="write these kit cells alone, separated by spaces")
     options = parser.parse_args(arguments)
+    if len(options.paths) != (1 if options.cells else 2):
+        parser.error("give a netlist and an output file, or --cells and an output file")
+    output = options.paths[-1]
 
     kit_path = options.kit
     if kit_path is None:
         kit_path = (Path(os.environ.get("PDK_ROOT", "/nonexistent"))
                     / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     try:
-        module = parse_verilog(options.netlist.read_text())
         kit = parse_kit(kit_path.read_text())
-        order = options.ports.split() if options.ports else None
-        wires = parse_spef(options.spef.read_text()) if options.spef else None
-        text = to_spice(module, kit, order, wires=wires)
+        if options.cells:
+            text = kit_cells(kit, options.cells.split())
+            source = f"{len(options.cells.split())} kit cells"
+        else:
+            module = parse_verilog(options.paths[0].read_text())
+            order = options.ports.split() if options.ports else None
+            wires = parse_spef(options.spef.read_text()) if options.spef else None
+            text = to_spice(module, kit, order, wires=wires)
+            source = f"{len(module.instances)} instances"
     except (OSError, NetlistError) as error:
         print(f"cell_netlist: {error}", file=sys.stderr)
         return 1
-    options.output.parent.mkdir(parents=True, exist_ok=True)
-    options.output.write_text(text)
-    print(f"wrote {options.output} from {len(module.instances)} instances")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    print(f"wrote {output} from {source}")
     return 0
 
 

@@ -162,3 +162,19 @@ def test_junction_areas_of_a_garbled_width_fail():
         cell_netlist.with_junctions("X0 D G S B sky130_fd_pr__nfet_01v8 w=0.4x2u l=150000u")
     with pytest.raises(NetlistError, match="width"):
         cell_netlist.with_junctions("X0 D G S B sky130_fd_pr__nfet_01v8 w=0 l=0.15")
+
+
+def test_kit_cells_alone(tmp_path, capsys):
+    output = tmp_path / "drive.spice"
+    status = cell_netlist.main(["--cells", "sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__inv_1", str(output),
+                                "--kit", str(CASES / "kit.spice")])
+    assert status == 0
+    lines = lines_of(output.read_text())
+    # the cells come in the order asked, each with junction areas
+    subckts = [line.split()[1] for line in lines if line.startswith(".subckt")]
+    assert subckts == ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"]
+    assert all("ad=" in line for line in lines if "sky130_fd_pr__" in line)
+    status = cell_netlist.main(["--cells", "sky130_fd_sc_hd__buf_2", str(output),
+                                "--kit", str(CASES / "kit.spice")])
+    assert status == 1
+    assert "sky130_fd_sc_hd__buf_2" in capsys.readouterr().err
