@@ -51,8 +51,10 @@ xctrl clk rst_n start cal cmp
 * single steps near the clock edges (16 to 21 falls a conversion at tt). At 5 ns
 * only the trip remains at tt, and one or two flips remain at ss_cold and ff_hot.
 * KLU takes 17% less CPU than the default solver, with the same CAL word and
-* VCM's held level within 10 uV at tt (design notes, "CI time").
-.options klu
+* VCM's held level within 10 uV at tt (design notes, "CI time"). The operating
+* point at tt needs more than the default 100 iterations since the switch
+* drivers latch the plate enables.
+.options klu itl1=500
 .tran 2n {tstop} 0 5n
 
 .control

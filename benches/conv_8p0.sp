@@ -1,6 +1,6 @@
 * Conversion of a 8p sensor, run beside the CAL conversion of benches/conv_cal.sp
 .param cx=8p
-.param tstop_sensor=185u
+.param tstop_sensor=215u
 
 * Array unit on a 1 V/us ramp, for dC and Cs in this deck
 vunit unit 0 pwl(0 0 1u 1 1.01u 0)

@@ -117,7 +117,7 @@ module logic_bench;
 
   // Enables of each state, in port order from pd down to park_c
   function automatic logic [17:0] state_enables(input state_t state, input bit last_reset,
-                                                input bit cal_sel);
+                                                input bit first_convert, input bit cal_sel);
     logic pd_e, vcm_chg_e, rst_int_e, az_en_e, az_last_e, ct_var_e, conv_e, c1_hold_e, c1_idle_e;
     logic pre_e, samp_e, hold_e, busy_e;
     busy_e    = state != IDLE;
@@ -130,8 +130,9 @@ module logic_bench;
     conv_e    = state == CONVERT;
     c1_hold_e = state == RESET || state == SAMPLE;
     c1_idle_e = !(state == RESET || state == SAMPLE || state == CONVERT);
-    // the plates precharge only in SAMPLE and the last RESET clock
-    pre_e     = state == SAMPLE || (state == RESET && last_reset);
+    // the plates precharge in the last RESET clock and in SAMPLE, and the drive
+    // plate is held until the first CONVERT clock returns it
+    pre_e     = state == SAMPLE || (state == RESET && last_reset) || (state == CONVERT && first_convert);
     samp_e    = state == SAMPLE;
     hold_e    = busy_e && state != SAMPLE;
     return {pd_e, vcm_chg_e, rst_int_e, az_en_e, az_last_e, ct_var_e, conv_e, !conv_e,
@@ -162,6 +163,7 @@ module logic_bench;
     logic [14:0] word;
     state_t state;
     bit last_reset;
+    bit first_convert;
     int index;
 
     index = clock_index;
@@ -171,7 +173,7 @@ module logic_bench;
       fail(CheckUnknown, $sformatf("unknown output at clock %0d: %b %b", index, enables, word));
 
     if (in_reset) begin
-      if ({enables, word} !== {state_enables(IDLE, 1'b0, 1'b0), 15'b0})
+      if ({enables, word} !== {state_enables(IDLE, 1'b0, 1'b0, 1'b0), 15'b0})
         fail(CheckReset, $sformatf("outputs %b %b not at their reset values during reset",
                                    enables, word));
       return;
@@ -179,7 +181,8 @@ module logic_bench;
 
     state = expected_state(index);
     last_reset = state == RESET && index - wake_index == WakeClocks + ResetClocks - 1;
-    wanted = state_enables(state, last_reset, expect_cal);
+    first_convert = state == CONVERT && index - wake_index == WakeClocks + ResetClocks + sample_clocks;
+    wanted = state_enables(state, last_reset, first_convert, expect_cal);
     for (int bit_index = 0; bit_index < 18; bit_index++)
       if (enables[bit_index] !== wanted[bit_index])
         fail(bit_index, $sformatf("%s is %b in %s, clock %0d after WAKE began, expected %b",

@@ -151,7 +151,12 @@ module flomant_ctrl (
 
   assign last_reset_next = (state == RESET && count == 9'(ResetClocks - 2)) ||
                            (state == WAKE && ResetClocks == 1);
-  assign precharge_next  = (state_next == RESET && last_reset_next) || state_next == SAMPLE;
+  // The drive plate stays at VR through the first CONVERT clock, and the switch
+  // drivers return it in that clock's P2, when the summing node sits on VCM with
+  // the whole phase to settle. A return at the clock edge, under the last
+  // SAMPLE P2, left VCM moving while C4 stored it.
+  assign precharge_next  = (state_next == RESET && last_reset_next) || state_next == SAMPLE ||
+                           (state_next == CONVERT && state == SAMPLE);
   assign busy_next       = state_next != IDLE;
 
   // Enables from the next state, so they change with the state

@@ -18,16 +18,36 @@ xr1s   g_r1s   conv vdd vss swdrv_buf
 xl2vr  g_l2vr  conv p1 vdd vss swdrv_and2
 xl2vss g_l2vss conv_n p2 vdd vss swdrv_or2
 
-* Sensor: drive plate to VR in P2, sense plate to the summing node in P1
-xp1n   p1_n p1 vdd vss swdrv_inv
-xcxavr  cxa_vr  pre_s p2 vdd vss swdrv_and2
-xcxavss cxa_vss pre_s p1_n vdd vss swdrv_nand2
+* Drive-plate phases: VR in P2 and VSS in P1 until CONVERT, then VR in the first
+* CONVERT P1 and VSS in every CONVERT P2. The controller holds the precharge
+* enable through the first CONVERT clock, so the unused last precharge is
+* returned in that clock's P2, when s sits on VCM with the whole phase to settle.
+* conv_q follows conv from the first CONVERT P1, so the P2 tail under the edge
+* that starts CONVERT still precharges. It clears from conv itself, so that it
+* has one state whenever conv is low.
+xconvi  conv_i conv vdd vss swdrv_inv
+xconvq  conv_q conv_qb conv p1 conv_i vdd vss swdrv_latch
+xphvr   phase_vr  p2 conv_qb p1 conv vdd vss swdrv_ao22
+xphvss  phase_vss p1 conv_n p2 conv_q vdd vss swdrv_ao22
+
+* Each precharge enable passes through a latch that sets only in P1 and clears
+* as soon as the enable falls. The enable rises at the clock edge while the
+* previous P2 still runs, and without the latch the drive plate went part way
+* to VR in that P2's tail, with the sense plate on VCM.
+xpresn  pre_s_n pre_s vdd vss swdrv_inv
+xpreq   pre_sq pre_sqb pre_s p1 pre_s_n vdd vss swdrv_latch
+xprecn  pre_c_n pre_c vdd vss swdrv_inv
+xprecq  pre_cq pre_cqb pre_c p1 pre_c_n vdd vss swdrv_latch
+
+* Sensor: drive plate as above, sense plate to the summing node in P1
+xcxavr  cxa_vr  pre_sq phase_vr vdd vss swdrv_and2
+xcxavss cxa_vss pre_sqb phase_vss vdd vss swdrv_or2
 xcxbs   cxb_s   samp_s p1e vdd vss swdrv_and2
 xcxbvcm cxb_vcm hold_s samp_s p2e vdd vss swdrv_ao21
 
 * Standard capacitor, switched like the sensor
-xcsavr  csa_vr  pre_c p2 vdd vss swdrv_and2
-xcsavss csa_vss pre_c p1_n vdd vss swdrv_nand2
+xcsavr  csa_vr  pre_cq phase_vr vdd vss swdrv_and2
+xcsavss csa_vss pre_cqb phase_vss vdd vss swdrv_or2
 xcsbs   csb_s   samp_c p1e vdd vss swdrv_and2
 xcsbvcm csb_vcm hold_c samp_c p2e vdd vss swdrv_ao21
 
@@ -84,14 +104,39 @@ xnor yn a b vdd vss swdrv_nor2
 xinv y yn vdd vss swdrv_inv
 .ends swdrv_or2
 
+* y = !(a | (b & c))
+.subckt swdrv_aoi21 y a b c vdd vss
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpb y b mid vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpc y c mid vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb y b nmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnc nmid c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cw y vss 1f
+.ends swdrv_aoi21
+
 * y = a | (b & c)
 .subckt swdrv_ao21 y a b c vdd vss
-xpa mid a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xpb yn b mid vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xpc yn c mid vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xna yn a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb yn b nmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnc nmid c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-cw yn vss 1f
+xaoi yn a b c vdd vss swdrv_aoi21
 xinv y yn vdd vss swdrv_inv
 .ends swdrv_ao21
+
+* y = (a & b) | (c & d)
+.subckt swdrv_ao22 y a b c d vdd vss
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpb mid b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpc yn c mid vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpd yn d mid vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xna yn a nab vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnb nab b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnc yn c ncd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnd ncd d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cw yn vss 1f
+xinv y yn vdd vss swdrv_inv
+.ends swdrv_ao22
+
+* Latch set by d while en is high, cleared by rst; rst and d & en never meet
+.subckt swdrv_latch q qb d en rst vdd vss
+xset qb q d en vdd vss swdrv_aoi21
+xclr q rst qb vdd vss swdrv_nor2
+.ends swdrv_latch
