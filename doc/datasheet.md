@@ -12,7 +12,7 @@ The converter is an autoranging dual-slope switched-capacitor interface. During 
 | CLK | in | 1 MHz conversion clock |
 | RST_N | in | controller reset, active low |
 | START | in | starts a conversion from IDLE, sampled at a rising CLK edge |
-| CAL | in | converts Cs instead of the sensor, sampled with START |
+| CAL | in | converts Cs instead of the sensor; sampled at the rising CLK edge after the one that takes START, where BUSY rises |
 | CXA | analog | sensor drive plate |
 | CXB | analog | sensor sense plate |
 | VR, VAR | analog | 0.3 V references |
@@ -29,7 +29,7 @@ Connect the electrode between CXA and CXB. The sense plate CXB may carry up to 1
 
 Hold RST_N low for at least one clock after power-up. The controller then sits in IDLE with the analog blocks powered down, the sensor plates parked at VSS and its own clock gated.
 
-To convert, raise START for one clock with CAL low. The controller leaves IDLE at the next rising edge and runs these states:
+To convert, raise START for one clock, and keep CAL low until BUSY is high. The controller leaves IDLE at the next rising edge and runs these states:
 
 | State | Clocks | What happens |
 |---|---|---|
@@ -50,7 +50,7 @@ The reading in units of ΔC is D = m/2^n. Over 0.25 to 8 pF the exponent runs fr
 
 ## Calibrating
 
-The on-chip standard Cs is converted like a sensor when CAL is high at START. Cs is 2 pF, and its exact value is measured at factory test. The sensor's capacitance is then
+The on-chip standard Cs is converted like a sensor when CAL is high at the rising CLK edge at which BUSY rises, one clock after START. Hold CAL high until BUSY is high. Cs is 2 pF, and its exact value is measured at factory test. The sensor's capacitance is then
 
     Cx = (Dx / Ds) · Cs
 
