@@ -47,8 +47,10 @@ xctrl clk rst_n start cal cmp
 + exp2 exp1 exp0 mant7 mant6 mant5 mant4 mant3 mant2 mant1 mant0
 + done busy ovf unf vdd controller
 
-* KLU: 150 s of CPU against 203 s at tt, the trip within 0.003 counts
-.options klu
+* KLU: 150 s of CPU against 203 s at tt, the trip within 0.003 counts. The
+* operating point needs more than 100 iterations since the drivers latch the
+* plate enables.
+.options klu itl1=500
 .tran 2n 52u 0 20n
 
 .control
