@@ -67,16 +67,24 @@ cshunt cxb 0 10p
 xplates cxa cxb csa csb s vcm vr cxa_vr cxa_vss cxb_s cxb_vcm low
 + csa_vr csa_vss csb_s csb_vcm high vdd 0 plate_switches
 
-* The output's level is only good to reltol of itself, about 50 uV at 1e-4,
-* which is 0.3 fC on C2. 1e-5 reads a clock's charge within 0.01 fC.
 .option bypass=1
-.options klu reltol=1e-5
+.options klu
 .tran 1n 7.9u 0 5n
 
 .control
 set num_threads=1
 save v(vdd) i(vunit) v(out) v(xint.q) v(vr)
+
+* Settle the reset clocks at a loose truncation error, and run from 3.8 us, a
+* clock before the first measure, at reltol 1e-5 and the default trtol. The
+* output's level is only good to reltol of itself, about 50 uV at 1e-4, which is
+* 0.3 fC on C2, and 1e-5 reads a clock's charge within 0.01 fC.
+option trtol=20
+stop when time gt 3.8e-6
 run
+delete all
+option reltol=1e-5 trtol=7
+resume
 
 * A failed measure keeps its old value, so each one starts from a marker and is checked
 let unset = 1e30
