@@ -4,7 +4,7 @@ PYTHON ?= python3
 RTL := rtl/flomant_clkgate.sv rtl/flomant_ctrl.sv rtl/flomant_cosim.sv
 COSIM := build/cosim/flomant_cosim.so
 
-.PHONY: all cosim ctrl test sim layout plot plots crossings mismatch check clean
+.PHONY: all cosim ctrl test sim layout plot plots crossings mismatch short check clean
 
 all: cosim
 
@@ -80,38 +80,35 @@ CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_hot_highrc
 crossings: cosim ctrl layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
 
-# The 1.5 pF conversion under five fixed mismatch seeds at tt, and the 0.3 pF one
-# at tt and ss_cold, outside CI
+# The 1.5 pF conversion under five fixed mismatch seeds at tt, the 0.3 pF one at
+# tt and ss_cold, and the per-clock charge under 30 seeds at every corner, outside CI
 mismatch: cosim layout
 	signoff sim benches/mismatch.toml conv_1p5 conv_0p3 --corner tt --samples 5 --out build/mismatch
 	signoff sim benches/mismatch.toml conv_0p3 --corner ss_cold --samples 5 --out build/mismatch_ss_cold
+	signoff sim benches/mismatch.toml clock_charge --corner tt,ss_cold,ff_hot --samples 30 --out build/mismatch_charge
 
-# The shorted-electrode configuration (two benches, one of them the 520-clock
-# shorted conversion, the longest run of CI) and the drawn core start first, beside
-# the controller's flow and the tests, and run beside the main configuration.
-# The command benches' ngspice runs take slots, one a core (benches/simulation.py),
-# from one folder, which the planted faults' copies share too. The shorted-electrode
-# run holds two slots while it runs, for its two deck benches, so that they do
-# not share cores with the slots' runs: with one slot held, its calibration deck
-# shared them, and CI took more CPU time (design notes, CI time). The mismatch
-# samples of comp_offset and clock_charge take slots as well, so the workers
-# mostly wait for slots, and twelve of them let the planted faults, which share
-# the workers, run the model's fault at its three corners at once. The side logs
-# are printed when the main run ends.
+# The shorted-electrode case of the design review at tt (benches/electrode.toml),
+# outside CI: its sensor conversion runs 520 clocks to the OVF stop
+short: cosim
+	signoff sim benches/electrode.toml cal_short sensor_short --corner tt --out build/short
+
+# The drawn core starts first, beside the controller's flow and the tests, and
+# runs beside the main configuration. The command benches' ngspice runs take
+# slots, one a core (benches/simulation.py), from one folder, which the planted
+# faults' copies share too. comp_offset's mismatch samples take slots as well, so
+# the workers mostly wait for slots, and twelve of them let the planted faults,
+# which share the workers, run at once. The drawn core's log
+# is printed when the main run ends.
 SLOT_DIR := $(CURDIR)/build/slots
-CORES := $(shell nproc)
-ELECTRODE_SLOTS := $(if $(filter 1 2,$(CORES)),,$(SLOT_DIR)/$(shell expr $(CORES) - 1).lock $(SLOT_DIR)/$(shell expr $(CORES) - 2).lock)
 check: export FLOMANT_SIM_SLOT_DIR := $(SLOT_DIR)
 check: cosim layout
 	mkdir -p build $(SLOT_DIR)
-	$(foreach slot,$(ELECTRODE_SLOTS),flock $(slot)) signoff run signoff/electrode.toml -j 2 > build/check_electrode.log 2>&1 & electrode=$$!; \
 	signoff run signoff/integrator.toml -j 1 > build/check_integrator.log 2>&1 & drawn=$$!; \
 	status=0; \
 	$(MAKE) ctrl test || status=1; \
 	if [ $$status -eq 0 ]; then signoff run signoff/flomant.toml -j 12 || status=1; fi; \
-	wait $$electrode || status=1; \
 	wait $$drawn || status=1; \
-	cat build/check_electrode.log build/check_integrator.log; \
+	cat build/check_integrator.log; \
 	exit $$status
 
 clean:

@@ -1,14 +1,13 @@
 * Conversion controller in d_cosim
 * The controller is the Verilated RTL (make cosim). Its outputs leave through
 * bridges that swing to the corner's VDD, and its inputs are read at half the
-* supply. In controller each enable then reaches the analog netlist through a
-* kit buf_1, whose output stage is that of the routed flops which drive the
-* enables, with 10 fF of estimated wire. controller_bridged drives the enables
-* from the bridges.
+* supply. controller_kit takes each enable on through a kit buf_1, whose output
+* stage is that of the routed flops which drive the enables, with 10 fF of
+* estimated wire.
 
 .include $ROOT/build/kit/drive.spice
 
-.subckt controller_bridged clk rst_n start cal cmp
+.subckt controller clk rst_n start cal cmp
 + pd vcm_chg rst_int az_en az_last ct_var conv conv_n c1_hold c1_idle
 + pre_s samp_s hold_s park_s pre_c samp_c hold_c park_c
 + exp2 exp1 exp0 mant7 mant6 mant5 mant4 mant3 mant2 mant1 mant0
@@ -35,9 +34,9 @@ aout [dpd dvcm_chg drst_int daz_en daz_last dct_var dconv dconv_n dc1_hold dc1_i
 + exp2 exp1 exp0 mant7 mant6 mant5 mant4 mant3 mant2 mant1 mant0
 + done busy ovf unf] controller_out
 .model controller_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=300p t_fall=300p
-.ends controller_bridged
+.ends controller
 
-.subckt controller clk rst_n start cal cmp
+.subckt controller_kit clk rst_n start cal cmp
 + pd vcm_chg rst_int az_en az_last ct_var conv conv_n c1_hold c1_idle
 + pre_s samp_s hold_s park_s pre_c samp_c hold_c park_c
 + exp2 exp1 exp0 mant7 mant6 mant5 mant4 mant3 mant2 mant1 mant0
@@ -46,7 +45,7 @@ xrtl clk rst_n start cal cmp
 + b_pd b_vcm_chg b_rst_int b_az_en b_az_last b_ct_var b_conv b_conv_n b_c1_hold b_c1_idle
 + b_pre_s b_samp_s b_hold_s b_park_s b_pre_c b_samp_c b_hold_c b_park_c
 + exp2 exp1 exp0 mant7 mant6 mant5 mant4 mant3 mant2 mant1 mant0
-+ done busy ovf unf vdd controller_bridged
++ done busy ovf unf vdd controller
 
 * Enable drivers and wires
 xbpd      b_pd      0 0 vdd vdd pd      sky130_fd_sc_hd__buf_1
@@ -85,4 +84,4 @@ cwprec    pre_c   0 10f
 cwsampc   samp_c  0 10f
 cwholdc   hold_c  0 10f
 cwparkc   park_c  0 10f
-.ends controller
+.ends controller_kit

@@ -13,5 +13,5 @@ xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 * Electrode shorted across its plates
 rshort cxa cxb {rshort}
 
-.include benches/short.inc
+.include benches/conv.inc
 .end

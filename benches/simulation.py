@@ -31,8 +31,7 @@ ABSOLUTE_PATH = re.compile(r"(/[^\s\"'()=]+)")
 # The command benches' ngspice processes share one slot a core, so that the
 # benches' own parallel decks do not crowd the cores. FLOMANT_SIM_SLOTS sets the
 # count, and FLOMANT_SIM_SLOT_DIR a folder of slots that other runs share: make
-# check gives every configuration and planted fault the same folder and holds
-# two slots for the shorted-electrode benches while they run.
+# check gives every configuration and planted fault the same folder.
 SLOTS_VARIABLE = "FLOMANT_SIM_SLOTS"
 SLOT_DIR_VARIABLE = "FLOMANT_SIM_SLOT_DIR"
 
