@@ -4,7 +4,7 @@ PYTHON ?= python3
 RTL := rtl/flomant_clkgate.sv rtl/flomant_ctrl.sv rtl/flomant_cosim.sv
 COSIM := build/cosim/flomant_cosim.so
 
-.PHONY: all cosim ctrl test sim layout plot plots crossings mismatch short check clean
+.PHONY: all cosim ctrl test sim layout plot plots crossings mismatch top short check clean
 
 all: cosim
 
@@ -87,9 +87,14 @@ mismatch: cosim layout
 	signoff sim benches/mismatch.toml conv_0p3 --corner ss_cold --samples 5 --out build/mismatch_ss_cold
 	signoff sim benches/mismatch.toml clock_charge --corner tt,ss_cold,ff_hot --samples 30 --out build/mismatch_charge
 
+# The 8 pF conversion with its CAL conversion and the model's word at ss_cold and
+# ff_hot (benches/top.toml), outside CI
+top: cosim layout
+	signoff sim benches/top.toml conv_8p0 --corner ss_cold,ff_hot --out build/top
+
 # The shorted-electrode case of the design review at tt (benches/electrode.toml),
 # outside CI: its sensor conversion runs 520 clocks to the OVF stop
-short: cosim
+short: cosim layout
 	signoff sim benches/electrode.toml cal_short sensor_short --corner tt --out build/short
 
 # The drawn core starts first, beside the controller's flow and the tests, and

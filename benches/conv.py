@@ -94,8 +94,6 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", help="sensor conversion deck with cx and tstop_sensor")
     parser.add_argument("--model", action="store_true", help="compare the model's word, from the block runs")
-    parser.add_argument("--share", action="append", default=[], metavar="DECK",
-                        help="also simulate this sensor deck now, for the bench of the same corner that reads it")
     args = parser.parse_args(argv)
 
     started = time.monotonic()
@@ -112,30 +110,17 @@ def main(argv=None) -> int:
     runs = {"cal": Simulation("cal", cal_deck, CAL_FIGURES, cosim=True, params=halves["cal"], priority=2),
             "sensor": Simulation("sensor", deck, SENSOR_FIGURES, cosim=True, params=halves["sensor"],
                                  priority=2)}
-    # signoff starts the benches of rows further down its list late, after the
-    # mismatch samples, so their long sensor decks start here beside this bench's
-    # and wait in the shared runs for the bench that reads them
-    shared = []
-    for path in args.share:
-        other = (ROOT / path).read_text()
-        shared.append(Simulation(f"shared_{Path(path).stem}", other, SENSOR_FIGURES, cosim=True,
-                                 params=half_params(cal_deck, other)["sensor"], priority=2))
     failures, results, nominal = [], {}, None
     try:
-        for run in [*runs.values(), *shared]:
+        for run in runs.values():
             run.start()
         for half, run in runs.items():
             try:
                 results[half] = run.finish()
             except BenchError as error:
                 failures.append(str(error))
-        for run in shared:
-            try:
-                run.finish()
-            except BenchError as error:
-                print(f"Shared run failed, so the bench that reads it simulates it again: {error}")
     finally:
-        for run in [*runs.values(), *shared]:
+        for run in runs.values():
             run.stop()
 
     # The model's word, from the block runs that the model bench makes meanwhile

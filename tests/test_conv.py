@@ -107,7 +107,7 @@ def test_half_params_needs_both_stops():
 
 def test_every_bench_shares_the_cal_deck():
     cal = conv.deck_text(conv.CAL_DECK.read_text(), "cx")
-    for name in ("conv_1p5", "conv_0p3", "conv_6p0", "conv_8p0"):
+    for name in ("conv_1p5", "conv_0p3", "conv_6p0"):
         deck = (ROOT / "benches" / f"{name}.sp").read_text()
         assert "tstop_cal" not in deck
         assert conv.deck_text(deck, "tstop_sensor")
@@ -192,18 +192,3 @@ def test_bench_fails_on_a_missing_figure(bench, capsys):
     deck = bench(CAL, sensor)
     assert conv.main([deck]) == 1
     assert "missing figures: clocks" in capsys.readouterr().out
-
-
-def test_shared_deck_is_simulated_once(bench, tmp_path, capsys):
-    deck = bench(CAL, SENSOR)
-    other = tmp_path / "other.sp"
-    other.write_text(DECK.replace(".param cx=1.5p", ".param cx=8p"))
-    assert conv.main([deck, "--share", str(other)]) == 0
-    assert (tmp_path / "run" / "shared_other" / "run.log").is_file()
-    capsys.readouterr()
-
-    # the bench that reads the shared deck takes its run, and its CAL run too
-    assert conv.main([str(other)]) == 0
-    output = capsys.readouterr().out
-    assert output.count("reused the run of the same deck") == 2
-    assert "shared_other" in output
