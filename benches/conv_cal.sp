@@ -6,7 +6,7 @@
 * of one corner run this deck once. cal_short checks the electrode that does
 * change the calibration, a short across the sensor.
 .param cx=1.5p
-.param tstop_cal=210u
+.param tstop_cal=190u
 
 * Array unit on a 1 V/us ramp, for dC and Cs in this deck
 vunit unit 0 pwl(0 0 1u 1 1.01u 0)
