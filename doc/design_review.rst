@@ -32,7 +32,8 @@ whose run is not built yet is listed in ``signoff/pending``.
        RESET the 20 pF on the summing node needs 2.3 mS of output gm.
      - serious
      - The sense plate reaches the summing node only in SAMPLE P1, and the
-       drive plate reaches VR only in SAMPLE P2 and the last RESET P2.
+       drive plate reaches VR only in SAMPLE P2 and the last RESET P2, and
+       holds it through the first CONVERT P1 (R25).
      - ``conv_1p5`` prints its clock count. ``ota_loop`` prints the margin of
        every configuration. ``logic_bench`` checks every enable against
        the state in each clock of 73 cases.
@@ -101,8 +102,9 @@ whose run is not built yet is listed in ``signoff/pending``.
        plate joins VCM only from WAKE of a sensor conversion.
      - ``cal_short`` and ``sensor_short`` with 100 ohm across the sensor,
        at tt: the calibration word against its ideal code, and the sensor
-       word flagged OVF. Both are rows of signoff/electrode.toml, which CI
-       runs beside the main configuration.
+       word flagged OVF. Both are rows of benches/electrode.toml, which
+       ``make short`` runs outside CI, since the shorted conversion alone
+       takes longer than CI's other benches.
    * - R11
      - A start-up bench that applies START after the ramp only repeats the
        wake test, so a start-up circuit that fails on a slow ramp passes.
@@ -182,16 +184,10 @@ benches and waveform readings. Its findings follow.
      - vcm_return_mv was 3 to 4 mV at 6 and 8 pF against the 0.4 mV of one
        count's charge on CVCM.
      - minor
-     - Not fixed. The t-n and sense-plate charges were per-clock pumps into
-       VCM and are cancelled with R12, but vcm_return_mv is still 2.45 and
-       3.11 mV at 6 and 8 pF at tt (CI rehearsal of d0fe63c). Three
-       attempts in scratch clones traced it to the edge that starts the last
-       RESET clock, where the drive plate goes part way to VR while the sense
-       plate is still on VCM. A latch that lets a drive plate go to VR only
-       after a P1 of its own enable, with the precharge returned in the first
-       CONVERT P2, gave 0.16 mV at 8 pF at tt (Design notes, VCM at the
-       return of the last precharge). It moves the return from the first
-       CONVERT P1 of the plan to its P2 and is not built yet. Listed in
+     - The t-n and sense-plate charges were per-clock pumps into VCM and
+       are cancelled with R12. The share that grew with the sensor came
+       from two drive-plate edges and is fixed with R25. A constant 0.3 to
+       3.3 mV remains at 1.5 and 8 pF alike and is listed in
        ``signoff/pending``.
      - ``core_charge`` prints the per-clock charge into VCM. Every
        conversion bench prints ``vcm_return_mv``.
@@ -257,8 +253,9 @@ follow.
        SAMPLE row and the model's error at plus and minus three sigma at
        ff_hot are listed in ``signoff/pending`` with three recorded
        attempts.
-     - ``clock_charge`` under 30 mismatch samples at every corner (project
-       rows ``clock_charge_sample`` and ``clock_charge_convert``),
+     - ``clock_charge`` under 30 mismatch samples at every corner (rows
+       ``clock_charge_sample`` and ``clock_charge_convert`` of ``make
+       mismatch``, outside CI; the model bench runs ten of the seeds),
        ``nonoverlap_check`` for the switch's edges (``cm_switch_margin``),
        and the model at plus and minus three sigma. ``make mismatch`` on
        this circuit holds in every seed: at most 0.82% at 1.5 pF and 0.77%
@@ -287,7 +284,8 @@ follow.
        power-down bench's block copy instantiate.
      - The planted fault ``sense_dummy_width`` fails
        ``sample_charge_sensor`` (-12.4% of Cx·Vr at tt against a limit of
-       0.5%, scratch run of commit 583acdf).
+       0.5%, scratch run of commit 583acdf), which reads the
+       ``sample_charge`` bench whose run the model shares.
    * - R22
      - CI took 85 to 89 minutes of its 120, about 11 CPU-hours, and the
        plan's estimate of a two-conversion bench was three to five times
@@ -319,7 +317,11 @@ follow.
        2,501 s with 18,565 and 19,035 s, still over the budget by about the
        3 to 5% by which the same decks vary between rehearsals (design
        notes, The mismatch samples in slots, twelve workers and a shorter
-       clock_charge). Listed in ``signoff/pending``.
+       clock_charge). On CI's later machine, two to three times slower, the
+       CI of a508538 did not finish, and the shorted-electrode benches, the
+       30-sample per-clock charge and the 8 pF conversions at ss_cold and
+       ff_hot now run outside CI (design notes, The 8 pF rows on a slower
+       machine). Listed in ``signoff/pending``.
      - The wall time and CPU time that ``.ci/run`` prints at its end.
    * - R23
      - The model carries no random part of ΔC and no OTA offset, although
@@ -353,6 +355,13 @@ follow.
        off switches' leakage are listed in ``signoff/pending``.
      - ``tests/test_cell_netlist.py``, ``model``, ``conv.inc``, and the
        pending rows for the rest.
+   * - R25
+     - An 8 pF electrode read 2.97% low after calibration at ff_hot:
+       drive-plate edges under a P2 tail moved VCM once a conversion.
+     - serious
+     - Plate enables latched in P1, and the last precharge returned in
+       the first CONVERT P2.
+     - ``error_8pf`` and ``model_agreement_8pf``.
    * - D1
      - The reference capacitor matched Ca and Ct together, so a movement
        common to OUT and OUTN reached the preamplifier at equal size and

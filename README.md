@@ -30,7 +30,7 @@ The technique is the autoranging dual-slope switched-capacitor interface. In SAM
 | switch | spice/tgate.spice | transmission gate with its local inverter |
 | switch with a dummy | spice/tgate_dummy.spice | transmission gate with a dummy on one side, for the t-n and sense-plate switches |
 | non-overlap | spice/nonoverlap.spice | P1, P2, their early copies, an advanced P1 for CM's switch and the comparator strobe |
-| switch drivers | spice/swdrv.spice | gates that combine phases and enables, auto-zero latch |
+| switch drivers | spice/swdrv.spice | gates that combine phases and enables, the drive plates' latches, auto-zero latch |
 | capacitors | spice/caparray.spice | cap_mim_m3_1 units of 50 fF: C2, C1, C1+ΔC, Cs, C3, C4, CM |
 | integrator | spice/integrator.spice | the core: OTA, its switches, the capacitor array, and CM's switch, which keeps the OTA offset off C2 |
 | integrator layout | layout/integrator.tcl | the drawn core, a Magic script |
@@ -55,53 +55,54 @@ The controller runs inside ngspice through d_cosim with Verilator (rtl/flomant_c
 
 ## Results
 
-The whole-circuit figures below simulate the drawn and extracted integrator core (capacitance only) with every other block as a schematic with estimated wire loads, and the model and controller rows come from their own benches. Each comes from a rehearsal of CI on commit 1e7823c, `bash .ci/run` in a clean clone with an empty HOME, whose `signoff run signoff/flomant.toml` ended SIGNOFF OPEN, with only the rows of signoff/pending failing, and whose runs of signoff/electrode.toml (the shorted-electrode rows) and signoff/integrator.toml each ended SIGNOFF PASS. The same runs drew the datasheet's plots. Against the rehearsal of commit d625ffe, the comparator's Ct/Ca of 0.994 (1.011 before) lowered the sample trip by about 2 counts, which moved the model's worst error at ff_hot from 3.23% to 2.88% and its longest conversions down by 3 to 5 clocks, the shorter clock_charge deck moved the CONVERT clock's charge under mismatch by up to 0.04% of dC·Vr, and the comparator fell 3 times at ff_hot against 4; the other figures of these tables are unchanged at the precision shown. Against the rehearsal of commit ce59292, CM's switch, the quieter OTA, the redrawn core and the sense plate's 0.77 um dummy moved the per-clock charge rows by up to 0.4% and VCM's return at 1.5 to 8 pF by 2 to 3 mV (Design notes, Offset charge through CM). The model's error rows are now the worst over parts with the per-clock charge and dC at plus and minus three sigma, with noise at three sigma, where they were the worst of 16 noise draws (Design notes, Behavioural model). Rows marked unmet are listed in signoff/pending.
+The whole-circuit figures below simulate the drawn and extracted integrator core (capacitance only) with every other block as a schematic with estimated wire loads, and the model and controller rows come from their own benches. They come from the CI rehearsal of commit 2eb8682, `bash .ci/run` in a clean clone with an empty HOME. On that machine its conversion benches but conv_6p0 were stopped by their 75-minute time-out, which counted the time they waited for simulation slots, and the rehearsal was stopped after 93 minutes, with the model unfinished. Those benches and the model were run again with `signoff sim` in the same clone, which took the rehearsal's finished runs and simulated the decks that had not ended, among them the 1.5 and 8 pF sensors at ff_hot and the 0.3 pF sensor. The blocks that have not changed since commit 1e7823c (the comparator, the non-overlap generator and the transmission gate) keep the figures of its CI rehearsal, marked (1e7823c). Rows marked outside CI run by `make top`, `make short` and `make mismatch`, and rows marked unmet are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| calibrated error, 1.5 pF | at most 2.5% | 0.42% | 0.00% | 0.79% | conv_1p5 | met |
+| calibrated error, 1.5 pF | at most 2.5% | 0.42% | 0.00% | 0.98% | conv_1p5 | met |
 | calibrated error, 0.3 pF | at most 2.5% | 0.52% | | | conv_0p3 | met |
-| calibrated error, 6 pF | at most 2.5% | 1.25% | | | conv_6p0 | met |
-| code error, 8 pF | at most 4 counts | 3 | | | conv_8p0 | met |
-| code error, 1.5 pF | at most 4 counts | 1 | 1.3 | 1.1 | conv_1p5 | met |
-| clocks, 1.5 pF | at most 270 | 250 | 217 | 146 | conv_1p5 | met |
-| active power | at most 400 uW | 200.5 uW | | | conv_1p5 | met |
+| calibrated error, 6 pF | at most 2.5% | 0.83% | | | conv_6p0 | met |
+| calibrated error, 8 pF (project row) | at most 2.5% | 0.62% | 0.97% | 0.80% | conv_8p0 | met, ss_cold and ff_hot outside CI |
+| code error, 8 pF | at most 4 counts | 1 | | | conv_8p0 | met |
+| code error, 1.5 pF | at most 4 counts | 1 | 1.3 | 3.1 | conv_1p5 | met |
+| clocks, 1.5 pF | at most 270 | 250 | 217 | 144 | conv_1p5 | met |
+| active power | at most 400 uW | 200.6 uW | | | conv_1p5 | met |
 | wake-up | at most 5 us | 4.08 us | 4.20 us | 3.00 us | wake | met |
 | wake-up, stretch | at most 2 us | 4.08 us | 4.20 us | 3.00 us | wake | unmet (stretch) |
-| start-up on a 10 us ramp | at most 5 us | 1.42 us | 3.90 us | 0 us | startup | met |
-| power-down current, routed controller as transistors | at most 1 uA | | | 0.32 uA | pd | met |
+| start-up on a 10 us ramp | at most 5 us | 1.42 us | 3.91 us | 0 us | startup | met |
+| power-down current, routed controller as transistors | at most 1 uA | | | 0.34 uA | pd | met |
 | OTA loop margin, 0.25 and 8 pF, extracted | at least 55 deg | 76.0 deg | 76.9 deg | 73.0 deg | ota_loop | met |
-| preamplifier loop margin | at least 55 deg | 87.8 deg | 70.8 deg | 89.9 deg | preamp_loop | met |
-| comparator offset, mean and 3 sigma of 30 samples | within 2 mV | -0.92 to 1.16 mV | -0.90 to 0.94 mV | -1.12 to 1.64 mV | comp_offset | met |
-| calibration word with the sensor shorted | at most 4 counts | 1 | | | cal_short (electrode) | met |
-| sensor word with the sensor shorted | OVF | OVF | | | sensor_short (electrode) | met |
-| sample trip (project row) | 120 to 128 counts | 122.6 | 122.9 | 122.5 | model (trip deck) | met |
-| per-clock charge on C2 (project row) | within 1% of dC·Vr | -0.20% | +0.11% | -0.79% | model (core_charge deck) | met |
-| per-clock charge on C2 under mismatch, CONVERT, mean and 3 sigma of 30 samples (project row) | within 2% of dC·Vr | -0.85 to +0.82% | -0.38 to +1.11% | -1.90 to +1.14% | clock_charge | met |
-| the same, SAMPLE (project row) | within 2% of dC·Vr | -3.45 to +3.09% | -1.34 to +4.39% | -5.83 to +5.24% | clock_charge | unmet |
-| CM's switch edges against s-q and s-vcm (project row) | at least 2 ns | 7.2 ns | 10.9 ns | 5.5 ns | nonoverlap_check | met |
-| charge of a SAMPLE clock, sensor (project row) | within 0.5% of Cx·Vr at 0.3 pF | -0.37% | +0.06% | -0.23% | model (sample_charge deck) | met |
-| charge of a SAMPLE clock, Cs (project row) | within 0.5% of Cs·Vr | -0.01% | +0.01% | -0.02% | model (sample_charge deck) | met |
-| comparator falls in a CONVERT (project row) | at most 1 | 1 | 1 | 3 | conv_1p5 | unmet |
-| gate peak on-resistance (project row) | at most 67 kohm | 5.5 kohm | 17.9 kohm | 3.4 kohm | switch_ron | met |
-| smallest phase gap (project row) | at least 10 ns | 14.1 ns | 21.8 ns | 11.0 ns | nonoverlap_check | met |
-| P2 to strobe (project row) | at least 30 ns | 54.2 ns | 75.1 ns | 42.4 ns | nonoverlap_check | met |
+| preamplifier loop margin | at least 55 deg | 87.8 deg | 70.7 deg | 89.9 deg | preamp_loop | met |
+| comparator offset, mean and 3 sigma of 30 samples | within 2 mV | -0.92 to 1.16 mV | -0.90 to 0.94 mV | -1.12 to 1.64 mV | comp_offset (1e7823c) | met |
+| calibration word with the sensor shorted | at most 4 counts | 1 | | | cal_short, outside CI | met (10bb3a4) |
+| sensor word with the sensor shorted | OVF | not ended in 100 minutes | | | sensor_short, outside CI | not shown on this circuit |
+| sample trip (project row) | 120 to 128 counts | 122.8 | 123.0 | 124.6 | model (trip deck) | met |
+| per-clock charge on C2 (project row) | within 1% of dC·Vr | -0.29% | +0.13% | -0.71% | model (core_charge deck) | met |
+| per-clock charge on C2 under mismatch, SAMPLE and CONVERT, 30 samples | within 2% of dC·Vr | | | | clock_charge, outside CI | not run on this circuit |
+| CM's switch edges against s-q and s-vcm (project row) | at least 2 ns | 7.2 ns | 10.9 ns | 5.5 ns | nonoverlap_check (1e7823c) | met |
+| charge of a SAMPLE clock, sensor (project row) | within 0.5% of Cx·Vr at 0.3 pF | -0.29% | +0.05% | -0.23% | sample_charge | met |
+| charge of a SAMPLE clock, Cs (project row) | within 0.5% of Cs·Vr | -0.01% | +0.02% | -0.02% | sample_charge | met |
+| comparator falls in a CONVERT (project row) | at most 1 | 1 | 1 | 1 | conv_1p5 | met |
+| gate peak on-resistance (project row) | at most 67 kohm | 5.5 kohm | 17.9 kohm | 3.4 kohm | switch_ron (1e7823c) | met |
+| smallest phase gap (project row) | at least 10 ns | 14.1 ns | 21.8 ns | 11.0 ns | nonoverlap_check (1e7823c) | met |
+| P2 to strobe (project row) | at least 30 ns | 54.2 ns | 75.1 ns | 42.4 ns | nonoverlap_check (1e7823c) | met |
 
-The model and controller rows of the same rehearsal:
+The model and controller rows:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| worst calibrated error over 0.25 to 8 pF, model with noise at 3 sigma and mismatch at plus and minus 3 sigma | at most 2.5% | 2.02% | 1.95% | 2.88% | model | unmet |
-| the same, stretch | at most 1.5% | 2.02% | 1.95% | 2.88% | model | unmet (stretch) |
+| worst calibrated error over 0.25 to 8 pF, model with noise at 3 sigma and mismatch at plus and minus 3 sigma | at most 2.5% | 2.56% | 2.20% | 2.67% | model | unmet |
+| the same, stretch | at most 1.5% | 2.56% | 2.20% | 2.67% | model | unmet (stretch) |
 | model mantissa against the transistors at 1.5 pF | at most 2 counts | 1 | 1 | 1 | conv_1p5 | met |
-| longest conversion over the range, model, every part | at most 320 clocks | 283 | 285 | 284 | model | met |
-| controller bench failures, 73 cases | 0 | 0 | | | logic_bench | met |
-| controller outputs unknown after reset | 0 | 0 | | | logic_reset | met |
+| model mantissa against the transistors at 8 pF (project row) | at most 2 counts | 0 | 2 | 1 | conv_8p0 | met, ss_cold and ff_hot outside CI |
+| longest conversion over the range, model, every part | at most 320 clocks | 284 | 286 | 288 | model | met |
+| controller bench failures, 73 cases | 0 | 0 | | | logic_bench (99988e8) | met |
+| controller outputs unknown after reset | 0 | 0 | | | logic_reset (99988e8) | met |
 | route violations | 0 | 0 | | | logic_flow | met |
-| worst slack, slow Liberty with a 5% derate | at least 0 ns | 1.05 ns | | | logic_flow | met |
-| worst slack, fast Liberty with a 5% derate | at least 0 ns | 0.34 ns | | | logic_flow | met |
+| worst slack, slow Liberty with a 5% derate | at least 0 ns | 0.98 ns | | | logic_flow | met |
+| worst slack, fast Liberty with a 5% derate | at least 0 ns | 0.32 ns | | | logic_flow | met |
 
-The 1.5 pF conversion at tt gives n = 3 and m = 239 against the ideal 240, and the calibration conversion n = 2 and m = 160 against 160. At ff_hot the 1.5 pF sensor trips at n = 2 (m = 139) and converts in 146 clocks. The 0.3 pF sensor reads 191 against 192. The comparator-falls count comes from the output register flipping in one solver step at a strobe edge with its inputs idle (Design notes, Comparator), and its row records the attempts that did not remove it. The model's noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The 1.5 pF conversion at tt gives n = 3 and m = 239 against the ideal 240, and the calibration conversion n = 2 and m = 160 against 160. At ff_hot the 1.5 pF sensor trips at n = 2 (m = 137) and converts in 144 clocks. The 0.3 pF sensor reads 191 against 192, and the 8 pF sensor 159 against 160 at tt. A comparator fall beyond the trip, as in the 8 pF conversion at ff_hot (2 falls), comes from the output register flipping in one solver step at a strobe edge with its inputs idle (Design notes, Comparator). The model's noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The controller's bench and reset test ran on its RTL of commit 99988e8, which is unchanged since, and the flow's figures come from the rehearsal's `make ctrl`.
 
 ## Integrator layout
 
@@ -128,10 +129,12 @@ To run what CI runs (the controller's builds, the pytest tests and the three `si
 
     make check
 
-To run each block's shortest bench at the crossings of the supply, temperature and R and C ranges, or the 0.3 pF conversion (at tt and ss_cold) and the 1.5 pF one (at tt) under five mismatch seeds, both outside CI:
+To run each block's shortest bench at the crossings of the supply, temperature and R and C ranges, the mismatch runs (the 0.3 pF conversion at tt and ss_cold and the 1.5 pF one at tt under five seeds, and the per-clock charge under 30 seeds at every corner), the 8 pF conversion at ss_cold and ff_hot, or the shorted-electrode case of the design review, all outside CI:
 
     make crossings
     make mismatch
+    make top
+    make short
 
 To draw the integrator core (build/layout/integrator.gds) and plot it into doc/integrator.png:
 
@@ -143,8 +146,8 @@ To route the controller and write it as transistors for the power-down bench (bu
     make ctrl
     make plots
 
-`make check` draws the core and starts two configurations at once: signoff/electrode.toml, the shorted-electrode case of the design review, whose sensor conversion runs 520 clocks to its OVF stop, and signoff/integrator.toml, which checks the core with KLayout's and Magic's DRC, matches it to the schematic with Netgen, extracts its capacitance, and simulates the OTA loop bench on the extracted core at tt, ss_cold and ff_hot. Beside them it routes the controller, runs the pytest tests and then signoff/flomant.toml. The conversion benches conv_1p5, conv_0p3 and conv_6p0 run their CAL and sensor conversions as two ngspice processes at once. A deck that two benches share is simulated once a run (benches/simulation.py keeps finished runs by their deck's content in build/runs): the three benches at tt share one CAL conversion, and conv_1p5 takes the model bench's block runs for its model agreement row. The command benches' simulations take one slot a core, two of which the shorted-electrode configuration holds while it runs (benches/simulation.py).
+`make check` draws the core and starts signoff/integrator.toml, which checks the core with KLayout's and Magic's DRC, matches it to the schematic with Netgen, extracts its capacitance, and simulates the OTA loop bench on the extracted core at tt, ss_cold and ff_hot. Beside it, it routes the controller, runs the pytest tests and then signoff/flomant.toml. The conversion benches run their CAL and sensor conversions as two ngspice processes at once. A deck that two benches share is simulated once a run (benches/simulation.py keeps finished runs by their deck's content in build/runs): the benches of a corner share one CAL conversion, conv_1p5 takes the model bench's block runs for its model agreement row, and the model bench and the sample_charge bench share one SAMPLE charge run. The command benches' simulations take one slot a core (benches/simulation.py). The shorted-electrode case of the design review, the per-clock charge under 30 mismatch samples and the 8 pF conversion at ss_cold and ff_hot do not fit in CI's time on its machine and run by `make short`, `make mismatch` and `make top`.
 
-CI is .ci/run, which installs its packages, calls `make check`, and prints its wall time and the CPU time of every process that make check ran. The rehearsal of commit 1e7823c on 8 cores took 2,620 s (44 minutes) after the installs and 19,216 s (5.3 hours) of CPU. That is within CI's limit of 120 minutes but over the project's budget of 40 minutes and 5 CPU-hours, and over the 30 minutes that CI aims at. In it signoff/flomant.toml took 2,149 s for its benches and 369 s for its four planted faults, and signoff/electrode.toml, whose 520-clock shorted conversion runs beside them, took 1,719 s. A rehearsal of commit 3deae2b, which changes only documents and pending reasons against 1e7823c, gave the same figures in 2,496 s with 18,323 s of CPU. The rehearsals of commits 90ea98a and d964c51 took 2,536 s and 2,501 s with 18,565 s and 19,035 s of CPU, and that of d625ffe 3,035 s and 18,056 s. The mismatch samples of comp_offset and clock_charge now take simulation slots and share ten seeds with the model bench, and the planted faults run their corners at once, which took 400 s off the faults; about 95% of the eight cores are busy through the benches, so the wall time follows the CPU time, and the same decks took 3 to 5% more or less CPU from one rehearsal to the next. The design notes record them under CI time.
+CI is .ci/run, which installs its packages, calls `make check`, and prints its wall time and the CPU time of every process that make check ran. The machine that CI runs on now simulates the larger decks two to three times slower than the one of the earlier rehearsals (that of commit 1e7823c took 44 minutes there), and the CI of commit a508538, with the 8 pF conversions at every corner, did not finish within CI's 120 minutes. In the rehearsal of commit 2eb8682 each conversion deck took 40 to 60 minutes of CPU. The shorted-electrode benches, the per-clock charge under 30 mismatch samples and the 8 pF conversions at ss_cold and ff_hot therefore run outside CI, and from that rehearsal's CPU times what is left takes about 105 minutes on its eight cores. That estimate was not rehearsed as a whole. It is within CI's limit but far over the 30 minutes that CI aims at, and the design notes record the runs under CI time.
 
 The design notes (in doc/) keep each block's design, its failures and their fixes, and a reading of the conversion waveforms, and the design review keeps the review of the plan.

@@ -67,34 +67,36 @@ Each figure names its source. Transistor figures simulate the whole circuit in n
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
-| calibrated error | 0.25 to 8 pF, worst, noise at 3 sigma, per-clock charge and ΔC at ±3 sigma | 2.02% | 1.95% | 2.88% | 2.5% | model |
-| calibrated error | 1.5 pF | 0.42% | 0.00% | 0.79% | 2.5% | extracted |
+| calibrated error | 0.25 to 8 pF, worst, noise at 3 sigma, per-clock charge and ΔC at ±3 sigma | 2.56% | 2.20% | 2.67% | 2.5% | model |
+| calibrated error | 1.5 pF | 0.42% | 0.00% | 0.98% | 2.5% | extracted |
 | calibrated error | 0.3 pF | 0.52% | | | 2.5% | extracted |
-| calibrated error | 6 pF | 1.25% | | | 2.5% | extracted |
-| code error, uncalibrated | 1.5 pF | 1 | 1.3 | 1.1 counts | 4 counts | extracted |
-| code error, uncalibrated | 8 pF | 3 counts | | | 4 counts | extracted |
+| calibrated error | 6 pF | 0.83% | | | 2.5% | extracted |
+| calibrated error | 8 pF | 0.62% | 0.97% | 0.80% | 2.5% | extracted |
+| code error, uncalibrated | 1.5 pF | 1 | 1.3 | 3.1 counts | 4 counts | extracted |
+| code error, uncalibrated | 8 pF | 1 counts | | | 4 counts | extracted |
 | model mantissa against transistors | 1.5 pF | 1 | 1 | 1 count | 2 counts | model and extracted |
-| conversion time | 1.5 pF, first RESET clock to DONE | 250 | 217 | 146 clocks | 270 clocks | extracted |
-| conversion time | 0.25 to 8 pF, longest, every part | 283 | 285 | 284 clocks | 320 clocks | model |
+| model mantissa against transistors | 8 pF | 0 | 2 | 1 counts | 2 counts | model and extracted |
+| conversion time | 1.5 pF, first RESET clock to DONE | 250 | 217 | 144 clocks | 270 clocks | extracted |
+| conversion time | 0.25 to 8 pF, longest, every part | 284 | 286 | 288 clocks | 320 clocks | model |
 | wake-up | power-down release to the first valid conversion clock | 4.08 us | 4.20 us | 3.00 us | 5 us | extracted |
-| start-up | after a 10 us supply ramp | 1.42 us | 3.90 us | 0 us | 5 us | extracted |
-| active power | analog blocks, 1.5 pF conversion | 200.5 uW | | | 400 uW | extracted |
-| power-down current | clock running, controller as transistors | | | 0.32 uA | 1 uA | extracted |
+| start-up | after a 10 us supply ramp | 1.42 us | 3.91 us | 0 us | 5 us | extracted |
+| active power | analog blocks, 1.5 pF conversion | 200.6 uW | | | 400 uW | extracted |
+| power-down current | clock running, controller as transistors | | | 0.34 uA | 1 uA | extracted |
 | OTA loop phase margin | worst configuration, 0.25 and 8 pF | 76.0 deg | 76.9 deg | 73.0 deg | 55 deg | extracted |
-| preamplifier loop phase margin | auto-zero | 87.8 deg | 70.8 deg | 89.9 deg | 55 deg | schematic |
+| preamplifier loop phase margin | auto-zero | 87.8 deg | 70.7 deg | 89.9 deg | 55 deg | schematic |
 | comparator offset | mean and 3 sigma of 30 mismatch samples | -0.92 to 1.16 mV | -0.90 to 0.94 mV | -1.12 to 1.64 mV | 2 mV | schematic |
-| calibration word | 100 ohm across the electrode | 1 count | | | 4 counts | extracted |
+| calibration word | 100 ohm across the electrode | 1 count | | | 4 counts | extracted, outside CI |
 | controller | self-checking bench, 73 cases | 0 failures | | | 0 | RTL |
 | controller | outputs unknown after reset | 0 | | | 0 | RTL |
-| controller | route violations, slack at the slow and fast Liberty corners with a 5% derate | 0, 1.05 ns, 0.34 ns | | | 0, 0 ns, 0 ns | routed |
+| controller | route violations, slack at the slow and fast Liberty corners with a 5% derate | 0, 0.98 ns, 0.32 ns | | | 0, 0 ns, 0 ns | routed |
 
-Extracted means that the integrator core is the drawn layout, extracted with capacitance only, and that the rest of the circuit is as above. Every figure comes from one rehearsal of CI on commit 1e7823c, `bash .ci/run` in a clean clone. The model's error row misses its limit at ff_hot and is listed as unmet.
+Extracted means that the integrator core is the drawn layout, extracted with capacitance only, and that the rest of the circuit is as above. The figures come from the CI rehearsal of commit 2eb8682, `bash .ci/run` in a clean clone, with the benches that its time-outs stopped run again by `signoff sim` in the same clone, and the comparator's figures from the CI rehearsal of commit 1e7823c, since which it has not changed. The calibration word with a shorted electrode comes from the stopped CI rehearsal of commit 10bb3a4, and the 8 pF rows at ss_cold and ff_hot and the shorted-electrode row run outside CI (README, Results). The model's error row misses its limit at tt and ff_hot and is listed as unmet.
 
-The noise in the model is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Without noise or mismatch the model's worst error is 0.67%, 0.67% and 0.72% at the three corners, and with noise at three sigma on the nominal part 1.41%, 1.53% and 1.80%.
+The noise in the model is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. With noise at three sigma on the nominal part the model's worst error is 1.49%, 1.53% and 1.81% at the three corners.
 
 ## Curves
 
-The plots are drawn by `make plots` (flomant/plots.py) from the run folders of a whole `signoff run signoff/flomant.toml`. Those below come from the rehearsal of CI on commit 1e7823c.
+The plots are drawn by `make plots` (flomant/plots.py) from the run folders of a whole `signoff run signoff/flomant.toml`. Those below come from the rehearsal of CI on commit 1e7823c, before the drive-plate latches, and are not drawn again yet.
 
 ![Calibrated error against Cx](calibrated_error.png)
 
@@ -118,8 +120,8 @@ The drawn integrator core, 575 by 114 um.
 
 ## Limitations
 
-- Under device mismatch each part's switches and OTA leave a charge of their own on C2 every clock. In CONVERT that charge is common to the sensor's and the standard's conversions, so calibration removes it, as it removes the mismatch of ΔC (0.43% sigma), which scales every reading alike. In SAMPLE the charge acts against Cx·Vr and stays in the calibrated reading in proportion to 1/Cx − 1/Cs. A SAMPLE clock's charge has a sigma of 0.16 to 0.24 fC over the corners (30 mismatch samples of clock_charge), which at three sigma is 0.6 to 0.8% of reading at 0.25 pF and nothing at 2 pF. With noise and both mismatch terms at three sigma the model's worst calibrated error is 2.02%, 1.95% and 2.88% at tt, ss_cold and ff_hot, and the part with the SAMPLE charge at minus three sigma misses the 2.5% row near 0.28 pF at ff_hot. Whole conversions under five fixed mismatch seeds (make mismatch, on the circuit of the CI rehearsal of d625ffe) read 0.3 pF within 0.77% at tt and 0.42% at ss_cold and 1.5 pF within 0.82% at tt after calibration, with the calibration word within one count of its nominal value. Those seeds do not reach the three-sigma parts of the model.
-- VCM comes back to within 3.9, 5.2 and 5.2 mV of its start at 1.5, 6 and 8 pF at tt, against one count's 0.4 mV, which moves the end of CONVERT by one or two counts. At the edge that starts the last RESET clock the drive plate goes part way to VR while the sense plate is still on VCM, which leaves VCM low at the auto-zero snapshot.
+- Under device mismatch each part's switches and OTA leave a charge of their own on C2 every clock. In CONVERT that charge is common to the sensor's and the standard's conversions, so calibration removes it, as it removes the mismatch of ΔC (0.43% sigma), which scales every reading alike. In SAMPLE the charge acts against Cx·Vr and stays in the calibrated reading in proportion to 1/Cx − 1/Cs. A SAMPLE clock's charge has a sigma of 0.17, 0.14 and 0.28 fC at tt, ss_cold and ff_hot over the model's ten mismatch seeds of clock_charge, which at three sigma is up to 0.8% of reading at 0.25 pF and nothing at 2 pF. With noise and both mismatch terms at three sigma the model's worst calibrated error is 2.56%, 2.20% and 2.67% at tt, ss_cold and ff_hot, and the part with the SAMPLE charge at minus three sigma misses the 2.5% row at 0.25 pF at tt and ff_hot. Whole conversions under five fixed mismatch seeds (make mismatch, on the circuit of the CI rehearsal of d625ffe) read 0.3 pF within 0.77% at tt and 0.42% at ss_cold and 1.5 pF within 0.82% at tt after calibration, with the calibration word within one count of its nominal value. Those seeds do not reach the three-sigma parts of the model.
+- VCM comes back to within 2.7, 2.9 and 2.7 mV of its auto-zero snapshot at 1.5, 6 and 8 pF at tt and within 0.4 mV at ss_cold and ff_hot, against one count's 0.4 mV, which moves the end of CONVERT by up to a count or two at every sensor alike.
 - The per-clock charge of the convert switches is within 1% of ΔC·Vr at the three corners and within 0.64% at the four crossings of supply, temperature and R and C (make crossings on commit fae2e54). The charge cancels in the calibrated reading.
-- The comparator output can fall for a few nanoseconds at a strobe edge in simulation (up to 3 times in a conversion in the rehearsal of 1e7823c, 4 in earlier ones), an artefact of the solver's time step with the register's inputs idle. The controller samples the output 0.4 us later.
+- The comparator output can fall for a few nanoseconds at a strobe edge in simulation (up to 3 times in a conversion in the rehearsal of 1e7823c, 4 in earlier ones, 2 in the 8 pF conversion at ff_hot in that of 2eb8682), an artefact of the solver's time step with the register's inputs idle. The controller samples the output 0.4 us later.
 - The figures come from the extracted integrator core with capacitance only. The other blocks are schematics with estimated wire loads.

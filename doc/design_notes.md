@@ -36,6 +36,12 @@ With the drawn core but before the sense-plate dummies, the CI rehearsal of comm
 
 In the CI rehearsal of commit 228f2e4 every sensor word read 1 to 3 counts low and the 0.3 pF word 8 counts low (4.76%), while the calibration word read 0 to 2 counts high. The cause was the charge that each SAMPLE clock left on the sense plate, which the fix below removed. With it, `signoff sim signoff/flomant.toml conv_0p3 --corner tt` read the 0.3 pF sensor as 192 against 192 and Cs as 162 against 160 (1.24%), and conv_1p5 at tt read 239 against 240 and Cs 162 (1.65%). Those two runs had the first sizes of the fix (a 0.65 um dummy on cxb-vcm and a 2 um dummy on csb-s) and a 20 ns step limit. In the CI rehearsal of commit 725a2b3, with the final sizes, the Cs trim plate and Ct/Ca = 1.011, the calibrated error is 0.52% at 0.3 pF, 0.42, 0.76 and 0.88% at 1.5 pF and 1.25% at 6 pF, and the calibration word reads 159 to 161. Cs now reads high and the sensor reads right. The drawn core adds 19.6 fF of wiring across Cs (1.0% of it, see the layout section), which a standard of 40 units does not count, and that alone moves the calibration word about 1.6 counts up. Cs is now 39 units and a 3.75 um trim plate (30.4 fF), so with its extracted wiring (19.5 fF) it is 40 units again.
 
+### Drive plates
+
+Each drive plate (CXA, and csa for Cs) moves between VR and VSS through two gates of spice/swdrv.spice, which take the late P1 and P2, so the sense plate's switches on the early phases have opened before the drive plate moves. The plate goes to VR in the P2 of the last RESET clock and of every SAMPLE clock, and to VSS in each P1 in between, which is the transfer. The controller keeps the precharge enable high through the first CONVERT clock. The plate holds VR through that clock's P1 and returns to VSS as its P2 starts, so the unused last precharge is returned while s sits on VCM and C4 refreshes, with the whole phase to settle, as a precharge has.
+
+The enables change at the rising clock edge, about 24 ns before the previous P2 ends. Each precharge enable therefore passes a latch that sets only in P1 and clears as soon as the enable falls, so a plate never reaches VR in the tail of the P2 before its own clock. A copy of conv that follows it from the first CONVERT P1 selects the CONVERT phases, so the tail of the last SAMPLE P2 still precharges.
+
 ### Failures and fixes
 
 - The first whole-circuit run read Cs 3.75% low (m = 154) and the sensor right (m = 239), so the calibrated error was 3.46%. C3 sampled the output against VCM in every P1, so VCM rose by C3·dVout/CVCM (2.2 mV for Cs) during the transfer. The sense plate and its 10 pF shunt carried that step onto C2, which read the sensor about 4% high and Cs 0.7% high. Two fixes failed. With C3 sampled against its own held copy of VCM, charged only in WAKE, the P2 output sat 68 mV above the P1 output, CM pumped that difference onto C2 every clock and cancelled the CONVERT removal, so no conversion ended. With C3 across the summing node and the output in P1, C3 carried the OTA's P2 input error onto C2 every clock, and the 8 pF word fell to 147. C3 now samples against v3, a 20 pF copy of VCM that rejoins VCM in every P2, so VCM no longer moves in P1.
@@ -61,6 +67,8 @@ With 0.9 um, on the core of that time, `signoff sim signoff/flomant.toml sample_
 
 - CM's switch and the quieter OTA moved the P1 summing-node level, and on the redrawn core the 0.9 um dummy left -0.47%, -0.06% and -0.47% of the 0.3 pF Cx·Vr a SAMPLE clock at tt, ss_cold and ff_hot, close to the -0.5% row. In clock_charge at tt the dummy moves the SAMPLE clock's charge by -1.3 fC for each um (+0.08, -0.18 and -0.46 fC at 0.7, 0.9 and 1.1 um on the schematic). A 0.77 um dummy gives -0.37%, +0.06% and -0.23% (`signoff sim signoff/flomant.toml model --corner tt,ss_cold,ff_hot` in a scratch clone).
 - sample_charge and core_charge carried typed copies of the sensor and Cs switches, so their per-clock charge rows never saw the design's own switches, and a 9 um dummy on cxb-vcm moved the 1.5 pF word from 240 to 233 while those rows stayed met. The switches are now one subcircuit of the top level, plate_switches in spice/flomant.spice, which the top level, both charge decks and the power-down bench's block copy instantiate. With it, sample_charge at tt reads +0.046 fC as before, and the planted fault tests/faults/sense_dummy_width.patch reads -11.2 fC (-12.4% of a 0.3 pF sensor's Cx·Vr) and fails sample_charge_sensor (`signoff sim benches/crossings.toml sample_charge --corner tt` on commit 583acdf, with and without the patch).
+- An 8 pF electrode read 2.50% low after calibration at tt and 2.57% low at ff_hot (n = 0, m = 156 and 182, CAL n = 2, m = 160 at both; `signoff sim signoff/flomant.toml conv_8p0 --corner tt,ff_hot` on commit 43dd3d0, with the sensor deck lengthened to 215 us for ff_hot, whose word ends later). VCM came back 5.8 and 6.4 mV off its snapshot. Two edges moved VCM once a conversion by a charge that scales with Cx, which at n = 0 falls on a single transfer, while Cs at n = 2 spreads its own over four. pre_s rose at the edge that starts the last RESET clock while the previous P2 still held the sense plate on VCM, so the drive plate went part way to VR in that P2's last 24 ns and charged VCM and v3, and v3 was then cut off above VCM before the snapshot. The unused last precharge was returned at the edge that starts CONVERT, because cxa-vss closed with the enable and not with a phase, and C4 stored the amplifier's input while VCM was still falling. Before commit 43dd3d0 the conversion benches drove the enables straight from the cosimulation's bridges, and with that drive the 8 pF word read 157 at tt (CI rehearsal of 1e7823c), 1.9% low against the CAL word of 160, and no bench converted Cs beside 8 pF. Commit 43dd3d0 drove each enable through a kit buf_1 and the clock through a clkbuf_4, which showed the fault. Three attempts in scratch clones of commit 0a2f80f (conv_8p0 at tt, m = 157 and vcm_return_mv 3.11 mV as built) returned the plate in the first CONVERT P2 from the controller (m = 159, 3.12 mV), from the drivers alone (159, 3.13 mV), and from the controller with a latch on the precharge enable (159, 0.16 mV). The last is built (Drive plates above). With the kit cells, runs of conv_8p0 and conv_1p5 by `signoff sim` on the circuit of commit 99988e8 then read the 8 pF error as 1.25%, 0.97% and 0.97% at tt, ss_cold and ff_hot (m = 158, 136 and 185 against CAL words of 160, 159 and 160), and vcm_return_mv as 2.7, 0.3 and 3.3 mV at 8 pF and 2.7 mV at 1.5 pF at tt, so what is left of it no longer grows with the sensor. CI now takes the enables from the bridges again (CI time, The 8 pF rows on a slower machine), and in its rehearsal of commit 2eb8682 the 8 pF error is 0.62%, 0.97% and 0.80% at tt, ss_cold and ff_hot.
+- With the drive-plate latches the conversion decks' operating point at tt no longer converged within ngspice's default 100 iterations, and the dynamic gmin stepping that followed failed before true gmin stepping found it. Every latch has one state at the operating point, so the limit was the cause. The decks now allow 500 iterations, with which the operating point converges at the first attempt.
 
 ## Integrator and OTA
 
@@ -171,22 +179,6 @@ C4 doubled without C3 gave -28 fC a clock on the nominal part and -136 fC on ave
 
 No size of C4 meets the row on its own: as C4 grows, δ's share tends to the island's own random charge (about 0.035 fC), and with the 0.067 fC from the other switches the sigma stays above about 0.076 fC at ff_hot, three sigma 1.8% of dC·Vr before the mean. A larger C4 with C3 scaled, an nfet-only t-n and smaller random charge on the sense-plate switches together might meet it. None of these was built, since each redraws the core and moves the CONVERT and SAMPLE balances that core_charge, sample_charge and the plate dummy hold at every corner. A slower opening of t-n, during which the P2 loop still holds n through the switch, was expected to send more of its channel to t and C3, which rejoin v3 in P1. In the same copies of the extracted decks at ff_hot, with t-n's gate driven by a source of its own whose falling edge lasts 2, 40 or 80 ns and ends where p2e falls, the SAMPLE sigma was 0.264, 0.404 and 0.474 fC (means +0.94, +0.49 and -0.85 fC, CONVERT sigma 0.073, 0.059 and 0.065 fC), so a slower edge adds random charge instead, and that lever is closed.
 
-### VCM at the return of the last precharge
-
-vcm_return_mv grows with the sensor (0.67, 2.45 and 3.11 mV at 1.5, 6 and 8 pF in the CI rehearsal of commit d0fe63c) but not with the number of transfers, so the charge that VCM keeps comes once a conversion. A copy of the conv_8p0 deck of that rehearsal at tt, cut at 16 us and writing its switch gates, VCM, s and the plates (run outside the repository), shows where. The unused last precharge is returned at the rising clock edge that starts CONVERT (11.0016 us), when the drive plate's enables change, because the switch drivers close cxa-vss with the enable and not with a phase. The early P2 that ties s to VCM falls only 16 ns later (11.0176 us). The return pushes 2.4 pC into VCM through cxa-vss with a time constant of about 10 ns, so VCM falls from 576.1 mV to about 550 mV by the time s is released and settles at 539.2 mV 50 ns later. C4 has then stored the amplifier's input while VCM was still moving, and in the P1 that follows s sits 5.1 mV below VCM, against 1.0 mV below in the SAMPLE P1 before it. In the next P2 s rejoins VCM and the difference is gone. Each precharge, by contrast, starts at the beginning of a P2 and has the whole phase to settle.
-
-Three attempts were run on commit 0a2f80f in scratch clones outside the repository, each with `signoff sim signoff/flomant.toml conv_8p0 --corner tt` (vcm_return_mv 3.11 mV, m = 157 and a code error of 3 counts as built):
-
-| Attempt | vcm_return_mv | m at 8 pF | Code error |
-|---|---|---|---|
-| the controller holds pre_s and pre_c through the first CONVERT clock, and the drivers return the plate to VSS in that clock's P2 | 3.12 mV | 159 | 1 |
-| the drivers alone return the plate in the early P2 of its own clock, parked in IDLE through c1_idle | 3.13 mV | 159 | 1 |
-| the first, with a latch that lets a drive plate go to VR only after a P1 of its own enable | **0.16 mV** | 159 | 1 |
-
-Returning the precharge in P2 put s 0.5 mV above VCM in the first CONVERT P1 instead of 5.1 mV below and took the word from 157 to 159, so the return at the edge was a real error on C2, but it did not set vcm_return_mv. That came from the edge that starts the last RESET clock. pre_s rises there while the previous P2 still holds the sense plate on VCM, so the drive plate went part way to VR (241 mV) in that P2's last 23 ns, charging VCM and v3 together. v3 was then cut off 13.3 mV above VCM, and the P1 of the auto-zero snapshot returned the charge from VCM alone, about 3.2 mV low. With the latch of the third attempt v3 sat 1.9 mV above VCM at the snapshot. The same attempt on conv_1p5 at tt gave vcm_return_mv -0.29 mV, the words 160 and 239 and a calibrated error of 0.42%, as built. The controller's bench and reset test passed with its RTL (0 failures, 0 unknown outputs). Holding P2 40 ns past every rising edge instead, an extra run, gave 8.2 mV and m = 162.
-
-The third attempt meets the budget at tt on both decks, but it is not built into the design yet. It returns the precharge in the first CONVERT P2, where the plan's sequence names the first CONVERT P1, so it needs the design review's look at that change, and it changes the controller and the switch drivers, so the routed controller, the power-down bench and every conversion bench must run again. conv_0p3, conv_6p0, the shorted-electrode benches, the other corners and the block benches were not run on it.
-
 ### The charge benches' waveforms
 
 Copies of the core_charge and sample_charge decks of commit 725a2b3 at tt (`signoff sim signoff/flomant.toml core_charge sample_charge --corner tt`, each with a `write` of its nodes added after `run`, outside the repository) were read over one clock, from mid-P2 of clock 17 (core_charge) and clock 13 (sample_charge).
@@ -231,7 +223,7 @@ Each trip comes from `signoff sim signoff/flomant.toml trip --corner CORNER`, th
 
 - The first-stage pair was a regular pfet_01v8. Its source-gate voltage near 1.1 V at 5 uA, with the body at VDD, left the tail only 0.19 V at tt, so it would have left saturation at ss_cold. Both preamplifier pairs are now pfet_01v8_lvt, which moves the tails to 0.6 to 0.7 V.
 - With the lvt pair at L = 0.5 um its output conductance was larger than the 360 kohm load, and the loop gain fell to 21 dB. The pair is now 30/1.5 um.
-- The review of the first whole circuit saw cmp fall to 0 V for 3 to 11 ns at the strobe in about one CONVERT clock in fifteen. The register was a NOR latch that followed the latch outputs from the first moment of evaluation, when both outputs rise together, so it now listens only once `settled` has risen. The falls stayed (cmp_falls of 10 to 14 in conv_1p5 and conv_8p0 at tt). Two copies of the same scratch deck (a 1.5 pF sensor for 100 us on the drawn core, counting falls with the conversion benches' own code) separate the cause. With ngspice's default truncation tolerance the count is 0 in CONVERT, over 88,480 time points. With `set xtrtol=7`, which every bench uses to halve the run time, it is 2, over 45,546 points. In that waveform the register flips in one 2 ns time step near a clock edge while la, lb and settled all sit at 0 V and the latch is in reset, and q then rings about its new level from step to step. Nothing drives the register there, so the fall is a product of the coarse time step and not of the circuit. The count that the benches print was therefore listed in signoff/pending. Three more attempts, each a CAL conversion of the conv_1p5 deck at tt cut at 182 us and run outside the repository on the drawn core, counted the falls with the benches' own code: ngspice's Gear integration instead of the trapezoidal rule (a whole conv_1p5 deck, 14 and 10 falls, so the ringing of the trapezoidal rule is not the cause), 10 fF instead of 1 fF on each register node (16 falls against 21 in the unchanged deck), and a 5 ns step limit instead of 20 ns (1 fall, the trip, in a run 13% longer). The conversion benches now limit the step to 5 ns. In the CI rehearsal of commit bc30b0f conv_1p5 then counted 1 fall (the trip) at tt and ss_cold, but 4 at ff_hot, all in the CAL conversion. The same CAL conversion at ff_hot, cut at 182 us, gave 4 falls with the 5 ns limit and 2 with a 2 ns limit (a run 20% longer). Its waveform, written from that scratch deck, shows the fall in CONVERT at 153.57 us: the register goes from q = 1.98 V to 0.17 V in one 0.5 ns step at the start of a strobe, while la, lb and `settled` all sit within 3 mV of 0 V, and the latch then decides the other way and sets it back once `settled` rises. A static NOR latch cannot flip with idle inputs, so this is still a failure of the solver at the strobe edge, not of the register. The row stays in signoff/pending with its best figure (4 falls at ff_hot with the 5 ns limit) after these four recorded attempts (the delayed `settled`, Gear integration, 10 fF register nodes, the 5 and 2 ns limits). What is left to try is ngspice's default truncation tolerance for these benches alone, which doubles their run time and with it CI's.
+- The review of the first whole circuit saw cmp fall to 0 V for 3 to 11 ns at the strobe in about one CONVERT clock in fifteen. The register was a NOR latch that followed the latch outputs from the first moment of evaluation, when both outputs rise together, so it now listens only once `settled` has risen. The falls stayed (cmp_falls of 10 to 14 in conv_1p5 and conv_8p0 at tt). Two copies of the same scratch deck (a 1.5 pF sensor for 100 us on the drawn core, counting falls with the conversion benches' own code) separate the cause. With ngspice's default truncation tolerance the count is 0 in CONVERT, over 88,480 time points. With `set xtrtol=7`, which every bench uses to halve the run time, it is 2, over 45,546 points. In that waveform the register flips in one 2 ns time step near a clock edge while la, lb and settled all sit at 0 V and the latch is in reset, and q then rings about its new level from step to step. Nothing drives the register there, so the fall is a product of the coarse time step and not of the circuit. The count that the benches print was therefore listed in signoff/pending. Three more attempts, each a CAL conversion of the conv_1p5 deck at tt cut at 182 us and run outside the repository on the drawn core, counted the falls with the benches' own code: ngspice's Gear integration instead of the trapezoidal rule (a whole conv_1p5 deck, 14 and 10 falls, so the ringing of the trapezoidal rule is not the cause), 10 fF instead of 1 fF on each register node (16 falls against 21 in the unchanged deck), and a 5 ns step limit instead of 20 ns (1 fall, the trip, in a run 13% longer). The conversion benches now limit the step to 5 ns. In the CI rehearsal of commit bc30b0f conv_1p5 then counted 1 fall (the trip) at tt and ss_cold, but 4 at ff_hot, all in the CAL conversion. The same CAL conversion at ff_hot, cut at 182 us, gave 4 falls with the 5 ns limit and 2 with a 2 ns limit (a run 20% longer). Its waveform, written from that scratch deck, shows the fall in CONVERT at 153.57 us: the register goes from q = 1.98 V to 0.17 V in one 0.5 ns step at the start of a strobe, while la, lb and `settled` all sit within 3 mV of 0 V, and the latch then decides the other way and sets it back once `settled` rises. A static NOR latch cannot flip with idle inputs, so this is still a failure of the solver at the strobe edge, not of the register. The row stays in signoff/pending with its best figure (4 falls at ff_hot with the 5 ns limit) after these four recorded attempts (the delayed `settled`, Gear integration, 10 fF register nodes, the 5 and 2 ns limits). What is left to try is ngspice's default truncation tolerance for these benches alone, which doubles their run time and with it CI's. With the clock through a clkbuf_4, conv_1p5 then counted the trip alone in every conversion at the three corners (runs of commit 99988e8 with the enables through kit cells, and again in the CI rehearsal of 2eb8682 with the enables from the bridges, where the 8 pF conversion at ff_hot counted 2), so the row is met and off the pending list. The artefact has not gone: a scratch CAL conversion at tt with the enables from the bridges, whose netlist differed from the bench's only in the controller's hierarchy, counted 2 falls.
 - The output register first used a NOR3 on the clearing side and a NOR2 on the setting side. The 10% load imbalance on the latch outputs gave -1.8 mV of input offset at tt with no mismatch. Both halves are NOR3 now (the spare input tied low), and the nominal offset is -0.01 mV.
 
 ## Bias, non-overlap generator and transmission gate
@@ -259,7 +251,7 @@ The transmission gate pairs an nfet_01v8 (L 0.15 um) with a pfet_01v8_lvt (L 0.3
 
 ## Controller
 
-The controller (rtl/flomant_ctrl.sv) runs IDLE, WAKE (3 clocks), RESET (2 clocks), SAMPLE, CONVERT and DONE. Every analog enable is a register loaded from the next state, so it changes with the state at the same clock edge. In IDLE the clock is gated by the kit's clock-gate cell (a latch model in simulation).
+The controller (rtl/flomant_ctrl.sv) runs IDLE, WAKE (3 clocks), RESET (2 clocks), SAMPLE, CONVERT and DONE. Every analog enable is a register loaded from the next state, so it changes with the state at the same clock edge. The precharge enables pre_s and pre_c stay high through the first CONVERT clock, in which the switch drivers return the drive plate (Drive plates, under Whole circuit). In IDLE the clock is gated by the kit's clock-gate cell (a latch model in simulation).
 
 The controller's own bench (benches/logic_bench.py and logic_bench.sv, in Icarus) runs 73 cases: CAL and sensor conversions at every exponent, both sides of each exponent and normalisation boundary, OVF at n = 0, the 511 stop, UNF, a START during SAMPLE and CONVERT, and a reset in WAKE and in CONVERT. A charge model in the testbench stands in for the integrator and comparator, and the expected words come from flomant/model.py with ideal capacitors and gain. Every clock it checks each of the 18 enables against the state (R2), BUSY, DONE, the held word and the clock count. benches/logic_reset.sv starts every flop unknown and counts unknown outputs after reset.
 
@@ -635,6 +627,44 @@ In the rehearsal of 90ea98a the runner's logs give, for the command benches of s
 
 and the deck benches' run folders conv_8p0 728 s, pd 378 s, the three wake runs 236 s, and the shorted-electrode calibration and conversion 700 and 1,704 s. Over the benches about 95% of the eight cores were busy, so the CPU time sets the wall time, and meeting the budget of 40 minutes and 5 CPU-hours needs less simulation or faster decks rather than better packing. The mismatch benches (comp_offset and clock_charge, 5,800 s) and the model's fault (2,400 s) are the largest shares after the conversions.
 
+### The 8 pF rows on a slower machine
+
+The CI of commit a508538, which added the CAL and 8 pF conversions at every corner and drove the enables and the clock through kit cells, did not finish within CI's 120 minutes. Its machine, the one of the runs below, simulates the larger decks two to three times slower than the machine of the rehearsals above. Scratch copies of that commit's decks at tt, run by hand outside the repository with up to five others beside them, took this CPU time:
+
+| Deck | CPU time | Rehearsal of 90ea98a |
+|---|---|---|
+| comp_offset, one sample | 45 s | 27 s |
+| clock_charge, one sample | 123 s | 37 s |
+| clock_charge, one sample, with the switch drivers of commit 1138ad1 | 93 s | |
+| sample_charge | 330 s | |
+| core_charge | 405 s | |
+| trip | 590 s | |
+| CAL conversion to 185 us, enables through kit cells | 2,149 s | |
+| the same, enables from the bridges | about 1,850 s | |
+
+Eight copies of one clock_charge sample at once took 81 to 89 s each against 81 s for one. The drive-plate latches took the switch drivers from 116 to 174 transistors, which costs 13% in a conversion deck and 32% in clock_charge, which holds two sets of drivers. Three solver settings were tried on the same CAL conversion with the enables from the bridges, beside each other:
+
+| Setting | CPU time | CAL word | cmp_falls | Kept |
+|---|---|---|---|---|
+| as committed, 5 ns step limit | about 1,850 s | 160 | 2 | |
+| 10 ns step limit | 1,781 s | 160 | 2 | no |
+| 20 ns step limit | 1,785 s | 160 | 14 | no |
+| reltol 2e-4 | 1,384 s | 158 | 1 | no |
+
+The step limit costs little, and a looser reltol moves the word. These changes followed:
+
+- clock_charge settles its reset clocks at the header's reltol and trtol 20 and runs from 3.8 us, a clock before its first measure, at reltol 1e-5 and the default trtol. Sample 11 at tt took 81 s against 123 s, with qsample_fc 0.0585 against 0.0602 fC and qconvert_fc 0.0537 against 0.0528 fC. With reltol 1e-3 in the reset it took 54 s, but qsample_fc read 0.0421 fC, so that was not kept.
+- The SAMPLE charge rows read a sample_charge bench, whose run the model bench shares, so the sense-plate fault simulates that deck alone at the three corners instead of every model deck and the thirty mismatch seeds.
+- The conversion and trip decks take the enables from the controller's bridges again. The kit cells stay in controller_kit, which the wake bench uses, and the clock keeps its clkbuf_4.
+
+A rehearsal of commit 10bb3a4, with only the first two changes and the shorted-electrode decks on the bridges, was stopped after 44 minutes, when its shorted-electrode CAL deck alone had taken 39. The rehearsal of commit 2eb8682, with the third change as well, ran with eight or nine simulations on the eight cores, and each conversion deck took 40 to 60 minutes of CPU (the CAL conversion at tt 48 minutes from start to end). The CAL deck now ends at 190 us instead of 210 us, since the CAL word is registered by 172 to 174 us at every corner. Its first conversions ended 53 minutes after CI began, with three conversion decks, the model at tt and ss_cold, the 90 comparator-offset samples and the faults still to run. It was stopped after 93 minutes, when its conversion benches but conv_6p0 had been stopped by their 75-minute time-out, which counts the time a bench waits for a slot, and the model had not finished. CI can therefore not carry every run that the rows ask for on this machine, so these run outside it:
+
+- the shorted-electrode benches (benches/electrode.toml, `make short`). In a run beside the rehearsal of 2eb8682, the 520-clock shorted conversion had not ended after 100 minutes.
+- clock_charge's 30-sample rows (benches/mismatch.toml, `make mismatch`). The model bench still simulates clock_charge's first ten seeds at each corner for its sigmas.
+- the 8 pF rows at ss_cold and ff_hot (benches/top.toml, `make top`). error_8pf and model_agreement_8pf stay in CI at tt.
+
+What is left in CI is nine conversion decks, the model at three corners with its thirty seeds, the 90 comparator-offset samples, the power-down, wake-up and block benches and the four faults, about 12.5 hours of CPU at that rehearsal's rate (the nine conversions 7.1 hours, the model 2.7, the offset samples 1.5), which takes about 94 minutes on the eight cores, and with the routing before the benches and the faults after them CI is estimated at about 105 minutes. It has not been rehearsed as a whole. The benches that take simulation slots now have 115 minutes.
+
 ## Not run yet
 
-No 320 us hold transient of the VCM node was run. Beyond the whole 1.5 pF conversion above, the OTA has no mismatch run of its own, so its random offset is not read out separately. Supply ramps other than 10 us were not run. The core is extracted with capacitance only.
+The 520-clock shorted conversion has not run to its end on the circuit with the drive-plate latches, and clock_charge's 30-sample rows and the datasheet's plots have not been run or drawn again since the CI rehearsal of commit 1e7823c. No 320 us hold transient of the VCM node was run. Beyond the whole 1.5 pF conversion above, the OTA has no mismatch run of its own, so its random offset is not read out separately. Supply ramps other than 10 us were not run. The core is extracted with capacitance only.
