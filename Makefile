@@ -102,8 +102,8 @@ short: cosim layout
 # slots, one a core (benches/simulation.py), from one folder, which the planted
 # faults' copies share too. comp_offset's mismatch samples take slots as well, so
 # the workers mostly wait for slots, and twelve of them let the planted faults,
-# which share the workers, run at once. The drawn core's log
-# is printed when the main run ends.
+# which share the workers, run at once. The drawn core's log is printed when the
+# main run ends.
 SLOT_DIR := $(CURDIR)/build/slots
 check: export FLOMANT_SIM_SLOT_DIR := $(SLOT_DIR)
 check: cosim layout

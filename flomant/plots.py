@@ -22,7 +22,7 @@ LOOP_CONFIGURATIONS = ("reset", "sample", "convert", "hold")
 CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
 # Bench runs on the error plot, with the corners at which each is run
-ERROR_BENCHES = (("conv_1p5", CORNERS), ("conv_0p3", ("tt",)), ("conv_6p0", ("tt",)), ("conv_8p0", CORNERS))
+ERROR_BENCHES = (("conv_1p5", CORNERS), ("conv_0p3", ("tt",)), ("conv_6p0", ("tt",)), ("conv_8p0", ("tt",)))
 
 
 class PlotError(Exception):

@@ -74,7 +74,7 @@ def make_root(tmp_path):
         folder.mkdir(parents=True)
         (folder / "model_sweep.csv").write_text(HEADER + "0.25,5,160,0,0,200,1.0\n1,3,160,0,0,190,0.5\n8,0,160,0,0,170,0.8\n")
     for bench, cx, corners in (("conv_1p5", "1.5p", CORNERS), ("conv_0p3", "0.3p", ("tt",)), ("conv_6p0", "6p", ("tt",)),
-                              ("conv_8p0", "8p", CORNERS)):
+                              ("conv_8p0", "8p", ("tt",))):
         for corner in corners:
             write_command_log(spec / bench / corner, "m = 239\nerror_pct = 0.42\n", f"* deck\n.param cx={cx}\n")
     write_raw(spec / "conv_1p5" / "tt" / "sensor" / "conv_wave.raw", WAVE_NAMES, conversion_wave())
