@@ -667,4 +667,4 @@ What is left in CI is nine conversion decks, the model at three corners with its
 
 ## Not run yet
 
-The 520-clock shorted conversion has not run to its end on the circuit with the drive-plate latches, and clock_charge's 30-sample rows and the datasheet's plots have not been run or drawn again since the CI rehearsal of commit 1e7823c. No 320 us hold transient of the VCM node was run. Beyond the whole 1.5 pF conversion above, the OTA has no mismatch run of its own, so its random offset is not read out separately. Supply ramps other than 10 us were not run. The core is extracted with capacitance only.
+The crossings (make crossings) and the whole-circuit mismatch runs (make mismatch) have not been run on the switch drivers with the drive-plate latches, and no waveform of a conversion with the enables from the bridges has been read. The 520-clock shorted conversion has not run to its end on the circuit with the drive-plate latches, and clock_charge's 30-sample rows and the datasheet's plots have not been run or drawn again since the CI rehearsal of commit 1e7823c. No 320 us hold transient of the VCM node was run. Beyond the whole 1.5 pF conversion above, the OTA has no mismatch run of its own, so its random offset is not read out separately. Supply ramps other than 10 us were not run. The core is extracted with capacitance only.
